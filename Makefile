@@ -1,0 +1,59 @@
+# fusmir: double-balanced current-mode downconversion mixer, IHP SG13G2.
+# `make typ` runs the main job; `make test` runs the whole sign-off (every corner, mismatch samples).
+SHELL := /bin/bash
+CELLS := fusmir_core fusmir_lobuf fusmir_bias fusmir_ctrl
+NETDIR := build/netlist
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/fusmir.toml
+
+.PHONY: all netlist schematics typ corners test tools layout extract model datasheet band clean
+
+all: typ
+
+tools:
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set (the IHP SG13G2 kit is needed)"; exit 1; }
+	@test -f "$(XSCHEMRC)" || { echo "error: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@for t in xschem ngspice signoff python3; do command -v $$t >/dev/null || { echo "error: $$t is not on PATH"; exit 1; }; done
+	@python3 -c 'import numpy' || { echo "error: python3 has no numpy (benches/post.py needs it)"; exit 1; }
+
+# xschem writes each leaf as a .subckt with its children; a stale or partial netlist is never kept.
+netlist: tools
+	@mkdir -p $(NETDIR) "$${HOME:?HOME is not set}/.xschem"
+	@for c in $(CELLS); do \
+	  rm -f $(NETDIR)/$$c.spice; \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells" \
+	    -o $(NETDIR) -N $$c.spice cells/$$c.sch </dev/null >$(NETDIR)/$$c.log 2>&1 \
+	    || { echo "error: xschem failed on cells/$$c.sch (exit $$?), see $(NETDIR)/$$c.log"; exit 1; }; \
+	  grep -qi "^\.subckt $$c " $(NETDIR)/$$c.spice && grep -qi "^\.ends" $(NETDIR)/$$c.spice \
+	    || { echo "error: $(NETDIR)/$$c.spice holds no .subckt $$c"; exit 1; }; \
+	  ! grep -q "IS MISSING" $(NETDIR)/$$c.spice || { echo "error: a child of $$c is missing"; exit 1; }; \
+	  echo "netlist: $(NETDIR)/$$c.spice"; \
+	done
+
+# The LO buffer, bias and control schematics are written from the device lists (with reasons) in cells/gen/.
+schematics:
+	python3 cells/gen/gen_lobuf.py
+	python3 cells/gen/gen_bias.py
+	python3 cells/gen/gen_ctrl.py
+
+# The whole mixer, schematic, typical corner, 2.5 GHz RF, 2.4 GHz LO: gain (with VG and M7's margin) and current.
+typ: netlist
+	signoff sim $(CONFIG) gain --corner tt --schematic
+	signoff sim $(CONFIG) idd --corner tt --schematic
+
+# Every corner, plus the fixed-seed mismatch samples (signoff's own run).
+corners: netlist
+	signoff run $(CONFIG)
+
+# The test command of README and CI: signoff over every row and corner, then the open items.
+test: netlist
+	signoff lock
+	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+	@echo "== signoff/pending (open items) =="; cat signoff/pending
+
+layout extract model datasheet band:
+	@echo "make $@: not built yet; it stands in signoff/pending (fusmir-$@)"; exit 1
+
+clean:
+	rm -rf build

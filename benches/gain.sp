@@ -1,0 +1,38 @@
+* fusmir conversion gain: 2.5 GHz RF, 2.4 GHz LO, 100 MHz IF, -30 dBm available, 100 ohm source and load
+* Figures: pcg_db (P(IF into 100 ohm) over available RF power, single-bin DFT over 100 ns of whole periods,
+* computed by benches/post.py from gain_if.txt), vg_v and m7_margin_v (design review R5: M7's VSD - Vdsat,
+* from a replica of M7 at the same VBP and VSD), rout_ohm (R2: output node resistance per side at 100 MHz, differential).
+.param flo=2.4e9 frf=2.5e9 vrf=14.142e-3 frf2=1e9 vrf2=0 ten=-1 loamp=0.8
+.include netlist/fusmir.spice
+.include benches/fixture.spice
+* M7 replica (not part of the IP): reads M7's Vdsat at the circuit's own VBP and VG.
+e7g g7 0 xdut.vbp 0 1
+e7d d7 0 xdut.inp 0 1
+e7s s7 0 VDD 0 1
+xm7rep d7 g7 s7 s7 sg13_lv_pmos w=96u l=0.13u ng=16
+* Output resistance probe, differential (the IF signal is): 1 A AC into IFP and out of IFN in the ac analysis only.
+iprobe 0 IFP dc 0 ac 0
+iprobn IFN 0 dc 0 ac 0
+.options method=gear reltol=1e-4
+.save v(IFP) v(IFN) v(xdut.inp) v(VDD) @n.xm7rep.nsg13_lv_pmos[vdss]
+.control
+op
+let vg_v = v(xdut.inp)
+let vsd = v(VDD) - v(xdut.inp)
+let m7_margin_v = vsd - @n.xm7rep.nsg13_lv_pmos[vdss]
+echo "vg_v = $&vg_v"
+echo "m7_margin_v = $&m7_margin_v"
+alter iprobe acmag=1
+alter iprobn acmag=1
+ac lin 1 100e6 100e6
+let zp = mag(v(IFP) - v(IFN))/2
+let rout_ohm = 1/(1/zp - 1/50)
+echo "rout_ohm = $&rout_ohm"
+alter iprobe acmag=0
+alter iprobn acmag=0
+tran 2p 200n 0 5p
+linearize v(IFP) v(IFN)
+let vif = v(IFP) - v(IFN)
+wrdata gain_if.txt vif
+.endc
+.end

@@ -1,0 +1,63 @@
+* fusmir LO gate drive (design review R4; second review, case 1): LOA/LOB peak and trough, the crossing of LOA
+* and LOB, and the switch on-resistance, at LO 0.4 GHz and 3.9 GHz, over 80..100 ns once the coupling capacitors
+* have settled (the transient peak at wake is printed by wake.sp).
+* Figures: peak_v (the highest LOA/LOB value of both runs, the project row gate_peak, at most 1.6 V: every oxide
+* touching these nets stays under the kit's 1.65 V), trough_v, cross_vgs_v (LOA = LOB crossing less VG: below
+* the switch threshold the pairs underlap, above it they overlap), ron_ohm (a replica of one quad switch with its
+* gate at the running high level and its source at VG, 10 mV across it).
+.param flo=0.4e9 frf=0.5e9 vrf=0 frf2=1e9 vrf2=0 ten=-1 loamp=0.8
+.include netlist/fusmir.spice
+.include benches/fixture.spice
+* quad switch replica (not part of the IP)
+vrg rg 0 dc 1
+ers rs 0 xdut.inp 0 1
+vrd rd rs dc 10m
+xswrep rd rg rs 0 sg13_lv_nmos w=30u l=0.2u ng=6
+.options method=gear reltol=1e-4
+.save v(xdut.loa) v(xdut.lob) v(xdut.inp) i(vrd)
+.control
+tran 2p 100n 80n 5p
+meas tran pk1 max v(xdut.loa)
+meas tran pk2 max v(xdut.lob)
+meas tran tr1 min v(xdut.loa)
+meas tran tr2 min v(xdut.lob)
+meas tran tx1 when v(xdut.loa)=v(xdut.lob) cross=2
+meas tran vx1 find v(xdut.loa) at=tx1
+meas tran vg1 avg v(xdut.inp)
+set p1 = $&pk1
+set p2 = $&pk2
+set t1 = $&tr1
+set t2 = $&tr2
+set x1 = $&vx1
+set g1 = $&vg1
+linearize v(xdut.loa)
+let a = v(xdut.loa)
+let ha = a gt mean(a)
+let hi1 = mean(a*ha)/mean(ha)
+set h1 = $&hi1
+destroy all
+alterparam flo=3.9e9
+alterparam frf=4.0e9
+reset
+tran 2p 100n 80n 5p
+meas tran pk3 max v(xdut.loa)
+meas tran pk4 max v(xdut.lob)
+meas tran tr3 min v(xdut.loa)
+meas tran tr4 min v(xdut.lob)
+meas tran tx2 when v(xdut.loa)=v(xdut.lob) cross=2
+meas tran vx2 find v(xdut.loa) at=tx2
+let peak_v = max(max($p1, $p2), max(pk3, pk4))
+let trough_v = min(min($t1, $t2), min(tr3, tr4))
+let cross_vgs_v = min($x1, vx2) - $g1
+echo "peak_lo0g4_v = $p1"
+echo "peak_lo3g9_v = $&pk3"
+echo "cross_lo3g9_v = $&vx2"
+echo "peak_v = $&peak_v"
+echo "trough_v = $&trough_v"
+echo "cross_vgs_v = $&cross_vgs_v"
+alter vrg dc = $h1
+op
+let ron_ohm = 10e-3/abs(i(vrd))
+echo "ron_ohm = $&ron_ohm"
+.endc
+.end

@@ -1,0 +1,57 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {fusmir_quad: passive NMOS switching quad between the input diodes' node (INP/INN) and the output mirror gates (GP/GN).
+Phase A (LOA high): INP-GP, INN-GN. Phase B (LOB high): INP-GN, INN-GP. All four terminals sit at VG: no DC in the switches.} -400 -460 0 0 0.3 0.3 {}
+T {Switches: 30u/0.2u, 6 fingers of 5u. Ron about 50 ohm at tt with the gate at VBQ + 0.4 VDD. L = 0.2 um, not 0.13:
+the threshold falls with length, so Ron at ss_cold is only about 1.5 x Ron at tt (design review R4); bigger W buys
+little bandwidth (held-phase gain at 4 GHz +0.2 dB for 2x W) and loads the LO buffer.} -400 -370 0 0 0.2 0.2 {}
+T {Keepers RKP/RKN: rppd 0.5u x 96u, about 50 kohm. Give GP/GN a DC path to VG while the quad is off
+(precharge, LO underlap): design review R7. 1000 x Ron, so they leak 0.1 % of the signal across phases.} -400 -280 0 0 0.2 0.2 {}
+T {Dummies MD1/MD2: same finger as the switches, all terminals at VSS, for the common-centroid array's ends.} -400 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MSA1 l=0.2u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=LOA}
+C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=INP}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=GP}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MSA2 l=0.2u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 0 0 0 {name=l5 lab=LOA}
+C {lab_pin.sym} 220 -30 0 1 {name=l6 lab=INN}
+C {lab_pin.sym} 220 30 0 1 {name=l7 lab=GN}
+C {lab_pin.sym} 220 0 0 1 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MSB1 l=0.2u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 0 0 0 {name=l9 lab=LOB}
+C {lab_pin.sym} 420 -30 0 1 {name=l10 lab=INP}
+C {lab_pin.sym} 420 30 0 1 {name=l11 lab=GN}
+C {lab_pin.sym} 420 0 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MSB2 l=0.2u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 0 0 0 {name=l13 lab=LOB}
+C {lab_pin.sym} 620 -30 0 1 {name=l14 lab=INN}
+C {lab_pin.sym} 620 30 0 1 {name=l15 lab=GP}
+C {lab_pin.sym} 620 0 0 1 {name=l16 lab=VSS}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RKP w=0.5e-6 l=96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 170 0 1 {name=l17 lab=GP}
+C {lab_pin.sym} 0 230 0 1 {name=l18 lab=INP}
+C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=RKN w=0.5e-6 l=96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 170 0 1 {name=l19 lab=GN}
+C {lab_pin.sym} 200 230 0 1 {name=l20 lab=INN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MD1 l=0.2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 200 0 0 {name=l21 lab=VSS}
+C {lab_pin.sym} 420 170 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 420 230 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 420 200 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MD2 l=0.2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 200 0 0 {name=l25 lab=VSS}
+C {lab_pin.sym} 620 170 0 1 {name=l26 lab=VSS}
+C {lab_pin.sym} 620 230 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 620 200 0 1 {name=l28 lab=VSS}
+C {iopin.sym} -600 -100 0 0 {name=p1 lab=INP}
+C {iopin.sym} -600 -80 0 0 {name=p2 lab=INN}
+C {iopin.sym} -600 -60 0 0 {name=p3 lab=GP}
+C {iopin.sym} -600 -40 0 0 {name=p4 lab=GN}
+C {ipin.sym} -600 -20 0 0 {name=p5 lab=LOA}
+C {ipin.sym} -600 0 0 0 {name=p6 lab=LOB}
+C {iopin.sym} -600 20 0 0 {name=p7 lab=VSS}
