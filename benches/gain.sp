@@ -1,7 +1,9 @@
 * fusmir conversion gain: 2.5 GHz RF, 2.4 GHz LO, 100 MHz IF, -30 dBm available, 100 ohm source and load
 * Figures: pcg_db (P(IF into 100 ohm) over available RF power, single-bin DFT over 100 ns of whole periods,
 * computed by benches/post.py from gain_if.txt), vg_v and m7_margin_v (design review R5: M7's VSD - Vdsat,
-* from a replica of M7 at the same VBP and VSD), rout_ohm (R2: output node resistance per side at 100 MHz, differential).
+* from a replica of M7 at the same VBP and VSD), rout_ohm (R2: output node resistance per side at 100 MHz, differential),
+* if_dc_ma (second review, case 2: the larger DC through either IF pin between the mixer and the filter's common
+* mode, either way, over the gain window; the loads are meant to supply M2's DC, the filter only the imbalance).
 .param flo=2.4e9 frf=2.5e9 vrf=14.142e-3 frf2=1e9 vrf2=0 ten=-1 loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice
@@ -14,7 +16,7 @@ xm7rep d7 g7 s7 s7 sg13_lv_pmos w=96u l=0.13u ng=16
 iprobe 0 IFP dc 0 ac 0
 iprobn IFN 0 dc 0 ac 0
 .options method=gear reltol=1e-4
-.save v(IFP) v(IFN) v(xdut.inp) v(VDD) @n.xm7rep.nsg13_lv_pmos[vdss]
+.save v(IFP) v(IFN) v(xdut.inp) v(VDD) @n.xm7rep.nsg13_lv_pmos[vdss] i(vifp_meas) i(vifn_meas)
 .control
 op
 let vg_v = v(xdut.inp)
@@ -31,6 +33,10 @@ echo "rout_ohm = $&rout_ohm"
 alter iprobe acmag=0
 alter iprobn acmag=0
 tran 2p 200n 0 5p
+meas tran idcp avg i(vifp_meas) from=100n to=200n
+meas tran idcn avg i(vifn_meas) from=100n to=200n
+let if_dc_ma = max(abs(idcp), abs(idcn))*1e3
+echo "if_dc_ma = $&if_dc_ma"
 linearize v(IFP) v(IFN)
 let vif = v(IFP) - v(IFN)
 wrdata gain_if.txt vif

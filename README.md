@@ -50,6 +50,7 @@ signoff/fusmir.toml`), on the schematics: no layout is drawn yet, so nothing is 
 | gate_peak, V (<= 1.6; project row) | 1.43 | 1.42 | 1.41 | 1.38 |
 | gate_peak at 1.32 V, V (<= 1.6; project rows) | | 1.578 | 1.5997 | |
 | core_loss, dB (<= 2.0; project row) | 5.69 | 12.3 | 8.62 | 4.98 |
+| if_dc, mA (<= 1.0; project row): DC through an IF pin, out (-) or in (+) | -0.24 | -0.76 | -0.68 | +0.12 |
 
 Diagnostics printed beside the figures (same run): VG 0.671 / 0.735 / 0.692 / 0.606 V and M7's VSD - Vdsat
 0.250 / 0.138 / 0.102 / 0.379 V (tt / ss_cold / ss_hot / ff_hot); output resistance per side 428 / 460 / 403 /
