@@ -4,7 +4,10 @@
 * Figures: peak_v (the highest LOA/LOB value of both runs, the project row gate_peak, at most 1.6 V: every oxide
 * touching these nets stays under the kit's 1.65 V), trough_v, cross_vgs_v (LOA = LOB crossing less VG: below
 * the switch threshold the pairs underlap, above it they overlap), ron_ohm (a replica of one quad switch with its
-* gate at the running high level and its source at VG, 10 mV across it).
+* gate at the running high level and its source at VG, 10 mV across it), vth_sw_v (that replica's threshold with
+* its source at VG and bulk at VSS, gate at 1 V) and overlap_pct (the share of a 3.9 GHz LO period in which both LOA and LOB
+* stand above VG + vth_sw_v, so that both switch pairs conduct: design review R4), and underlap_pct (both below:
+* neither pair conducts and M2's gates hold their charge, the keepers aside).
 .param flo=0.4e9 frf=0.5e9 vrf=0 frf2=1e9 vrf2=0 ten=-1 loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice
@@ -14,7 +17,7 @@ ers rs 0 xdut.inp 0 1
 vrd rd rs dc 10m
 xswrep rd rg rs 0 sg13_lv_nmos w=30u l=0.2u ng=6
 .options method=gear reltol=1e-4
-.save v(xdut.loa) v(xdut.lob) v(xdut.inp) i(vrd)
+.save v(xdut.loa) v(xdut.lob) v(xdut.inp) i(vrd) @n.xswrep.nsg13_lv_nmos[vth]
 .control
 tran 2p 100n 80n 5p
 meas tran pk1 max v(xdut.loa)
@@ -46,12 +49,31 @@ meas tran tr3 min v(xdut.loa)
 meas tran tr4 min v(xdut.lob)
 meas tran tx2 when v(xdut.loa)=v(xdut.lob) cross=2
 meas tran vx2 find v(xdut.loa) at=tx2
-let peak_v = max(max($p1, $p2), max(pk3, pk4))
-let trough_v = min(min($t1, $t2), min(tr3, tr4))
-let cross_vgs_v = min($x1, vx2) - $g1
+meas tran vg2 avg v(xdut.inp)
+meas tran vtsw avg @n.xswrep.nsg13_lv_nmos[vth]
+set vt = $&vtsw
+set x2 = $&vx2
+set g2 = $&vg2
+set q3 = $&pk3
+set q4 = $&pk4
+set r3 = $&tr3
+set r4 = $&tr4
+linearize v(xdut.loa) v(xdut.lob)
+let a = v(xdut.loa)
+let b = v(xdut.lob)
+let both = (a gt ($g2 + $vt)) * (b gt ($g2 + $vt))
+let overlap_pct = mean(both)*100
+let none = (a lt ($g2 + $vt)) * (b lt ($g2 + $vt))
+let underlap_pct = mean(none)*100
+echo "vth_sw_v = $vt"
+echo "overlap_pct = $&overlap_pct"
+echo "underlap_pct = $&underlap_pct"
+let peak_v = max(max($p1, $p2), max($q3, $q4))
+let trough_v = min(min($t1, $t2), min($r3, $r4))
+let cross_vgs_v = min($x1, $x2) - $g1
 echo "peak_lo0g4_v = $p1"
-echo "peak_lo3g9_v = $&pk3"
-echo "cross_lo3g9_v = $&vx2"
+echo "peak_lo3g9_v = $q3"
+echo "cross_lo3g9_v = $x2"
 echo "peak_v = $&peak_v"
 echo "trough_v = $&trough_v"
 echo "cross_vgs_v = $&cross_vgs_v"
