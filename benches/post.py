@@ -44,10 +44,6 @@ def pcg_db(a_if, vrf):
     return 10 * math.log10(p_if / p_av)
 
 
-def arg(name, default):
-    return float(os.environ.get("POST_" + name.upper(), default))
-
-
 def gain():
     t, v = load("gain_if.txt")
     a = tone(t, v, 100e6, 100e-9, 200e-9)

@@ -49,6 +49,8 @@ signoff/fusmir.toml`), on the schematics: no layout is drawn yet, so nothing is 
 | lo_if_leakage, dB (<= -40, stretch; 20 mismatch samples at tt) | -29.0 worst, -39.5 median; 10 of 20 miss | | | |
 | gate_peak, V (<= 1.6; project row) | 1.43 | 1.42 | 1.41 | 1.38 |
 | gate_peak at 1.32 V, V (<= 1.6; project rows) | | 1.578 | 1.5997 | |
+| gate_peak_wake, V (<= 1.6; project row): highest LOA/LOB from EN on | 1.47 | 1.44 | 1.44 | 1.41 |
+| gate_peak_wake at 1.32 V, V (<= 1.6; project row) | | **1.634** | **1.645** | |
 | core_loss, dB (<= 2.0; project row) | 5.69 | 12.3 | 8.62 | 4.98 |
 | if_dc, mA (<= 1.0; project row): DC through an IF pin, out (-) or in (+) | -0.24 | -0.76 | -0.68 | +0.12 |
 

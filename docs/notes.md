@@ -61,3 +61,10 @@ LOA at 1.26 V over 20 to 40 ns (tt). Cause: the bench's pulse LO started from it
 charged the input coupling capacitors 0.4 V off their running value; the self-biased inverters took tens of ns to
 recentre. Fix: the fixture's LO is tanh(k sin(2 pi f t)) with the same 30 ps 10-90 % edges, which starts at its
 mean; the gate bench reads 80 to 100 ns; the wake bench prints the transient peak at wake (1.47 V at tt).
+
+**Gate peak at wake on slow silicon at 1.32 V.** Symptom: the wake bench at 1.32 V read LOA/LOB peaks of 1.634 V
+(ss_cold) and 1.645 V (ss_hot) while the steady-state peak there is 1.578 and 1.5997 V (wake bench with
+`--at vdd=1.32`, gate bench). Cause: at the release of precharge the coupling capacitors and VBQ (whose boost
+overshoots by about 20 mV, bias block bench) are still recentring while the full swing arrives; the clamp leaves no
+margin for it at 1.32 V. Not fixed: the project row gate_peak_wake_1v32 stays pending with its figure; lowering the
+clamp costs the slow corners' overdrive (see the VBQ clamp note).

@@ -24,7 +24,7 @@ last table.
 
 | case | finding (short) | held for the plan? | run that covers it | result |
 |---|---|---|---|---|
-| 1 | on slow silicon at -40 C and 1.32 V the VBQ replica sits near VDD and the gate peak reaches about 1.83 V; no locked corner has this | yes: the replica alone would do it (VG + Vth,sw is 1.39 V at ss_cold, bias block bench). VBQ is now clamped (about 0.95 V) | project row gate_peak_ss_1v32: benches/gate_peak.sp at ss_cold with vdd = 1.32 | fixed in the bias block: VBQ is clamped (about 0.95 V at tt) instead of following the replica; gate_peak_ss_1v32 met at 1.578 V (ss_cold at 1.32 V); the hotter case gate_peak_ss_hot_1v32 (ss_hot at 1.32 V) is met by 0.3 mV (1.5997 V), and the bias block bench showed 1.61 V there during wake: too little margin, see the design notes, "VBQ clamp" |
+| 1 | on slow silicon at -40 C and 1.32 V the VBQ replica sits near VDD and the gate peak reaches about 1.83 V; no locked corner has this | yes: the replica alone would do it (VG + Vth,sw is 1.39 V at ss_cold, bias block bench). VBQ is now clamped (about 0.95 V) | project rows gate_peak_ss_1v32 and gate_peak_ss_hot_1v32 (benches/gate_peak.sp, steady state, ss_cold and ss_hot at vdd = 1.32), gate_peak_wake (benches/wake.sp, every corner) and gate_peak_wake_1v32 (the same at 1.32 V on slow silicon) | steady state fixed, wake still open (listed in signoff/pending): VBQ is clamped (about 0.95 V at tt) instead of following the replica; in steady state gate_peak_ss_1v32 is met at 1.578 V and gate_peak_ss_hot_1v32 by 0.3 mV (1.5997 V); at wake the gates reach 1.634 V (ss_cold, 1.32 V) and 1.645 V (ss_hot, 1.32 V): gate_peak_wake_1v32 missed; at the locked corners gate_peak_wake is met (1.47 V worst); see the design notes, "VBQ clamp" |
 | 2 | the supply-current bench leaves out the DC that the filter feeds into the IF pins | yes: the loads supply M2's DC only within about 10 % over corners, and the bench read only I(VDD) | benches/idd.sp and benches/ipd.sp add max(0, DC into IFP + IFN) to I(VDD) and print both parts; project row if_dc (benches/gain.sp, every corner) bounds the DC through either IF pin to 1 mA, so the loads cannot be undersized unseen | fixed: at tt the filter takes 0.39 to 0.50 mA out of the IF pins (the loads supply slightly more than M2 sinks), so nothing is added: supply_current 23.9 mA (LO 3.9 GHz); at ff_hot in power-down 0.20 uA out, nothing added: 0.88 uA; if_dc met: 0.24 / 0.76 / 0.68 / 0.12 mA (out, out, out, in) at tt / ss_cold / ss_hot / ff_hot |
 
 ## First-cut numbers at tt against the architecture's budgets
