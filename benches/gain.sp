@@ -7,11 +7,11 @@
 .param flo=2.4e9 frf=2.5e9 vrf=14.142e-3 frf2=1e9 vrf2=0 ten=-1 loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice
-* M7 replica (not part of the IP): reads M7's Vdsat at the circuit's own VBP and VG.
+* M7 replica (not part of the IP; same size as M7 in fusmir_input): reads M7's Vdsat at the circuit's own VBP and VG.
 e7g g7 0 xdut.vbp 0 1
 e7d d7 0 xdut.inp 0 1
 e7s s7 0 VDD 0 1
-xm7rep d7 g7 s7 s7 sg13_lv_pmos w=96u l=0.13u ng=16
+xm7rep d7 g7 s7 s7 sg13_lv_pmos w=260u l=0.5u ng=26
 * Output resistance probe, differential (the IF signal is): 1 A AC into IFP and out of IFN in the ac analysis only.
 iprobe 0 IFP dc 0 ac 0
 iprobn IFN 0 dc 0 ac 0

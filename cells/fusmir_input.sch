@@ -11,8 +11,8 @@ and VG 0.67 V at tt, 0.72 V at ss_cold. Minimum L: C scales with L^2 (design rev
 T {M7: 260u/0.5u, 26 fingers of 10u. Sources 2.5 mA per side from VBP, which the bias makes with a PMOS diode of the
 same L (ratio 33), so M7 and the loads M8 (also L = 0.5 um) track each other over corners: with L = 0.13 um here
 and 0.5 um in M8 the loads gave 1.5 x M2's current at ss_cold (design notes). The longer L costs about 0.15 dB
-of held-phase gain at 4 GHz (drain capacitance at INP) and gains ro. |Vdsat| about 0.26 V at ss_cold fits the
-0.34 V left there (R5). In power-down VBP is at VDD and M7 is off.} -400 -270 0 0 0.2 0.2 {}
+of held-phase gain at 4 GHz (drain capacitance at INP) and gains ro. |Vdsat| about 0.25 V at ss_cold leaves
+90 mV of the 0.35 V there, 64 mV at ss_hot (R5; gain bench). In power-down VBP is at VDD and M7 is off.} -400 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M7P l=0.5u w=260u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l1 lab=VBP}
 C {lab_pin.sym} 20 -130 0 1 {name=l2 lab=VDD}

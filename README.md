@@ -55,7 +55,7 @@ signoff/fusmir.toml`), on the schematics: no layout is drawn yet, so nothing is 
 | if_dc, mA (<= 1.0; project row): DC through an IF pin, out (-) or in (+) | -0.24 | -0.76 | -0.68 | +0.12 |
 
 Diagnostics printed beside the figures (same run): VG 0.671 / 0.735 / 0.692 / 0.606 V and M7's VSD - Vdsat
-0.250 / 0.138 / 0.102 / 0.379 V (tt / ss_cold / ss_hot / ff_hot); output resistance per side 428 / 460 / 403 /
+0.231 / 0.093 / 0.064 / 0.381 V (tt / ss_cold / ss_hot / ff_hot); output resistance per side 428 / 460 / 403 /
 588 ohm; switch Ron 84 / 246 / 146 / 71 ohm; the switch pairs never overlap and underlap 5.6 / 26 / 14 / 1.3 % of a
 3.9 GHz LO period (both off: the VBQ clamp holds the crossing below the switch threshold). The open items, with their figures and reasons, are in
 signoff/pending, which CI prints.

@@ -68,3 +68,9 @@ mean; the gate bench reads 80 to 100 ns; the wake bench prints the transient pea
 overshoots by about 20 mV, bias block bench) are still recentring while the full swing arrives; the clamp leaves no
 margin for it at 1.32 V. Not fixed: the project row gate_peak_wake_1v32 stays pending with its figure; lowering the
 clamp costs the slow corners' overdrive (see the VBQ clamp note).
+
+**M7 margin read from a stale replica.** Symptom: the gain bench printed M7's VSD - Vdsat as 0.138 V at ss_cold
+and 0.102 V at ss_hot. Cause: its replica of M7 was still the first size (96u/0.13u) after M7 became 260u/0.5u;
+the longer device has the larger Vdsat at the same VBP. Fix: the replica is M7's size; the margin is 0.093 V
+(ss_cold) and 0.064 V (ss_hot), still positive, least at ss_hot (gain bench).
+

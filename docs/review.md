@@ -14,7 +14,7 @@ last table.
 | R2 | gain budget short at ss_hot: M2 needs a cascode, M8 a long L, N 3 to 3.5 | conversion_gain (benches/gain.sp, every corner), which also prints rout_ohm, the output node's differential resistance per side | met: 5.43 / 5.80 / 4.51 / 5.08 dB (tt / ss_cold / ss_hot / ff_hot), worst ss_hot; rout 428 / 460 / 403 / 588 ohm per side, short of the 2 kohm budget (M8 at L = 0.5 um) |
 | R3 | a static hold cannot turn the quad on: held-phase decks force the running LO levels | benches/s11.sp and benches/noise.sp print the forced levels (hold_hi_v, hold_lo_v) and s11.sp the held-phase gain they give (hp_gain_a_db, hp_gain_b_db) | forced high/low 1.361/0.529 V at tt (1.328/0.548 ss_cold, 1.319/0.568 ss_hot, 1.315/0.438 ff_hot); held-phase current gain at 0.5 GHz 8.54 / 8.47 dB (phase A / B) at tt; S11 -10.9 dB at tt, -10.3 worst (ff_hot) |
 | R4 | VBQ = VDD overdrives the gates at ff_hot and overlaps the pairs; ss_cold starves them | project row gate_peak (benches/gate_peak.sp: peak, trough, crossing less VG, Ron of a switch replica; every corner); wake.sp prints the transient peak at wake | gate_peak met: 1.43 / 1.42 / 1.41 / 1.38 V; crossing less VG 0.29 / 0.17 / 0.27 / 0.26 V against the switch threshold (body effect at VG) of 0.43 / 0.51 / 0.45 / 0.34 V, so the pairs never overlap (0 %) and underlap 5.6 / 26 / 14 / 1.3 % of a 3.9 GHz period; Ron 84 / 246 / 146 / 71 ohm; peak at wake 1.47 / 1.44 / 1.44 / 1.41 V |
-| R5 | longer L for headroom breaks the capacitance budget; VG is 0.68 to 0.75 V at ss_cold | benches/gain.sp prints vg_v and m7_margin_v (M7's VSD - Vdsat, from a replica of M7 at the circuit's own VBP and VG), every corner | VG 0.671 / 0.735 / 0.692 / 0.606 V; M7 VSD - Vdsat 0.250 / 0.138 / 0.102 / 0.379 V: positive at every corner, least at ss_hot |
+| R5 | longer L for headroom breaks the capacitance budget; VG is 0.68 to 0.75 V at ss_cold | benches/gain.sp prints vg_v and m7_margin_v (M7's VSD - Vdsat, from a replica of M7 at the circuit's own VBP and VG), every corner | VG 0.671 / 0.735 / 0.692 / 0.606 V; M7 VSD - Vdsat 0.231 / 0.093 / 0.064 / 0.381 V: positive at every corner, least at ss_hot (64 mV) |
 | R6 | power-down: M7 and M8 each stand alone across a supply | powerdown_current (benches/ipd.sp at ff_hot) prints each block's share | met: 0.88 uA at ff_hot (limit 5): core 0.53, LO buffer 0.12, bias 0.18, control 0.04 uA; the filter takes 0.20 uA out of the IF pins (not added) |
 | R7 | GP/GN float during precharge: keepers GP-INP, GN-INN | benches/wake.sp prints v(GP) and VG when PRE falls (gp_at_pre_end_v, vg_at_pre_end_v), every corner | v(GP) when PRE falls 0.672 / 0.708 / 0.692 / 0.585 V, equal to VG within 2 mV at each corner: M2 conducts through the precharge (PRE falls 38 / 50 / 49 / 30 ns after EN) |
 | R8 | wake cannot be resolved with 100 ns FFT windows | benches/wake.sp with benches/post.py: 10 ns windows, final = mean of the last 100 ns of a 500 ns run; prints window_ns and drift_db | window 10 ns; final drift 0.0004 dB (tt), 0.0000 elsewhere; wake_time 20 / 40 / 30 / 20 ns |
