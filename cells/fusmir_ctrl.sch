@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Written by cells/gen/gen_ctrl.py. fusmir_ctrl: ENB = not EN (3 inverters, 2 pF), PRE = EN and not ENDLY (NOR2 + 2 inverters, 0.5 pF)} -400 -700 0 0 0.3 0.3 {}
+T {fusmir_ctrl: ENB = not EN (3 inverters, 2 pF), PRE = EN and not ENDLY (NOR2 + 2 inverters, 0.5 pF)} -400 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MPA: EN input inverter: ~1 fF load on the chip pin} 60 -70 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
