@@ -6,7 +6,7 @@ NETDIR := build/netlist
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/fusmir.toml
 
-.PHONY: all netlist schematics typ corners test tools layout extract model datasheet band clean
+.PHONY: all netlist unit typ crossings corners test tools layout extract model datasheet band clean
 
 all: typ
 
@@ -31,12 +31,6 @@ netlist: tools
 	  echo "netlist: $(NETDIR)/$$c.spice"; \
 	done
 
-# The LO buffer, bias and control schematics are written from the device lists (with reasons) in cells/gen/.
-schematics:
-	python3 cells/gen/gen_lobuf.py
-	python3 cells/gen/gen_bias.py
-	python3 cells/gen/gen_ctrl.py
-
 # The whole mixer, schematic, typical corner, 2.5 GHz RF, 2.4 GHz LO: gain (with VG and M7's margin) and current.
 typ: netlist
 	signoff sim $(CONFIG) gain --corner tt --schematic
@@ -46,8 +40,23 @@ typ: netlist
 corners: netlist
 	signoff run $(CONFIG)
 
-# The test command of README and CI: signoff over every row and corner, then the open items.
-test: netlist
+# Crossings, outside CI: each block's shortest bench (core: core_response; LO buffer: gate_peak; bias: gain, which
+# prints VG, M7's margin and the output resistance; control: wake) once at the locked corners crossed the other
+# way (signoff/crossings.toml). Figures in build/crossings/*/spec/values.csv.
+CROSS_BENCHES := core_response gate_peak gain wake
+crossings: netlist
+	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner ss_cold --at vdd=1.32 --out build/crossings/ss_cold_1v32
+	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner ff_hot --at vdd=1.08 --out build/crossings/ff_hot_1v08
+	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner ss_bcs --out build/crossings/ss_bcs
+	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner ff_wcs --out build/crossings/ff_wcs
+
+# Known-answer tests of the measurement code (benches/post.py), inputs in tests/cases/: seconds.
+unit:
+	python3 -m unittest discover -s tests -v
+
+# The test command of README and CI: the measurement code's tests, signoff over every row and corner, then the
+# open items.
+test: unit netlist
 	signoff lock
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@echo "== signoff/pending (open items) =="; cat signoff/pending

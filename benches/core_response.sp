@@ -1,5 +1,5 @@
-* fusmir core held-phase current gain (design review R1): the quad held in phase A at the running LO levels (as
-* in s11.sp), RF driven differentially from the 50 ohm sources, the IF pins held at AC ground by 1 nF to the
+* fusmir core held-phase current gain (design review R1): the quad held in phase A at the running LO levels read
+* over 80 to 100 ns (as in s11.sp), RF driven differentially from the 50 ohm sources, the IF pins held at AC ground by 1 nF to the
 * filter's common mode (so the output node's own pole, which only the IF sees in the mixer, is out of the way).
 * Current gain: IF current (difference) over RF input current, at 0.1, 0.5, 2.5 and 4 GHz; f1db_ghz where it
 * falls 1 dB below its 0.1 GHz value; loss4_db = gain at 0.5 GHz less gain at 4 GHz.
@@ -14,7 +14,7 @@ cshn shn cm 1n
 .options method=gear reltol=1e-4
 .save v(xdut.loa) v(xdut.lob) v(RFP) v(rfp_s) i(vshp) i(vshn)
 .control
-tran 2p 60n 40n 5p
+tran 2p 100n 80n 5p
 linearize v(xdut.loa) v(xdut.lob)
 let a = v(xdut.loa)
 let b = v(xdut.lob)

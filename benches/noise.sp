@@ -1,9 +1,11 @@
 * fusmir DSB noise figure at 2.5 GHz: an estimate from .noise with the quad held in phase A (design review R3:
 * the levels come from a transient in this deck, as in s11.sp). The held-phase circuit is linear; its noise
 * figure at 2.5 GHz against the 100 ohm differential source stands for the DSB figure of the mixer (both
-* sidebands fold to the IF alike), which the datasheet states. F = inoise^2 / (4 k T x 100 ohm), where inoise is
-* the output noise referred to the source vrfp (the two 50 ohm source resistors add equal noise by symmetry);
-* benches/post.py noise takes T from the corner (SIGNOFF_TEMP). Figure: nf_dsb_db.
+* sidebands fold to the IF alike), which the datasheet states. inoise is the output noise referred to the source
+* vrfp (the two 50 ohm source resistors add equal noise by symmetry), which holds the sources' own noise at the
+* corner's temperature Tc; benches/post.py noise takes Tc from SIGNOFF_TEMP and gives
+* F = 1 + (inoise^2 - 4 k Tc x 100 ohm) / (4 k x 290 K x 100 ohm) (design review F4). The LO levels are read over
+* 80 to 100 ns (F5). Figure: nf_dsb_db.
 .param flo=2.4e9 frf=2.5e9 vrf=0 frf2=1e9 vrf2=0 ten=-1 loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice
@@ -11,7 +13,7 @@
 .options method=gear reltol=1e-4
 .save v(xdut.loa) v(xdut.lob) v(IFP) v(IFN) inoise_spectrum onoise_spectrum
 .control
-tran 2p 60n 40n 5p
+tran 2p 100n 80n 5p
 linearize v(xdut.loa) v(xdut.lob)
 let a = v(xdut.loa)
 let b = v(xdut.lob)

@@ -3,7 +3,8 @@
 
 Each deck writes its waveforms with ngspice's wrdata (time, value pairs after linearize) into its run folder
 ($SIGNOFF_DIR); this script reads them and prints figures as 'name = number'. It exits non-zero when a file is
-missing or too short, so a failed simulation is never a figure.
+missing, garbled, too short for its window, or not on a uniform time grid, so a failed simulation is never a
+figure. tests/test_post.py holds its known-answer tests (`make unit`).
 
     python3 benches/post.py gain|band|iip3|wake|leak|noise
 """
@@ -13,26 +14,55 @@ import sys
 
 import numpy as np
 
-RS_DIFF = 100.0   # differential source resistance, ohm
-RL_DIFF = 100.0   # differential load resistance, ohm
+RS_DIFF = 100.0      # differential source resistance, ohm
+RL_DIFF = 100.0      # differential load resistance, ohm
+K_B = 1.380649e-23   # Boltzmann's constant, J/K
+T0 = 290.0           # the noise factor's reference temperature, K
+VRF_GAIN = 14.142e-3  # open-circuit RF amplitude per side of the gain decks: -30 dBm available
+VRF_IIP3 = 14.142e-3 * 10 ** (10 / 20)   # each tone of iip3.sp: -20 dBm available
+T_EN_WAKE = 50e-9    # EN rises here in wake.sp
+WAKE_WINDOW = 10e-9  # 1 IF, 24 LO and 25 RF periods (design review R8)
 
 
-def load(name, rows=100):
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+class PostError(Exception):
+    """A waveform that cannot give a figure."""
+
+
+def load(name, rows=100, folder=None):
+    """Time and value columns of a wrdata file in the run folder; PostError if it cannot be a figure's source."""
+    path = os.path.join(folder or os.environ.get("SIGNOFF_DIR", "."), name)
     if not os.path.exists(path):
-        sys.exit(f"post.py: {path} is missing: the simulation did not finish")
-    data = np.atleast_2d(np.loadtxt(path))
-    if data.shape[1] < 2 or data.shape[0] < rows:
-        sys.exit(f"post.py: {path} holds too few points")
+        raise PostError(f"{path} is missing: the simulation did not finish")
+    try:
+        data = np.atleast_2d(np.loadtxt(path))
+    except ValueError as exc:
+        raise PostError(f"{path} is garbled: {exc}") from None
+    if data.size == 0 or data.shape[1] < 2 or data.shape[0] < rows:
+        raise PostError(f"{path} holds too few points ({data.shape[0] if data.size else 0} rows, {rows} needed)")
+    if not np.all(np.isfinite(data[:, :2])):
+        raise PostError(f"{path} holds a value that is not a number")
     return data[:, 0], data[:, 1]
 
 
 def tone(t, v, f, t0, t1):
-    """Amplitude of the tone at f over [t0, t1) (a whole number of periods), by a single-bin DFT."""
+    """Amplitude of the tone at f over [t0, t1), by a single-bin DFT on a uniform grid.
+
+    The window must hold a whole number of periods of f and lie inside the data, so that every other tone of
+    the deck (whole periods too) falls on a zero of the DFT and no part of the window is missing.
+    """
+    periods = (t1 - t0) * f
+    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
+        raise PostError(f"window {t0:g}..{t1:g} s holds {periods:g} periods of {f:g} Hz, not a whole number")
     sel = (t >= t0 - 1e-15) & (t < t1 - 1e-15)
-    if sel.sum() < 50:
-        sys.exit(f"post.py: window {t0:g}..{t1:g} s holds too few points")
+    n = int(sel.sum())
+    if n < 50:
+        raise PostError(f"window {t0:g}..{t1:g} s holds too few points ({n})")
     ts, vs = t[sel], v[sel]
+    dt = np.diff(ts)
+    if dt.max() - dt.min() > 1e-3 * dt.mean():
+        raise PostError(f"window {t0:g}..{t1:g} s is not on a uniform time grid (linearize first)")
+    if ts[0] - t0 > 1.5 * dt.mean() or t1 - ts[-1] > 1.5 * dt.mean():
+        raise PostError(f"window {t0:g}..{t1:g} s is not covered by the data ({ts[0]:g}..{ts[-1]:g} s)")
     ph = np.exp(-2j * math.pi * f * ts)
     return 2.0 * abs(np.mean(vs * ph))
 
@@ -44,73 +74,96 @@ def pcg_db(a_if, vrf):
     return 10 * math.log10(p_if / p_av)
 
 
-def gain():
-    t, v = load("gain_if.txt")
+def spread(values):
+    """Band spread: largest less smallest, in whatever order the points come."""
+    return max(values) - min(values)
+
+
+def gain(folder=None):
+    t, v = load("gain_if.txt", folder=folder)
     a = tone(t, v, 100e6, 100e-9, 200e-9)
-    print(f"pcg_db = {pcg_db(a, 14.142e-3):.4f}")
+    return {"pcg_db": pcg_db(a, VRF_GAIN)}
 
 
-def band():
-    g = []
+def band(folder=None):
+    out = {}
     for f_rf, name in ((0.5e9, "g0g5_db"), (2.5e9, "g2g5_db"), (4.0e9, "g4g0_db")):
-        t, v = load(f"band_{int(f_rf / 1e8):02d}.txt")
-        a = tone(t, v, 100e6, 100e-9, 200e-9)
-        g.append(pcg_db(a, 14.142e-3))
-        print(f"{name} = {g[-1]:.4f}")
-    print(f"spread_db = {max(g) - min(g):.4f}")
+        t, v = load(f"band_{int(f_rf / 1e8):02d}.txt", folder=folder)
+        out[name] = pcg_db(tone(t, v, 100e6, 100e-9, 200e-9), VRF_GAIN)
+    out["spread_db"] = spread([out["g0g5_db"], out["g2g5_db"], out["g4g0_db"]])
+    return out
 
 
-def iip3():
-    vrf = 14.142e-3 * 10 ** (10 / 20)   # each tone -20 dBm available (iip3.sp)
-    t, v = load("iip3_if.txt")
+def iip3(folder=None):
+    """Two tones at 2.50 and 2.51 GHz, LO 2.4 GHz: IF tones at 100 and 110 MHz, IM3 at 90 and 120 MHz."""
+    t, v = load("iip3_if.txt", folder=folder)
     a1 = (tone(t, v, 100e6, 100e-9, 200e-9) + tone(t, v, 110e6, 100e-9, 200e-9)) / 2
     a3 = (tone(t, v, 90e6, 100e-9, 200e-9) + tone(t, v, 120e6, 100e-9, 200e-9)) / 2
-    p_in = 10 * math.log10((2 * vrf) ** 2 / (8 * RS_DIFF) / 1e-3)
-    d = 20 * math.log10(a1 / a3)
-    print(f"pin_dbm = {p_in:.3f}")
-    print(f"im3_dbc = {-d:.3f}")
-    print(f"iip3_dbm = {p_in + d / 2:.3f}")
+    p_in = 10 * math.log10((2 * VRF_IIP3) ** 2 / (8 * RS_DIFF) / 1e-3)
+    d = 20 * math.log10(a1 / max(a3, 1e-30))
+    return {"pin_dbm": p_in, "im3_dbc": -d, "iip3_dbm": p_in + d / 2}
 
 
-def wake():
-    t, v = load("wake_if.txt")
-    t_en = 50e-9                       # EN rises here (wake.sp)
+def wake_time(t, v, t_en=T_EN_WAKE, win=WAKE_WINDOW, vrf=VRF_GAIN):
+    """IF gain in windows of win from t_en; final = mean of the windows in the last 100 ns; the wake time is
+    from EN to the end of the last window more than 1 dB from final."""
     t_end = t[-1]
-    win = 10e-9                        # 1 IF, 24 LO and 25 RF periods (design review R8)
     starts = np.arange(t_en, t_end - win + 1e-12, win)
-    g = np.array([pcg_db(max(tone(t, v, 100e6, s, s + win), 1e-12), 14.142e-3) for s in starts])
+    if len(starts) < 11:
+        raise PostError(f"run too short for the wake windows ({t_end:g} s)")
+    g = np.array([pcg_db(max(tone(t, v, 100e6, s, s + win), 1e-12), vrf) for s in starts])
     last = starts >= t_end - 100e-9 - 1e-12
     final = float(np.mean(g[last]))
-    drift = float(g[last].max() - g[last].min())
     bad = np.nonzero(np.abs(g - final) > 1.0)[0]
-    # wake time: end of the last window that is not within 1 dB of the final gain, from EN
     t_wake = (starts[bad[-1]] + win - t_en) if len(bad) else 0.0
-    print(f"window_ns = {win * 1e9:.1f}")
-    print(f"final_db = {final:.4f}")
-    print(f"drift_db = {drift:.4f}")
-    print(f"t_wake_ns = {t_wake * 1e9:.1f}")
+    return {"window_ns": win * 1e9, "final_db": final, "drift_db": float(g[last].max() - g[last].min()),
+            "t_wake_ns": t_wake * 1e9}
 
 
-def leak():
-    t, v = load("leak_if.txt")
-    f_lo = 2.4e9
-    a = tone(t, v, f_lo, 100e-9, 150e-9)
+def wake(folder=None):
+    t, v = load("wake_if.txt", folder=folder)
+    return wake_time(t, v)
+
+
+def leak(folder=None):
+    """LO tone at the IF pins over the LO's available power (fundamental of the 0.8 V p-p open-circuit square
+    per side, 4/pi x 0.4 V, 100 ohm differential)."""
+    t, v = load("leak_if.txt", folder=folder)
+    a = tone(t, v, 2.4e9, 100e-9, 150e-9)
     p_if = a ** 2 / (2 * RL_DIFF)
-    # available LO power: fundamental of the 0.8 V p-p open-circuit square per side, 100 ohm differential
     a_lo = 2 * (4 / math.pi) * 0.4
     p_lo = a_lo ** 2 / (8 * RS_DIFF)
-    print(f"lo_if_db = {10 * math.log10(max(p_if, 1e-30) / p_lo):.3f}")
+    return {"lo_if_db": 10 * math.log10(max(p_if, 1e-30) / p_lo)}
 
 
-def noise():
-    f, v = load("noise_in.txt", rows=1)
-    t_k = 273.15 + float(os.environ.get("SIGNOFF_TEMP", "27"))
-    kt4r = 4 * 1.380649e-23 * t_k * RS_DIFF
-    print(f"noise_f_hz = {f[0]:.4g}")
-    print(f"nf_dsb_db = {10 * math.log10(v[0] ** 2 / kt4r):.3f}")
+def nf_db(inoise, temp_c):
+    """DSB noise figure from the input-referred noise density inoise (V/rtHz, across the 100 ohm source) at the
+    corner's temperature: F = 1 + (inoise^2 - 4 k Tc R) / (4 k T0 R), T0 = 290 K (design review F4)."""
+    tc = 273.15 + temp_c
+    added = inoise ** 2 - 4 * K_B * tc * RS_DIFF
+    return 10 * math.log10(1 + added / (4 * K_B * T0 * RS_DIFF))
+
+
+def noise(folder=None):
+    f, v = load("noise_in.txt", rows=1, folder=folder)
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise PostError("SIGNOFF_TEMP is not set: the source's own noise depends on the corner's temperature")
+    return {"noise_f_hz": f[0], "nf_dsb_db": nf_db(v[0], float(os.environ["SIGNOFF_TEMP"]))}
+
+
+FIGURES = {"gain": gain, "band": band, "iip3": iip3, "wake": wake, "leak": leak, "noise": noise}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in FIGURES:
+        sys.exit(__doc__)
+    try:
+        figures = FIGURES[argv[1]]()
+    except PostError as exc:
+        sys.exit(f"post.py {argv[1]}: {exc}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("gain", "band", "iip3", "wake", "leak", "noise"):
-        sys.exit(__doc__)
-    globals()[sys.argv[1]]()
+    main(sys.argv)

@@ -1,6 +1,7 @@
 * fusmir differential input return loss, 0.5 to 4.0 GHz, AC analysis with the quad held in each LO phase.
-* A 60 ns transient (LO 2.4 GHz running, no RF) measures the running high and low levels of LOA and LOB over its
-* last 20 ns (mean of the samples above, and below, the mean); the deck then forces xdut.loa/xdut.lob to them
+* A 100 ns transient (LO 2.4 GHz running, no RF) measures the running high and low levels of LOA and LOB over
+* 80 to 100 ns, where gate_peak.sp reads them (LOA recentres with a time constant near 12 ns: design review F5),
+* as the mean of the samples above, and below, the mean; the deck then forces xdut.loa/xdut.lob to them
 * (phase A: LOA high, LOB low; phase B: the other way) and runs the AC analysis (design review R3).
 * Figures: s11_max_db (worse phase), s11a_max_db, s11b_max_db, the forced levels, and the held-phase
 * current gain at 0.5 GHz into the IF load (hp_gain_db) that they give.
@@ -11,7 +12,7 @@
 .options method=gear reltol=1e-4
 .save v(xdut.loa) v(xdut.lob) v(RFP) v(RFN) v(rfp_s) v(rfn_s) i(vifp_meas) i(vifn_meas)
 .control
-tran 2p 60n 40n 5p
+tran 2p 100n 80n 5p
 linearize v(xdut.loa) v(xdut.lob)
 let a = v(xdut.loa)
 let b = v(xdut.lob)
