@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Written by cells/gen/gen_lobuf.py. fusmir_lobuf: LO buffer, per side CLI - INV1 (self-biased by RF) - INV2 - CLO - switch gates, RB to VBQ; PRE shorts RF and RB; ENB high: header MPH off, INV1 and INV2 outputs pulled to VSS (CLO at 0 V), only MPH leaks} -400 -700 0 0 0.3 0.3 {}
+T {fusmir_lobuf: LO buffer, per side CLI - INV1 (self-biased by RF) - INV2 - CLO - switch gates, RB to VBQ; PRE shorts RF and RB; ENB high: header MPH off, INV1 and INV2 outputs pulled to VSS (CLO at 0 V), only MPH leaks} -400 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CLIA model=cap_cmim w=2.2e-05 l=2.2e-05 m=1 spiceprefix=X}
 T {CLIA: 22x22 um, 0.73 pF: ~8x INV1 gate C, so 0.71 of the 0.8 V pk-pk reaches INV1; source sees ~80 fF (4 ps on 50 ohm)} 60 -70 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=LOP}
@@ -61,16 +61,16 @@ C {lab_pin.sym} 720 570 0 1 {name=l33 lab=ZA}
 C {lab_pin.sym} 680 600 0 0 {name=l34 lab=ENB}
 C {lab_pin.sym} 720 630 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 720 600 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=CLOA model=cap_cmim w=1.4e-05 l=1.4e-05 m=1 spiceprefix=X}
-T {CLOA: 14x14 um, 0.29 pF: with the switch gates (60 fF off, 146 fF on) gives 0.79 VDD pk-pk (A = 0.4 VDD); bottom plate on INV2 side} 1460 530 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=CLOA model=cap_cmim w=1.8e-05 l=1.8e-05 m=1 spiceprefix=X}
+T {CLOA: 18x18 um, 0.49 pF: against the switch gates (60 fF off, 146 fF on), RB, RS and the 40 fF route estimate gives about 0.8 VDD pk-pk (A = 0.4 VDD); 0.29 pF lost 40 % of the overdrive at ss_cold to that route (Ron 246 -> 398 ohm); at 0.49 pF 80 fF of route costs half as much; bottom plate on INV2 side} 1460 530 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1400 570 0 1 {name=l37 lab=LOA}
 C {lab_pin.sym} 1400 630 0 1 {name=l38 lab=ZA}
-C {sg13g2_pr/rppd.sym} 2100 600 0 0 {name=RBA w=5e-07 l=5.9e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RBA: 30 kohm: DC of LOA = VBQ; RB(CLO+Cg) ~12 ns = 5x the 0.4 GHz period (~10 % tilt): recentres the release step and halves the MT2P leak offset} 2160 530 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2100 600 0 0 {name=RBA w=5e-07 l=3.9e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RBA: 20 kohm: DC of LOA = VBQ; RB(CLO+Cg+route) ~12 ns = 5x the 0.4 GHz period (~10 % tilt): recentres the release step; low enough to keep the MT2P leak offset small} 2160 530 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2100 570 0 1 {name=l39 lab=LOA}
 C {lab_pin.sym} 2100 630 0 1 {name=l40 lab=VBQ}
 C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RSA w=5e-07 l=3e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RSA: 15 kohm in series with the RB short: keeps it linear over the LOA swing (a bare PMOS rectifies: -150 mV); (RS+Ron)(CLO+Cg) ~8 ns} 60 830 0 0 0.15 0.15 {}
+T {RSA: 15 kohm in series with the RB short: keeps it linear over the LOA swing (a bare PMOS rectifies: -150 mV); (RS+Ron)(CLO+Cg+route) ~12 ns, 3 of them in the 40 ns precharge} 60 830 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 870 0 1 {name=l41 lab=LOA}
 C {lab_pin.sym} 0 930 0 1 {name=l42 lab=QA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 900 0 0 {name=MT2PA l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -135,16 +135,16 @@ C {lab_pin.sym} 2120 1470 0 1 {name=l79 lab=ZB}
 C {lab_pin.sym} 2080 1500 0 0 {name=l80 lab=ENB}
 C {lab_pin.sym} 2120 1530 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 2120 1500 0 1 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CLOB model=cap_cmim w=1.4e-05 l=1.4e-05 m=1 spiceprefix=X}
-T {CLOB: 14x14 um, 0.29 pF: with the switch gates (60 fF off, 146 fF on) gives 0.79 VDD pk-pk (A = 0.4 VDD); bottom plate on INV2 side} 60 1730 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CLOB model=cap_cmim w=1.8e-05 l=1.8e-05 m=1 spiceprefix=X}
+T {CLOB: 18x18 um, 0.49 pF: against the switch gates (60 fF off, 146 fF on), RB, RS and the 40 fF route estimate gives about 0.8 VDD pk-pk (A = 0.4 VDD); 0.29 pF lost 40 % of the overdrive at ss_cold to that route (Ron 246 -> 398 ohm); at 0.49 pF 80 fF of route costs half as much; bottom plate on INV2 side} 60 1730 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 1770 0 1 {name=l83 lab=LOB}
 C {lab_pin.sym} 0 1830 0 1 {name=l84 lab=ZB}
-C {sg13g2_pr/rppd.sym} 700 1800 0 0 {name=RBB w=5e-07 l=5.9e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RBB: 30 kohm: DC of LOB = VBQ; RB(CLO+Cg) ~12 ns = 5x the 0.4 GHz period (~10 % tilt): recentres the release step and halves the MT2P leak offset} 760 1730 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 700 1800 0 0 {name=RBB w=5e-07 l=3.9e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RBB: 20 kohm: DC of LOB = VBQ; RB(CLO+Cg+route) ~12 ns = 5x the 0.4 GHz period (~10 % tilt): recentres the release step; low enough to keep the MT2P leak offset small} 760 1730 0 0 0.15 0.15 {}
 C {lab_pin.sym} 700 1770 0 1 {name=l85 lab=LOB}
 C {lab_pin.sym} 700 1830 0 1 {name=l86 lab=VBQ}
 C {sg13g2_pr/rppd.sym} 1400 1800 0 0 {name=RSB w=5e-07 l=3e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RSB: 15 kohm in series with the RB short: keeps it linear over the LOB swing (a bare PMOS rectifies: -150 mV); (RS+Ron)(CLO+Cg) ~8 ns} 1460 1730 0 0 0.15 0.15 {}
+T {RSB: 15 kohm in series with the RB short: keeps it linear over the LOB swing (a bare PMOS rectifies: -150 mV); (RS+Ron)(CLO+Cg+route) ~12 ns, 3 of them in the 40 ns precharge} 1460 1730 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1400 1770 0 1 {name=l87 lab=LOB}
 C {lab_pin.sym} 1400 1830 0 1 {name=l88 lab=QB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1800 0 0 {name=MT2PB l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -19,4 +19,32 @@ xlo VDD VSS LOP LON LOA LOB VBQ ENB PRE fusmir_lobuf
 xbias VDD VSS IREF ENB VBP VCAS VBQ ENDLY fusmir_bias
 * Control: EN buffer and precharge pulse.
 xctrl VDD VSS EN ENDLY ENB PRE fusmir_ctrl
+*
+* Estimated wire loads of the routes between blocks (design review F2), from the floorplan: the drawn core in
+* the middle, CRF (two 82 um plates a side) left of it, the LO buffer above it, bias and control at its right
+* edge, the IF pins below. Each is length x capacitance per length of that route to the substrate and its
+* neighbours. The core's own wires come from its extraction; these stay.
+* LOA/LOB: Metal3, 1 um wide, 160 um from the LO buffer's CLO to the quad's gate strap, between two shielding
+* Metal3 supply lines: 0.25 fF/um -> 40 fF each. The two run side by side at equal length, so LOA and LOB see
+* equal loads (the quad's crossing depends on it).
+CWLOA LOA VSS 40f
+CWLOB LOB VSS 40f
+* INP/INN: Metal4, 3 um wide (RF current, low series R), 100 um from CRF's top plate to M1's drain strap:
+* 0.30 fF/um -> 30 fF each.
+CWINP INP VSS 30f
+CWINN INN VSS 30f
+* IFP/IFN: Metal4, 3 um wide, 80 um from the output mirror's drains to the IF pins: 0.30 fF/um -> 24 fF each.
+CWIFP IFP VSS 24f
+CWIFN IFN VSS 24f
+* VBP: Metal2, 1 um, 120 um from the bias block to the gates of M7 and M8 (decoupled in the bias): 0.18 fF/um.
+CWVBP VBP VSS 22f
+* VCAS: Metal2, 1 um, 120 um to the cascodes' gate strap: 0.18 fF/um.
+CWVCAS VCAS VSS 22f
+* VBQ: Metal2, 0.5 um, 150 um from the bias block to the LO buffer's RB and precharge switches: 0.15 fF/um.
+CWVBQ VBQ VSS 23f
+* ENB: Metal2, 0.5 um, 300 um from the control to the core's pull-downs, the LO buffer and the bias: 0.15 fF/um.
+CWENB ENB VSS 45f
+* PRE and ENDLY: Metal2, 0.5 um, 150 um each between control, bias and LO buffer: 0.15 fF/um.
+CWPRE PRE VSS 23f
+CWENDLY ENDLY VSS 23f
 .ends fusmir

@@ -73,7 +73,7 @@ say so (they stand in signoff/pending).
 
 Tools: ngspice (45), xschem, python3 with numpy, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the
 project's sign-off tool, which runs every bench at every corner and judges the rows of the locked limits
-(signoff/fusmir.limits.toml, an exact copy of the lead's lock, included by signoff/fusmir.toml). Only a last line
+(signoff/fusmir.limits.toml, an exact copy of the specification's locked limits, included by signoff/fusmir.toml). Only a last line
 of SIGNOFF PASS from signoff is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Design notes (each failure met: symptom, cause, fix) are in docs/notes.md; the design review's findings with the

@@ -3,7 +3,7 @@
 Each design failure met while building fusmir: symptom, cause, fix. Newest last. "Run" names the bench and
 corner that showed it.
 
-## First cut (issue 2)
+## First cut
 
 **Empty core in the benches.** Symptom: every deck stopped with "singular matrix: check node xdut.inp"; the
 simulated fusmir_core had no devices. Cause: xschem did not find the child schematics (input, quad, output), exited

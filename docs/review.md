@@ -1,7 +1,7 @@
 # fusmir design review table
 
 Each finding of the design review (the fusmir design review, one round before any circuit: R1 to R9) and of the
-second review of the plan (cases 1 and 2, filed as an issue), the test or run that covers it, and its result.
+second review of the plan (cases 1 and 2), the test or run that covers it, and its result.
 Results are from the schematic run of `signoff run signoff/fusmir.toml` named in README ("Results"); a result
 without a run is marked "not run". The first-cut numbers at tt stand against the architecture's budgets in the
 last table.
