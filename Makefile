@@ -6,7 +6,7 @@ NETDIR := build/netlist
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/fusmir.toml
 
-.PHONY: all netlist schematics typ corners test tools layout extract model datasheet band clean
+.PHONY: all netlist schematics typ corners test tools layout layout-png extract model datasheet band clean
 
 all: typ
 
@@ -52,7 +52,22 @@ test: netlist
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@echo "== signoff/pending (open items) =="; cat signoff/pending
 
-layout extract model datasheet band:
+# The drawn core: Magic places the kit's generated devices and straps them (layout/core.tcl, one script); signoff
+# then runs DRC, LVS, extraction and the core's own row at every corner (signoff/core.toml).
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+build/layout/fusmir_core.gds: layout/core.tcl
+	@mkdir -p build/layout; rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/core.log 2>&1
+	@test -s $@ || { echo "error: magic wrote no $@, see build/layout/core.log"; exit 1; }
+
+layout: tools netlist build/layout/fusmir_core.gds
+	signoff run signoff/core.toml
+
+# docs/core.png: the drawn core in the kit's layer colours.
+layout-png: build/layout/fusmir_core.gds
+	klayout -zz -r layout/core_png.py
+
+extract model datasheet band:
 	@echo "make $@: not built yet; it stands in signoff/pending (fusmir-$@)"; exit 1
 
 clean:
