@@ -74,3 +74,41 @@ and 0.102 V at ss_hot. Cause: its replica of M7 was still the first size (96u/0.
 the longer device has the larger Vdsat at the same VBP. Fix: the replica is M7's size; the margin is 0.093 V
 (ss_cold) and 0.064 V (ss_hot), still positive, least at ss_hot (gain bench).
 
+
+## Layout of the core
+
+**Gate stubs 0.5 um off their straps.** Symptom: 84 Metal2 spacing errors (M2.b) where each gate stub met the
+strips, and the diodes' gate pads missed their straps (first Magic run, kit deck). Cause: the sizes were Tcl
+integers, so w/2 was 2 for w = 5. Fix: every size in layout/core.tcl is a real (5.0, 10.0, ...).
+
+**Dummy plates too close to a live gate strap.** Symptom: M1.e (0.22 um from a line wider than 0.3 um) between the
+M2C-row dummies over the M1 columns and the M1 units' top gate straps, 0.185 um away. Cause: the dummies were
+shorted by a Metal1 plate out to their ring, which made the ring's edge a wide line. Fix: a dummy's strips and gate
+straps are joined in Metal2 and one outer strip is tied to its ring in Metal1.
+
+**Power-down pull with a single gate contact.** Symptom: pSD.j (p+ within 0.3 um of an NFET gate) and Metal1
+spacing errors at MPD. Cause: with topc 0 the generator pulls the ring 0.19 um closer to the gate end and moves the
+device off the w/2 + 0.59 grid that the script assumes. Fix: MPD has contacts at both ends like every other unit;
+its drain leaves through via2, via3 and Metal4.
+
+**Metal3 endcaps at the ends of straps.** Symptom: M3.c1 at the outermost PMOS strips. Cause: Magic fills a via
+area with as many cuts as fit, so in a 1.44 um strap the cuts come 10 nm from its edges, and the strap ended at
+the last via. Fix: straps reach 0.1 um past their last via; the enclosure along the strap does the rest. The same
+at the guard ring's corners (M1.c1): its Metal1 is 0.3 um wide.
+
+**Wiring on INP and GP cost the held-phase response.** Symptom: the first drawn core lost 2.2 dB of held-phase
+current gain at 4 GHz against the schematic at tt (1.30 against 3.52 dB), 2.4 dB at ss_cold (core_alone bench);
+extraction gave 218 fF of wiring on INP and 84 fF on GP. Cause: INP/INN straps ran along both 100 um PMOS rows
+and out to trunks at the array's ends, and the GP/GN buses ran the full width 0.3 um apart; zeroing each net's
+wiring capacitance in turn (ss_cold) showed GP's worth 1.5 dB at 4 GHz and INP's 0.6 dB, as the mirror pole
+gm1 / (C1 + C2 (1 + gm1 Ron)) says. Fix: M7's strips sit in the middle of the PMOS rows, between the INP/INN trunks
+beside the outer M1 columns, and INP's straps reach only that far; buses 0.4 um wide, 1 um apart; strap orders
+give each P net the mirror of its N net's neighbours. INP 144 fF, GP 68 fF; 4 GHz gain 1.88 dB at tt (core_alone,
+extracted). Not fixed: most of what is left is the devices' own strip-to-strip and gate-strap capacitance.
+
+**LOB heavier than LOA.** Symptom: extraction gave LOB 2.5 fF more than LOA. Cause: the ENB bus ran 0.3 um from
+LOB. Fix: ENB 1.5 um away: LOA 14.0 fF, LOB 13.8 fF.
+
+**Keeper bodies on floating nodes.** Magic extracts each rppd body's own capacitance (about 14 fF to VSS) onto a
+node of its own, which signoff ties to ground through 1e15 ohm; INP and GP do not see it. Left as the tool gives
+it: the keepers are 50 kohm, so the body's capacitance would reach INP and GP only through their own resistance.

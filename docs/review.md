@@ -48,3 +48,15 @@ last table.
 The largest miss at tt is the core's held-phase response (5.7 dB from 0.5 to 4 GHz against 2.0), with its
 companions Ron (84 against 50 ohm) and the output resistance (428 against 2000 ohm); the noise figure follows
 from them.
+
+## Drawn core (signoff/core.toml, `make layout`)
+
+The core alone (benches/core_alone.sp): bias from bench devices, the quad held in phase A, RF differential from
+50 ohm, IF pins held at VDD/2. Current gain, IF differential over RF differential, of the extracted core.
+
+| item | run that covers it | result (extracted core; tt / ss_cold / ss_hot / ff_hot) |
+|---|---|---|
+| R1 on the drawn core: Ron and the layout's wiring only cost bandwidth | core_alone, every corner: gain at 0.1, 0.5, 2.5 and 4 GHz and the -1 dB frequency; the same deck on the schematic (`signoff sim ... --schematic`) for comparison | 0.5 GHz 9.27 / 8.37 / 8.66 / 9.24 dB; 2.5 GHz 5.08 / -0.17 / 2.79 / 5.86 dB; 4 GHz 1.88 / -4.32 / -0.98 / 3.01 dB (schematic 3.52 / -2.44 / 0.97 / 4.54); -1 dB at 0.97 / 0.47 / 0.72 / 1.14 GHz. The drawn core costs 1.5 to 1.9 dB at 4 GHz, mostly GP's capacitance (design notes, layout of the core) |
+| row core_gain_lf: the drawn mirror's ratio, at least 9.0 dB at 0.1 GHz | core_alone, every corner | met: 9.55 / 9.51 / 9.15 / 9.44 dB, least at ss_hot |
+| architecture, section 6: one common-centroid array with dummies; INP/INN, GP/GN and LOA/LOB symmetric | drc and lvs of signoff/core.toml; `signoff extract` for the wiring | drc: no violation; lvs: 20 devices and 11 ports match; wiring INP 143.6 / INN 143.3 fF, GP 68.0 / GN 68.5 fF, LOA 14.0 / LOB 13.8 fF |
+| a switch's gate on the wrong LO phase must not pass | [[fault]] layout_gate_swap (MSA1's gate on LOB) | caught by lvs |
