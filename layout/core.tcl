@@ -47,7 +47,7 @@ set cU  [gen sg13_lv_nmos w $WU l $L1 nf $NFU guard 1 conn_gates 1]
 set cS  [gen sg13_lv_nmos w [expr {$WSW/$NSH/$NFS}] l $LS nf $NFS guard 1 conn_gates 1]
 set cMD [gen sg13_lv_nmos w $WMD l $LS nf 1 guard 1 conn_gates 1]
 set cPD [gen sg13_lv_nmos w $WPD l $LPD nf 1 guard 1 conn_gates 1]
-set cP  [gen sg13_lv_pmos w $WP l $LP nf $NFP guard 1 conn_gates 1 viasrc 90 viadrn 90]   ;# M2.b with full vias
+set cP  [gen sg13_lv_pmos w $WP l $LP nf $NFP guard 1 conn_gates 1 viasrc 90 viadrn 90]   ;# full-length vias: strips 0.1 um off the gate straps (M2.b)
 set cR  [gen rppd w $RW l $RL bar 0]
 set hU [halfh $WU]; set wU [expr {2*[halfw $NFU $L1]}]; set hP [halfh $WP]; set hS [halfh $WMD]
 set hPD [halfh $WPD]; set hR [expr {$RW/2.0 + 0.56}]; set xP [halfw $NFP $LP]
