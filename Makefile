@@ -5,6 +5,7 @@ CELLS := fusmir_core fusmir_lobuf fusmir_bias fusmir_ctrl
 NETDIR := build/netlist
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/fusmir.toml
+MERGED := build/extracted/fusmir_core.merged.spice
 
 .PHONY: all netlist unit typ crossings corners test tools layout layout-png extract model datasheet band clean
 
@@ -13,7 +14,7 @@ all: typ
 tools:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set (the IHP SG13G2 kit is needed)"; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "error: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
-	@for t in xschem ngspice signoff python3; do command -v $$t >/dev/null || { echo "error: $$t is not on PATH"; exit 1; }; done
+	@for t in xschem ngspice magic netgen klayout signoff python3; do command -v $$t >/dev/null || { echo "error: $$t is not on PATH"; exit 1; }; done
 	@python3 -c 'import numpy' || { echo "error: python3 has no numpy (benches/post.py needs it)"; exit 1; }
 
 # xschem writes each leaf as a .subckt with its children; a stale or partial netlist is never kept.
@@ -56,8 +57,9 @@ unit:
 
 # The test command of README and CI: the measurement code's tests, signoff over every row and corner, then the
 # open items.
-test: unit netlist
+test: unit netlist build/layout/fusmir_core.gds $(MERGED)
 	signoff lock
+	set -o pipefail; signoff run signoff/core.toml 2>&1 | tee build/signoff-core.log
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@echo "== signoff/pending (open items) =="; cat signoff/pending
 
@@ -76,7 +78,20 @@ layout: tools netlist build/layout/fusmir_core.gds
 layout-png: build/layout/fusmir_core.gds
 	klayout -zz -r layout/core_png.py
 
-extract model datasheet band:
+# The extracted core back into the benches: signoff's extraction (capacitance only) of the drawn core, then the
+# three rows that the specification judges extracted (conversion_gain, return_loss, wake_time) at the typical
+# corner; signoff/fusmir.toml gives fusmir_core its layout, so `make test` runs every bench on it at every corner.
+# The benches simulate signoff's extraction with parallel fingers merged (layout/merge_fingers.py; the
+# per-finger netlist is five times slower), named as fusmir_core's `extracted` netlist in signoff/fusmir.toml.
+$(MERGED): build/layout/fusmir_core.gds layout/merge_fingers.py cells/fusmir_core.sch cells/fusmir_input.sch cells/fusmir_quad.sch cells/fusmir_output.sch
+	$(MAKE) netlist
+	signoff extract signoff/core.toml fusmir_core
+	python3 layout/merge_fingers.py build/extracted/fusmir_core.spice $@
+
+extract: tools netlist $(MERGED)
+	signoff sim $(CONFIG) gain s11 wake --corner tt --out build/signoff/extract
+
+model datasheet band:
 	@echo "make $@: not built yet; it stands in signoff/pending (fusmir-$@)"; exit 1
 
 clean:

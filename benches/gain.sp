@@ -3,7 +3,10 @@
 * computed by benches/post.py from gain_if.txt), vg_v and m7_margin_v (design review R5: M7's VSD - Vdsat,
 * from a replica of M7 at the same VBP and VSD), rout_ohm (R2: output node resistance per side at 100 MHz, differential),
 * if_dc_ma (second review, case 2: the larger DC through either IF pin between the mixer and the filter's common
-* mode, either way, over the gain window; the loads are meant to supply M2's DC, the filter only the imbalance).
+* mode, either way, over the gain window; the loads are meant to supply M2's DC, the filter only the imbalance),
+* underlap_pct (design review F7: the share of the 2.4 GHz LO period, over the gain window, in which LOA and LOB
+* both stand below VG + Vth of a switch, so that neither pair conducts and M2's gates hold their charge: the
+* mixer then partly samples; gate_peak.sp gives the same at 3.9 GHz).
 .param flo=2.4e9 frf=2.5e9 vrf=14.142e-3 frf2=1e9 vrf2=0 ten=-1 loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice
@@ -12,11 +15,16 @@ e7g g7 0 xdut.vbp 0 1
 e7d d7 0 xdut.inp 0 1
 e7s s7 0 VDD 0 1
 xm7rep d7 g7 s7 s7 sg13_lv_pmos w=260u l=0.5u ng=26
+* Quad switch replica (not part of the IP; the quad's size): its threshold with the source at VG, gate at 1 V.
+vrg rg 0 dc 1
+ers rs 0 xdut.inp 0 1
+xswrep rs rg rs 0 sg13_lv_nmos w=30u l=0.2u ng=6
 * Output resistance probe, differential (the IF signal is): 1 A AC into IFP and out of IFN in the ac analysis only.
 iprobe 0 IFP dc 0 ac 0
 iprobn IFN 0 dc 0 ac 0
 .options method=gear reltol=1e-4
-.save v(IFP) v(IFN) v(xdut.inp) v(VDD) @n.xm7rep.nsg13_lv_pmos[vdss] i(vifp_meas) i(vifn_meas)
+.save v(IFP) v(IFN) v(xdut.inp) v(VDD) @n.xm7rep.nsg13_lv_pmos[vdss] @n.xswrep.nsg13_lv_nmos[vth] i(vifp_meas) i(vifn_meas)
++ v(xdut.loa) v(xdut.lob)
 .control
 op
 let vg_v = v(xdut.inp)
@@ -24,6 +32,8 @@ let vsd = v(VDD) - v(xdut.inp)
 let m7_margin_v = vsd - @n.xm7rep.nsg13_lv_pmos[vdss]
 echo "vg_v = $&vg_v"
 echo "m7_margin_v = $&m7_margin_v"
+let vth_sw = @n.xswrep.nsg13_lv_nmos[vth]
+set vthsw = $&vth_sw
 alter iprobe acmag=1
 alter iprobn acmag=1
 ac lin 1 100e6 100e6
@@ -37,7 +47,13 @@ meas tran idcp avg i(vifp_meas) from=100n to=200n
 meas tran idcn avg i(vifn_meas) from=100n to=200n
 let if_dc_ma = max(abs(idcp), abs(idcn))*1e3
 echo "if_dc_ma = $&if_dc_ma"
-linearize v(IFP) v(IFN)
+linearize v(IFP) v(IFN) v(xdut.loa) v(xdut.lob) v(xdut.inp)
+let tt = time
+let win = (tt ge 100e-9)
+let von = v(xdut.inp) + $vthsw
+let none = (v(xdut.loa) lt von) * (v(xdut.lob) lt von)
+let underlap_pct = 100*mean(none*win)/mean(win)
+echo "underlap_pct = $&underlap_pct"
 let vif = v(IFP) - v(IFN)
 wrdata gain_if.txt vif
 .endc
