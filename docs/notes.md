@@ -112,3 +112,42 @@ LOB. Fix: ENB 1.5 um away: LOA 14.0 fF, LOB 13.8 fF.
 **Keeper bodies on floating nodes.** Magic extracts each rppd body's own capacitance (about 14 fF to VSS) onto a
 node of its own, which signoff ties to ground through 1e15 ohm; INP and GP do not see it. Left as the tool gives
 it: the keepers are 50 kohm, so the body's capacitance would reach INP and GP only through their own resistance.
+
+## Corners, mismatch and the extracted core
+
+**LO swing lost to the route.** Symptom: with the estimated 40 fF of route on each of LOA and LOB (top netlist),
+the switch Ron at ss_cold rose from 246 to 398 ohm and the underlap from 26 to 36 % of a 3.9 GHz period
+(gate_peak bench, ss_cold, first-cut bias; 80 fF: 677 ohm, 46 %). Cause: the gate swing is the divider of CLO
+(0.29 pF) against the switch gates, the buffer's resistors and now the route; 40 fF took 10 % of it, and the
+overdrive at ss_cold is only about 0.1 V. Fix: CLO 0.49 pF (18 um square) and RB 20 kohm (which keeps RB's
+recentring time near 12 ns with the larger CLO). Same bench and corner, 0 / 40 / 80 fF of route: Ron 177 / 235 /
+316 ohm, underlap 24 / 32 / 40 %, peak 1.454 / 1.421 / 1.393 V (0.29 pF: 246 / 398 / 677 ohm). The run with the
+final bias, with the gain, is in the design-review table (F2).
+
+**Extracted core five times slower.** Symptom: a gain run at tt took 24 minutes on the extracted core against 4.5
+on the schematic. Cause: signoff's extraction gives every finger a device of its own: 474 devices where the
+schematic has 30 of several fingers. Fix: layout/merge_fingers.py writes each group of equal fingers (same model,
+size, gate, bulk and diffusion nets) as one finger with m = their number and the mean junction geometry, drops the
+dummies and keeps every capacitor; signoff/fusmir.toml names it as fusmir_core's extracted netlist. Merged into one
+device of ng fingers instead, the output resistance read 458 ohm against the per-finger 430 (PSP splits a given
+junction perimeter by finger count); with m the operating point and the 430 ohm are the per-finger netlist's to
+the digit (gain bench's first analyses, tt).
+
+**LO-to-IF leakage: the input pair's offset, commutated.** Symptom: -28.9 dB worst of 20 samples (sample 18),
+median about -38.5 dB, against the stretch -40 dB (leak bench, tt, 20 samples, before the IF capacitor). Cause: a
+DC offset between INP and INN (M1's threshold and length mismatch, and M7's current) is chopped by the quad into a
+square wave at the LO frequency on GP/GN, which M2 turns into IF current. A 1 mV offset in series with one
+device's gate, on the nominal deck, gives: M1 -47.5 dB, M7 -50.4 dB, one switch -77.4 dB, M2, M8 and M2C none;
+M1's length one pair-sigma long (the kit draws 2 nm a device, not scaled by area: 2.2 % at L = 0.13 um) -39.0 dB.
+M1's pair sigma (2.2 mV threshold and that length) is about -36.8 dB. Matching M1 or M7 in a rerun of samples 9
+and 18 gave -48 to -53 dB, every other pair -29 to -33 dB (but switching one device's mismatch off moves every
+later device's draw in ngspice, so those reruns are not the same samples; the offset runs are the clean
+comparison). Fix: CIF, 3.1 pF across the IF pins (two antiparallel MIMs), a pole at 0.57 GHz with the 45 ohm per
+side: 12.8 dB less at 2.4 GHz for 0.13 dB of gain at 100 MHz. A wider M1 would lower the offset but add to C1.
+
+**Differential IF DC under mismatch.** Symptom: the project row if_dc_diff (at most 0.2 mA) read up to 0.52 mA in
+20 samples (leak bench, tt; samples 9 and 16). Cause: M2's pair: 1 mV of threshold gives 0.055 mA, and its length
+one pair-sigma long 0.154 mA (the kit's 2 nm a device at L = 0.13 um); M8 gives 0.041 mA a mV (its pair sigma is
+0.15 mV), M2C 0.005 mA; the quad commutates M1's and M7's share away (offset runs as above). About 0.17 mA one
+sigma. Not fixed: a longer M2 lowers the length share only as 1/L and adds to C2, which the held-phase response
+already misses; the row stays on the open list with its figure.
