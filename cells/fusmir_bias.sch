@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Written by cells/gen/gen_bias.py. fusmir_bias: IREF mirror (gated), VBP cascoded diode with one-shot boost, VCAS M2C replica, VBQ = min(VDD, VR = K - 0.4 VDD), wake one-shot ENDLY; ENB high: all off, VBP=VDD, VCAS=VBQ=0} -400 -700 0 0 0.3 0.3 {}
+T {fusmir_bias: IREF mirror (gated), VBP cascoded diode with one-shot boost, VCAS M2C replica, VBQ = min(about VDD, K - 0.40 VDD) with K = RA x IREF/2, wake one-shot ENDLY; ENB high: all off, VBP=VDD, VCAS=VBQ=0} -400 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MPE: ENI inverter; small, drives TG and pull-up gates} 60 -70 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
@@ -53,30 +53,6 @@ C {lab_pin.sym} 2120 270 0 1 {name=l29 lab=BOOSTB}
 C {lab_pin.sym} 2080 300 0 0 {name=l30 lab=BOOST}
 C {lab_pin.sym} 2120 330 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 2120 300 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPD3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPD3: BD = BOOST delayed ~0.5 ns: the VBQ clamp boost leg switches off after the VBQ boost current} 60 530 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 570 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} -20 600 0 0 {name=l34 lab=BOOSTB}
-C {lab_pin.sym} 20 630 0 1 {name=l35 lab=BD}
-C {lab_pin.sym} 20 600 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=MND3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MND3: BD inverter pull-down (long L: delay)} 760 530 0 0 0.15 0.15 {}
-C {lab_pin.sym} 720 570 0 1 {name=l37 lab=BD}
-C {lab_pin.sym} 680 600 0 0 {name=l38 lab=BOOSTB}
-C {lab_pin.sym} 720 630 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 720 600 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MPD4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPD4: BDB = not BD} 1460 530 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1420 570 0 1 {name=l41 lab=VDD}
-C {lab_pin.sym} 1380 600 0 0 {name=l42 lab=BD}
-C {lab_pin.sym} 1420 630 0 1 {name=l43 lab=BDB}
-C {lab_pin.sym} 1420 600 0 1 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MND4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MND4: BDB inverter pull-down} 2160 530 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2120 570 0 1 {name=l45 lab=BDB}
-C {lab_pin.sym} 2080 600 0 0 {name=l46 lab=BD}
-C {lab_pin.sym} 2120 630 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 2120 600 0 1 {name=l48 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RD w=0.5e-6 l=111e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {RD: one-shot R ~58 kohm: RC ~58 ns, inverter trips at ~0.69 RC = 40 ns} 60 830 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 870 0 1 {name=l49 lab=ENI}
@@ -277,196 +253,125 @@ C {sg13g2_pr/cap_cmim.sym} 1400 3300 0 0 {name=CVC model=cap_cmim w=25.8e-6 l=25
 T {CVC: VCAS decoupling ~1 pF; settles in ~25 ns at 100 uA} 1460 3230 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1400 3270 0 1 {name=l177 lab=VCAS}
 C {lab_pin.sym} 1400 3330 0 1 {name=l178 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3300 0 0 {name=MPQ l=0.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPQ: 60 uA into VBQ: charges CQ + LO gate nodes ~2.7 pF by 1 V in ~45 ns} 2160 3230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2120 3270 0 1 {name=l179 lab=VDD}
-C {lab_pin.sym} 2080 3300 0 0 {name=l180 lab=PG}
-C {lab_pin.sym} 2120 3330 0 1 {name=l181 lab=VBQ}
-C {lab_pin.sym} 2120 3300 0 1 {name=l182 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MCL l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MCL: clamp: takes the VBQ current (60 uA) when VBQ > VR + dV; dV = its VSG at 4x the density of MG (~+90 mV)} 60 3530 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 3570 0 1 {name=l183 lab=VBQ}
-C {lab_pin.sym} -20 3600 0 0 {name=l184 lab=G}
-C {lab_pin.sym} 20 3630 0 1 {name=l185 lab=VSS}
-C {lab_pin.sym} 20 3600 0 1 {name=l186 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 3600 0 0 {name=MG l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MG: level shift, as MCL at 1/4 the current: G = VR - VSG; VBQ stays above VR at 1.08 V where VR is pinned below VDD} 760 3530 0 0 0.15 0.15 {}
-C {lab_pin.sym} 720 3570 0 1 {name=l187 lab=VR}
-C {lab_pin.sym} 680 3600 0 0 {name=l188 lab=G}
-C {lab_pin.sym} 720 3630 0 1 {name=l189 lab=G}
-C {lab_pin.sym} 720 3600 0 1 {name=l190 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3600 0 0 {name=MNG l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNG: MG current 15 uA (IREF mirror, 12.5 uA/um as MN0)} 1460 3530 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1420 3570 0 1 {name=l191 lab=G}
-C {lab_pin.sym} 1380 3600 0 0 {name=l192 lab=NG}
-C {lab_pin.sym} 1420 3630 0 1 {name=l193 lab=VSS}
-C {lab_pin.sym} 1420 3600 0 1 {name=l194 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3600 0 0 {name=MNR2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNR2: 50 uA for the VR source (as MN0: 2 x 25 uA fingers)} 2160 3530 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2120 3570 0 1 {name=l195 lab=NR2}
-C {lab_pin.sym} 2080 3600 0 0 {name=l196 lab=NG}
-C {lab_pin.sym} 2120 3630 0 1 {name=l197 lab=VSS}
-C {lab_pin.sym} 2120 3600 0 1 {name=l198 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=MNCAS l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNCAS: cascode: holds MNR2 VDS at MN0 VDS (VCB - VGS = Y): the VR source no longer follows VDD (was +19 % over 0.32 V, DIBL)} 60 3830 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 3870 0 1 {name=l199 lab=PG2}
-C {lab_pin.sym} -20 3900 0 0 {name=l200 lab=VCB}
-C {lab_pin.sym} 20 3930 0 1 {name=l201 lab=NR2}
-C {lab_pin.sym} 20 3900 0 1 {name=l202 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 3900 0 0 {name=MPCQ l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPCQ: 10 uA into the cascode bias stack} 760 3830 0 0 0.15 0.15 {}
-C {lab_pin.sym} 720 3870 0 1 {name=l203 lab=VDD}
-C {lab_pin.sym} 680 3900 0 0 {name=l204 lab=PG}
-C {lab_pin.sym} 720 3930 0 1 {name=l205 lab=VCB}
-C {lab_pin.sym} 720 3900 0 1 {name=l206 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3900 0 0 {name=MNC1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNC1: cascode bias diode at MNCAS density (2.5 uA/um, L=1u: low VGS for headroom at ss_cold)} 1460 3830 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1420 3870 0 1 {name=l207 lab=VCB}
-C {lab_pin.sym} 1380 3900 0 0 {name=l208 lab=VCB}
-C {lab_pin.sym} 1420 3930 0 1 {name=l209 lab=Y}
-C {lab_pin.sym} 1420 3900 0 1 {name=l210 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3900 0 0 {name=MNC2 l=0.5u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNC2: diode at MN0 density: Y = MN0 VDS} 2160 3830 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2120 3870 0 1 {name=l211 lab=Y}
-C {lab_pin.sym} 2080 3900 0 0 {name=l212 lab=Y}
-C {lab_pin.sym} 2120 3930 0 1 {name=l213 lab=VSS}
-C {lab_pin.sym} 2120 3900 0 1 {name=l214 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MNCBD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNCBD: power-down: cascode gate driven low} 60 4130 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 4170 0 1 {name=l215 lab=VCB}
-C {lab_pin.sym} -20 4200 0 0 {name=l216 lab=ENB}
-C {lab_pin.sym} 20 4230 0 1 {name=l217 lab=VSS}
-C {lab_pin.sym} 20 4200 0 1 {name=l218 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 4200 0 0 {name=MPM2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPM2: PMOS diode of the VR source, 50 uA (as MPM)} 760 4130 0 0 0.15 0.15 {}
-C {lab_pin.sym} 720 4170 0 1 {name=l219 lab=VDD}
-C {lab_pin.sym} 680 4200 0 0 {name=l220 lab=PG2}
-C {lab_pin.sym} 720 4230 0 1 {name=l221 lab=PG2}
-C {lab_pin.sym} 720 4200 0 1 {name=l222 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4200 0 0 {name=MPUG2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPUG2: power-down: PG2 to VDD} 1460 4130 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1420 4170 0 1 {name=l223 lab=VDD}
-C {lab_pin.sym} 1380 4200 0 0 {name=l224 lab=ENI}
-C {lab_pin.sym} 1420 4230 0 1 {name=l225 lab=PG2}
-C {lab_pin.sym} 1420 4200 0 1 {name=l226 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 4200 0 0 {name=MPR l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPR: 50 uA into VR (= MPM2): RC + MG 15 uA + the VDD leg} 2160 4130 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2120 4170 0 1 {name=l227 lab=VDD}
-C {lab_pin.sym} 2080 4200 0 0 {name=l228 lab=PG2}
-C {lab_pin.sym} 2120 4230 0 1 {name=l229 lab=RC1}
-C {lab_pin.sym} 2120 4200 0 1 {name=l230 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4500 0 0 {name=MPRC l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPRC: cascode of MPR: its ro alone made VR rise 0.5 V/V with VDD} 60 4430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 4470 0 1 {name=l231 lab=RC1}
-C {lab_pin.sym} -20 4500 0 0 {name=l232 lab=PC}
-C {lab_pin.sym} 20 4530 0 1 {name=l233 lab=VR}
-C {lab_pin.sym} 20 4500 0 1 {name=l234 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 4500 0 0 {name=MPLV l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPLV: low-voltage cascode bias: 25 uA at 10x MPR density: MPR VSD ~0.1 V} 760 4430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 720 4470 0 1 {name=l235 lab=VDD}
-C {lab_pin.sym} 680 4500 0 0 {name=l236 lab=PC}
-C {lab_pin.sym} 720 4530 0 1 {name=l237 lab=PC}
-C {lab_pin.sym} 720 4500 0 1 {name=l238 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4500 0 0 {name=MNLV l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNLV: 25 uA for the cascode bias (IREF mirror)} 1460 4430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1420 4470 0 1 {name=l239 lab=PC}
-C {lab_pin.sym} 1380 4500 0 0 {name=l240 lab=NG}
-C {lab_pin.sym} 1420 4530 0 1 {name=l241 lab=VSS}
-C {lab_pin.sym} 1420 4500 0 1 {name=l242 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 4500 0 0 {name=MPUC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPUC: power-down: cascode gate to VDD} 2160 4430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2120 4470 0 1 {name=l243 lab=VDD}
-C {lab_pin.sym} 2080 4500 0 0 {name=l244 lab=ENI}
-C {lab_pin.sym} 2120 4530 0 1 {name=l245 lab=PC}
-C {lab_pin.sym} 2120 4500 0 1 {name=l246 lab=VDD}
-C {sg13g2_pr/rppd.sym} 0 4800 0 0 {name=RC w=0.5e-6 l=69e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RC: clamp RC 36 kohm: peak K = VBQ + 0.4 VDD 1.43 V at tt, 1.59 V at ss/85 C/1.32 V (R +11 % and VGS rise together at ss): K set by that corner} 60 4730 0 0 0.15 0.15 {}
-C {lab_pin.sym} 0 4770 0 1 {name=l247 lab=VR}
-C {lab_pin.sym} 0 4830 0 1 {name=l248 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 4800 0 0 {name=MSX l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MSX: VDD leg switch: off in power-down (blocks ~9 uA); ~2 mV drop} 760 4730 0 0 0.15 0.15 {}
-C {lab_pin.sym} 720 4770 0 1 {name=l249 lab=VDD}
-C {lab_pin.sym} 680 4800 0 0 {name=l250 lab=ENB}
-C {lab_pin.sym} 720 4830 0 1 {name=l251 lab=XT}
-C {lab_pin.sym} 720 4800 0 1 {name=l252 lab=VDD}
-C {sg13g2_pr/rppd.sym} 1400 4800 0 0 {name=RX w=0.5e-6 l=172.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RX: VDD leg: (VDD - VX)/RX ~9 uA; RX = RC/0.4 (same width): VR falls 0.4 V per V of VDD} 1460 4730 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1400 4770 0 1 {name=l253 lab=XT}
-C {lab_pin.sym} 1400 4830 0 1 {name=l254 lab=VX}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4800 0 0 {name=MNX l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNX: VDD-leg diode (VX ~0.4 V); L=2u: low DIBL so MNXS copies it at VDS ~1 V} 2160 4730 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2120 4770 0 1 {name=l255 lab=VX}
-C {lab_pin.sym} 2080 4800 0 0 {name=l256 lab=VX}
-C {lab_pin.sym} 2120 4830 0 1 {name=l257 lab=VSS}
-C {lab_pin.sym} 2120 4800 0 1 {name=l258 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 5100 0 0 {name=MNXS l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNXS: mirrors the VDD-leg current out of VR (1:1; L=2u keeps the copy within ~3 % at VDS ~1 V)} 60 5030 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 5070 0 1 {name=l259 lab=VR}
-C {lab_pin.sym} -20 5100 0 0 {name=l260 lab=VX}
-C {lab_pin.sym} 20 5130 0 1 {name=l261 lab=VSS}
-C {lab_pin.sym} 20 5100 0 1 {name=l262 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 5100 0 0 {name=MNXD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNXD: power-down: VX driven low} 760 5030 0 0 0.15 0.15 {}
-C {lab_pin.sym} 720 5070 0 1 {name=l263 lab=VX}
-C {lab_pin.sym} 680 5100 0 0 {name=l264 lab=ENB}
-C {lab_pin.sym} 720 5130 0 1 {name=l265 lab=VSS}
-C {lab_pin.sym} 720 5100 0 1 {name=l266 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 5100 0 0 {name=MNQ l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNQ: power-down: VBQ to VSS} 1460 5030 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1420 5070 0 1 {name=l267 lab=VBQ}
-C {lab_pin.sym} 1380 5100 0 0 {name=l268 lab=ENB}
-C {lab_pin.sym} 1420 5130 0 1 {name=l269 lab=VSS}
-C {lab_pin.sym} 1420 5100 0 1 {name=l270 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 5100 0 0 {name=MNGG l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNGG: power-down: clamp gate driven} 2160 5030 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2120 5070 0 1 {name=l271 lab=G}
-C {lab_pin.sym} 2080 5100 0 0 {name=l272 lab=ENB}
-C {lab_pin.sym} 2120 5130 0 1 {name=l273 lab=VSS}
-C {lab_pin.sym} 2120 5100 0 1 {name=l274 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5400 0 0 {name=MPQB l=0.5u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPQB: VBQ boost 120 uA during the one-shot: VBQ + LO nodes to 1 V in ~15 ns} 60 5330 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 5370 0 1 {name=l275 lab=VDD}
-C {lab_pin.sym} -20 5400 0 0 {name=l276 lab=PGB}
-C {lab_pin.sym} 20 5430 0 1 {name=l277 lab=VBQ}
-C {lab_pin.sym} 20 5400 0 1 {name=l278 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 5400 0 0 {name=MTNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MTNP: TG NMOS: boost source gate PGB = PG during the one-shot} 760 5330 0 0 0.15 0.15 {}
-C {lab_pin.sym} 720 5370 0 1 {name=l279 lab=PGB}
-C {lab_pin.sym} 680 5400 0 0 {name=l280 lab=BOOST}
-C {lab_pin.sym} 720 5430 0 1 {name=l281 lab=PG}
-C {lab_pin.sym} 720 5400 0 1 {name=l282 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5400 0 0 {name=MTPP l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MTPP: TG PMOS} 1460 5330 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1420 5370 0 1 {name=l283 lab=PG}
-C {lab_pin.sym} 1380 5400 0 0 {name=l284 lab=BOOSTB}
-C {lab_pin.sym} 1420 5430 0 1 {name=l285 lab=PGB}
-C {lab_pin.sym} 1420 5400 0 1 {name=l286 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 5400 0 0 {name=MPGU l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPGU: boost source off after the one-shot and in power-down} 2160 5330 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2120 5370 0 1 {name=l287 lab=VDD}
-C {lab_pin.sym} 2080 5400 0 0 {name=l288 lab=BOOST}
-C {lab_pin.sym} 2120 5430 0 1 {name=l289 lab=PGB}
-C {lab_pin.sym} 2120 5400 0 1 {name=l290 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5700 0 0 {name=MCLB l=0.5u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MCLB: clamp boost leg 2x MCL: MCL+MCLB at 180 uA keep MG density, so the clamp level holds while boosted} 60 5630 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 5670 0 1 {name=l291 lab=VBQ}
-C {lab_pin.sym} -20 5700 0 0 {name=l292 lab=G}
-C {lab_pin.sym} 20 5730 0 1 {name=l293 lab=CB}
-C {lab_pin.sym} 20 5700 0 1 {name=l294 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 5700 0 0 {name=MSCB l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MSCB: clamp boost switch (MCLB floats off after the one-shot)} 760 5630 0 0 0.15 0.15 {}
-C {lab_pin.sym} 720 5670 0 1 {name=l295 lab=VSS}
-C {lab_pin.sym} 680 5700 0 0 {name=l296 lab=BD}
-C {lab_pin.sym} 720 5730 0 1 {name=l297 lab=CB}
-C {lab_pin.sym} 720 5700 0 1 {name=l298 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1400 5700 0 0 {name=CK model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
-T {CK: ~14 fF from the falling BD cancels the kick MCLB puts on G as it switches off} 1460 5630 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1400 5670 0 1 {name=l299 lab=G}
-C {lab_pin.sym} 1400 5730 0 1 {name=l300 lab=BD}
-C {sg13g2_pr/cap_cmim.sym} 2100 5700 0 0 {name=CQ model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-T {CQ: VBQ decoupling ~1 pF: holds VBQ against precharge charge} 2160 5630 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2100 5670 0 1 {name=l301 lab=VBQ}
-C {lab_pin.sym} 2100 5730 0 1 {name=l302 lab=VSS}
+T {VBQ = K - 0.40 VDD, at most about VDD: an amplifier holds QN (the tap of RA to VBQ and RB to QVS) at QP = 0.6 VDD (RP1, RP2) while MK sinks 25 uA (IREF/2) from QN; so VBQ = 3.7 QP - 2.7 VDD + RA x 25 uA = K - 0.48 VDD, and the sink's own rise of 0.08 V/V with VDD (its cascode bias follows PG) leaves -0.40. K = RA x 25 uA: only the resistor spreads. Where K - 0.40 VDD exceeds VDD the amplifier saturates and MO holds VBQ 20 to 35 mV under VDD} 2100 3200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3600 0 0 {name=MSW l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MSW: supply switch of the RP and RB legs (37 uA at 1.32 V); its 3 to 4 mV drop moves VBQ under 2 mV; off in power-down} 2160 3530 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 3570 0 1 {name=lq1 lab=VDD}
+C {lab_pin.sym} 2080 3600 0 0 {name=lq2 lab=ENB}
+C {lab_pin.sym} 2120 3630 0 1 {name=lq3 lab=QVS}
+C {lab_pin.sym} 2120 3600 0 1 {name=lq4 lab=VDD}
+C {sg13g2_pr/rppd.sym} 0 3900 0 0 {name=RP1 w=0.5e-6 l=76.96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RP1: 39.2 kohm, 0.4 of the divider: QP = 0.6 VDD keeps the amplifier's NMOS pair and MKC's cascode in saturation at 1.08 V} 60 3830 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 3870 0 1 {name=lq5 lab=QVS}
+C {lab_pin.sym} 0 3930 0 1 {name=lq6 lab=QP}
+C {sg13g2_pr/rppd.sym} 700 3900 0 0 {name=RP2 w=0.5e-6 l=115.58e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RP2: 58.8 kohm (as RA), 0.6 of the divider; 13 uA at 1.32 V} 760 3830 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 3870 0 1 {name=lq7 lab=QP}
+C {lab_pin.sym} 700 3930 0 1 {name=lq8 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1400 3900 0 0 {name=RB w=0.5e-6 l=42.63e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RB: 21.8 kohm = RA/2.7: slope 0.6 x 3.7 - 2.7 = -0.48 V/V (same width as RA: the ratio holds over corners)} 1460 3830 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1400 3870 0 1 {name=lq9 lab=QVS}
+C {lab_pin.sym} 1400 3930 0 1 {name=lq10 lab=QN}
+C {sg13g2_pr/rppd.sym} 2100 3900 0 0 {name=RA w=0.5e-6 l=115.58e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RA: 58.8 kohm sets K = RA x 25 uA: about 1.38 V typ, 1.54 V at wcs and 85 C: the gate peak at 1.32 V on slow silicon stays under 1.58 V, also at wake, where the LO buffer adds up to 30 mV for ~100 ns} 2160 3830 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2100 3870 0 1 {name=lq11 lab=VBQ}
+C {lab_pin.sym} 2100 3930 0 1 {name=lq12 lab=QN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MK l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MK: K's current, 25 uA: one finger of MN0 (same W, L), its VDS held at MN0's by MKC: the copy does not follow VDD (L=0.5u moves 37 %/V of VDS)} 60 4130 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 4170 0 1 {name=lq13 lab=QKD}
+C {lab_pin.sym} -20 4200 0 0 {name=lq14 lab=NG}
+C {lab_pin.sym} 20 4230 0 1 {name=lq15 lab=VSS}
+C {lab_pin.sym} 20 4200 0 1 {name=lq16 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 4200 0 0 {name=MKC l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MKC: cascode of MK; L=1u, 2.5 uA/um: low VGS, so VCB stays under VDD - 0.1 V at ss_cold} 760 4130 0 0 0.15 0.15 {}
+C {lab_pin.sym} 720 4170 0 1 {name=lq17 lab=QN}
+C {lab_pin.sym} 680 4200 0 0 {name=lq18 lab=QCB}
+C {lab_pin.sym} 720 4230 0 1 {name=lq19 lab=QKD}
+C {lab_pin.sym} 720 4200 0 1 {name=lq20 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4200 0 0 {name=MPB l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPB: 25 uA (half of MPM, 5u fingers) into the cascode bias MD2 + MD1} 1460 4130 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1420 4170 0 1 {name=lq21 lab=VDD}
+C {lab_pin.sym} 1380 4200 0 0 {name=lq22 lab=PG}
+C {lab_pin.sym} 1420 4230 0 1 {name=lq23 lab=QCB}
+C {lab_pin.sym} 1420 4200 0 1 {name=lq24 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4200 0 0 {name=MD2 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MD2: as MKC at the same current: QCB = QD1 + VGS(MKC)} 2160 4130 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 4170 0 1 {name=lq25 lab=QCB}
+C {lab_pin.sym} 2080 4200 0 0 {name=lq26 lab=QCB}
+C {lab_pin.sym} 2120 4230 0 1 {name=lq27 lab=QD1}
+C {lab_pin.sym} 2120 4200 0 1 {name=lq28 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4500 0 0 {name=MD1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MD1: diode as MK at 25 uA: QD1 = VGS(MN0), so MK's VDS follows MN0's (-44 to +30 mV over corners and supply, against 0.14 to 0.42 V unshielded)} 60 4430 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 4470 0 1 {name=lq29 lab=QD1}
+C {lab_pin.sym} -20 4500 0 0 {name=lq30 lab=QD1}
+C {lab_pin.sym} 20 4530 0 1 {name=lq31 lab=VSS}
+C {lab_pin.sym} 20 4500 0 1 {name=lq32 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 4500 0 0 {name=MT l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MT: amplifier tail 25 uA (one MN0 finger): slews the 0.29 pF Miller cap at 85 V/us} 760 4430 0 0 0.15 0.15 {}
+C {lab_pin.sym} 720 4470 0 1 {name=lq33 lab=QT}
+C {lab_pin.sym} 680 4500 0 0 {name=lq34 lab=NG}
+C {lab_pin.sym} 720 4530 0 1 {name=lq35 lab=VSS}
+C {lab_pin.sym} 720 4500 0 1 {name=lq36 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4500 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1: input on QN (feedback), diode side; 4u/1u: ~40 fF on QN keeps its pole (RA||RB = 16 kohm) near 250 MHz} 1460 4430 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1420 4470 0 1 {name=lq37 lab=QX}
+C {lab_pin.sym} 1380 4500 0 0 {name=lq38 lab=QN}
+C {lab_pin.sym} 1420 4530 0 1 {name=lq39 lab=QT}
+C {lab_pin.sym} 1420 4500 0 1 {name=lq40 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4500 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M2: input on QP, as M1} 2160 4430 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 4470 0 1 {name=lq41 lab=QG}
+C {lab_pin.sym} 2080 4500 0 0 {name=lq42 lab=QP}
+C {lab_pin.sym} 2120 4530 0 1 {name=lq43 lab=QT}
+C {lab_pin.sym} 2120 4500 0 1 {name=lq44 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4800 0 0 {name=ML1 l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ML1: mirror load (diode), L as MO and near its current density (0.8 against 0.4 to 0.55 uA/um): QG idles near QX, input offset under 3 mV} 60 4730 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 4770 0 1 {name=lq45 lab=VDD}
+C {lab_pin.sym} -20 4800 0 0 {name=lq46 lab=QX}
+C {lab_pin.sym} 20 4830 0 1 {name=lq47 lab=QX}
+C {lab_pin.sym} 20 4800 0 1 {name=lq48 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 4800 0 0 {name=ML2 l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ML2: mirror load, as ML1} 760 4730 0 0 0.15 0.15 {}
+C {lab_pin.sym} 720 4770 0 1 {name=lq49 lab=VDD}
+C {lab_pin.sym} 680 4800 0 0 {name=lq50 lab=QX}
+C {lab_pin.sym} 720 4830 0 1 {name=lq51 lab=QG}
+C {lab_pin.sym} 720 4800 0 1 {name=lq52 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4800 0 0 {name=MO l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MO: output, 25 to 35 uA; wide, so that at 1.08 V on slow silicon, where the amplifier saturates, VBQ still reaches 1.047 V (-40 C) and 1.061 V (85 C)} 1460 4730 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1420 4770 0 1 {name=lq53 lab=VDD}
+C {lab_pin.sym} 1380 4800 0 0 {name=lq54 lab=QG}
+C {lab_pin.sym} 1420 4830 0 1 {name=lq55 lab=VBQ}
+C {lab_pin.sym} 1420 4800 0 1 {name=lq56 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4800 0 0 {name=MS l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MS: 25 uA out of VBQ: keeps MO conducting (its gm sets the second pole) where RA carries nothing or flows back} 2160 4730 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 4770 0 1 {name=lq57 lab=VBQ}
+C {lab_pin.sym} 2080 4800 0 0 {name=lq58 lab=NG}
+C {lab_pin.sym} 2120 4830 0 1 {name=lq59 lab=VSS}
+C {lab_pin.sym} 2120 4800 0 1 {name=lq60 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 5100 0 0 {name=CC model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+T {CC: Miller cap 0.29 pF: loop crossover 10 to 17 MHz, phase margin 76 to 81 deg over corners and supply} 60 5030 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 5070 0 1 {name=lq61 lab=VBQ}
+C {lab_pin.sym} 0 5130 0 1 {name=lq62 lab=QZ}
+C {sg13g2_pr/rppd.sym} 700 5100 0 0 {name=RZ w=0.5e-6 l=6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RZ: 3.2 kohm (~1/gm of MO) in series with CC: cancels the right-half-plane zero; VBQ's overshoot at wake is 4 mV at tt, 2 mV at ss_hot} 760 5030 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 5070 0 1 {name=lq63 lab=QZ}
+C {lab_pin.sym} 700 5130 0 1 {name=lq64 lab=QG}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5100 0 0 {name=MPU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPU: power-down: QG to VDD, MO off} 1460 5030 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1420 5070 0 1 {name=lq65 lab=VDD}
+C {lab_pin.sym} 1380 5100 0 0 {name=lq66 lab=ENI}
+C {lab_pin.sym} 1420 5130 0 1 {name=lq67 lab=QG}
+C {lab_pin.sym} 1420 5100 0 1 {name=lq68 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 5100 0 0 {name=MNQ l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNQ: power-down: VBQ to VSS} 2160 5030 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 5070 0 1 {name=lq69 lab=VBQ}
+C {lab_pin.sym} 2080 5100 0 0 {name=lq70 lab=ENB}
+C {lab_pin.sym} 2120 5130 0 1 {name=lq71 lab=VSS}
+C {lab_pin.sym} 2120 5100 0 1 {name=lq72 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 5400 0 0 {name=CQ model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {CQ: 0.15 pF on VBQ for the LO's edge currents above the loop's bandwidth; small, so the second pole (MO's gm over the VBQ load) stays far above the crossover} 60 5330 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 5370 0 1 {name=lq73 lab=VBQ}
+C {lab_pin.sym} 0 5430 0 1 {name=lq74 lab=VSS}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=IREF}

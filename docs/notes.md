@@ -74,3 +74,33 @@ and 0.102 V at ss_hot. Cause: its replica of M7 was still the first size (96u/0.
 the longer device has the larger Vdsat at the same VBP. Fix: the replica is M7's size; the margin is 0.093 V
 (ss_cold) and 0.064 V (ss_hot), still positive, least at ss_hot (gain bench).
 
+
+**VBQ rose with supply; the clamp's MOS offsets carried it (bias block, VBQ).** Symptom: the clamp meant as
+VBQ = min(VDD, K - 0.4 VDD) gave 0.94 to 0.95 V at tt, ss_cold and ss_hot, 0.88 V at ff_hot and 1.02 V at
+ss/-40 C/1.32 V: VBQ rose with supply; the steady peak at ss/85 C/1.32 V kept 0.3 mV, the peak at wake missed
+(1.645 V; wake bench, ss_hot at 1.32 V, first clamp), and its boost overshot VBQ by 19 mV at wake (vbq bench, tt).
+Cause: its level came from VGS differences of some 60 devices, each moving 55 to 95 mV with process, and from
+L = 0.5 um NMOS copies of MN0 working at other drain voltages: a copy moves 37 to 41 %/V of VDS (device sweep,
+all four corners), so a sink at 0.6 VDD alone turned the -0.40 V/V slope into -0.14. Fix: an amplifier (NMOS pair,
+PMOS mirror, PMOS output with a Miller cap) holds the tap of RA (to VBQ) and RB (to the switched supply) at 0.6 VDD
+(RP1, RP2) while MK sinks IREF/2 from it: VBQ = 3.7 QP - 2.7 VDD + RA x 25 uA. MK is one MN0 finger, cascoded by
+MKC, whose gate comes from a diode stack (MD2 on a copy of MK) fed from PG, so MK's VDS follows MN0's; the stack's
+current still rises with VDD and adds 0.08 V/V to K, which RB takes up (designed slope -0.48, net -0.40). K is
+RA x 25 uA and spreads as the resistor does (K/R within 0.4 % over the four corners, DC sweep of the bias alone). 22 devices for
+VBQ instead of 37 (the block: 65 instead of 80). RA is set so that the peak at wake on slow silicon at 1.32 V keeps
+24 mV: the LO buffer adds 15 to 30 mV to the peak for ~100 ns after the precharge (LOB's midpoint stays up to 23 mV
+above VBQ while the inverters' duty settles, against 8 mV later; waveforms of the wake bench, ss_hot at 1.32 V),
+which is the buffer's, not VBQ's (VBQ now approaches from below and overshoots by 2 mV there). Runs (vbq bench,
+LO static, VBQ and K = VBQ + 0.40 VDD at 1.08 / 1.2 / 1.32 V): tt 0.943 / 0.896 / 0.847 V, K 1.375 to 1.376 V;
+ss_cold 1.047 / 1.012 / 0.965 V, K 1.492 to 1.493 V above 1.08 V; ss_hot 1.061 / 1.052 / 1.005 V, K 1.532 to
+1.533 V; ff_hot 0.826 / 0.778 / 0.728 V, K 1.256 to 1.258 V. Gate bench: peak 1.389 V (tt), 1.513 V (ss_cold),
+1.498 V (ss_hot), 1.249 V (ff_hot), 1.530 V (ss_cold, 1.32 V), 1.545 V (ss_hot, 1.32 V); Ron 104 / 111 / 97 /
+112 ohm (84 / 246 / 146 / 71 in the README's run of the clamp). Wake bench: peak 1.576 V at ss_hot and 1.570 V at ss_cold, both 1.32 V (rows
+gate_peak_wake_1v32 met); wake_time 40 / 60 / 40 ns at tt / ss_cold / ss_hot 1.32 V (the clamp: 20 ns at ss_hot 1.32 V; 20 / 40 ns at tt / ss_cold in the README): VBQ
+takes 40 to 90 ns to settle (vbq bench) because its amplifier first has to pull the output gate off VDD. ipd bench,
+ff_hot: bias 0.187 uA. Left open: a tail boost during the one-shot (75 uA) made VBQ 4x faster but shifted it 30 to
+45 mV up while the boost lasted (the mirror loads then carry 4x MO's density), and boosting MS with it kicked VBQ
+50 to 150 mV when the boost ended; not used. Costs: Ron at tt and ff_hot rose with the lower VBQ there, and the
+conversion gain at the slow corners fell 0.38 dB (gain bench: ss_cold 5.42 against 5.80 dB, ss_hot 4.14 against
+4.51 dB; tt 5.57 against 5.43 dB, ff_hot 5.38 against 5.08 dB): a VBQ near VDD moves the LO crossing up to the
+switch threshold (underlap 2.7 % at ss_hot, was 14 %), and the pairs' underlap was helping the gain more than Ron.
