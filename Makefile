@@ -92,7 +92,7 @@ extract: tools netlist $(MERGED)
 	signoff sim $(CONFIG) gain s11 wake --corner tt --out build/signoff/extract
 
 model datasheet band:
-	@echo "make $@: not built yet; it stands in signoff/pending (fusmir-$@)"; exit 1
+	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {fusmir_bias: IREF mirror (gated), VBP cascoded diode with one-shot boost, VCAS M2C replica, VBQ = min(about VDD, K - 0.40 VDD) with K = RA x IREF/2, wake one-shot ENDLY; ENB high: all off, VBP=VDD, VCAS=VBQ=0} -400 -700 0 0 0.3 0.3 {}
+T {fusmir_bias: IREF mirror (gated), VBP cascoded diode with one-shot boost, VCAS M2C replica, VBQ = min(about VDD, 1.5 VG' - 0.5 VDD + RA x IREF/2) with VG' a replica of the input diodes' gate, wake one-shot ENDLY; ENB high: all off, VBP=VDD, VCAS=VBQ=0} -400 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MPE: ENI inverter; small, drives TG and pull-up gates} 60 -70 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
@@ -253,27 +253,31 @@ C {sg13g2_pr/cap_cmim.sym} 1400 3300 0 0 {name=CVC model=cap_cmim w=25.8e-6 l=25
 T {CVC: VCAS decoupling ~1 pF; settles in ~25 ns at 100 uA} 1460 3230 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1400 3270 0 1 {name=l177 lab=VCAS}
 C {lab_pin.sym} 1400 3330 0 1 {name=l178 lab=VSS}
-T {VBQ = K - 0.40 VDD, at most about VDD: an amplifier holds QN (the tap of RA to VBQ and RB to QVS) at QP = 0.6 VDD (RP1, RP2) while MK sinks 25 uA (IREF/2) from QN; so VBQ = 3.7 QP - 2.7 VDD + RA x 25 uA = K - 0.48 VDD, and the sink's own rise of 0.08 V/V with VDD (its cascode bias follows PG) leaves -0.40. K = RA x 25 uA: only the resistor spreads. Where K - 0.40 VDD exceeds VDD the amplifier saturates and MO holds VBQ 20 to 35 mV under VDD} 2100 3200 0 0 0.2 0.2 {}
+T {VBQ = K - 0.40 VDD, at most about VDD: an amplifier holds QN (the tap of RA to VBQ and RB to QVS) at QP = VG', the gate voltage of MRG, a replica of the input diodes M1 at their current density, while MK sinks 25 uA (IREF/2) from QN; so VBQ = 1.5 VG' - 0.5 VDD + RA x 25 uA (RA/RB = 0.5), -0.39 V/V with VG' and MK's rise with VDD. K follows the switches' need: on slow silicon VG and the switch threshold both rise, and K with them, whatever the resistor corner (K = RA x 25 uA alone left the switches off at slow silicon with low-R passives: gain -2.8 dB, crossings run ss_bcs). Where K - 0.40 VDD exceeds VDD the amplifier saturates and MO holds VBQ 20 to 35 mV under VDD} 2100 3200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3600 0 0 {name=MSW l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MSW: supply switch of the RP and RB legs (37 uA at 1.32 V); its 3 to 4 mV drop moves VBQ under 2 mV; off in power-down} 2160 3530 0 0 0.15 0.15 {}
+T {MSW: supply switch of the RB leg (about 20 uA); its mV drop moves VBQ under 1 mV; off in power-down} 2160 3530 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 3570 0 1 {name=lq1 lab=VDD}
 C {lab_pin.sym} 2080 3600 0 0 {name=lq2 lab=ENB}
 C {lab_pin.sym} 2120 3630 0 1 {name=lq3 lab=QVS}
 C {lab_pin.sym} 2120 3600 0 1 {name=lq4 lab=VDD}
-C {sg13g2_pr/rppd.sym} 0 3900 0 0 {name=RP1 w=0.5e-6 l=76.96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RP1: 39.2 kohm, 0.4 of the divider: QP = 0.6 VDD keeps the amplifier's NMOS pair and MKC's cascode in saturation at 1.08 V} 60 3830 0 0 0.15 0.15 {}
-C {lab_pin.sym} 0 3870 0 1 {name=lq5 lab=QVS}
-C {lab_pin.sym} 0 3930 0 1 {name=lq6 lab=QP}
-C {sg13g2_pr/rppd.sym} 700 3900 0 0 {name=RP2 w=0.5e-6 l=115.58e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RP2: 58.8 kohm (as RA), 0.6 of the divider; 13 uA at 1.32 V} 760 3830 0 0 0.15 0.15 {}
-C {lab_pin.sym} 700 3870 0 1 {name=lq7 lab=QP}
-C {lab_pin.sym} 700 3930 0 1 {name=lq8 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1400 3900 0 0 {name=RB w=0.5e-6 l=42.63e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RB: 21.8 kohm = RA/2.7: slope 0.6 x 3.7 - 2.7 = -0.48 V/V (same width as RA: the ratio holds over corners)} 1460 3830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MPR l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPR: 50 uA (as MPM) into the replica MRG; off in power-down with PG} 60 3830 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 3870 0 1 {name=lq5 lab=VDD}
+C {lab_pin.sym} -20 3900 0 0 {name=lq5g lab=PG}
+C {lab_pin.sym} 20 3930 0 1 {name=lq6 lab=QP}
+C {lab_pin.sym} 20 3900 0 1 {name=lq6b lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 3900 0 0 {name=MRG l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MRG: replica of M1 (L = 0.13 um) at M1's 50 uA/um: QP = VG', which tracks VG over process and temperature} 760 3830 0 0 0.15 0.15 {}
+C {lab_pin.sym} 720 3870 0 1 {name=lq7 lab=QP}
+C {lab_pin.sym} 680 3900 0 0 {name=lq7g lab=QP}
+C {lab_pin.sym} 720 3930 0 1 {name=lq8 lab=VSS}
+C {lab_pin.sym} 720 3900 0 1 {name=lq8b lab=VSS}
+C {sg13g2_pr/rppd.sym} 1400 3900 0 0 {name=RB w=0.5e-6 l=66e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RB: 33.6 kohm = RA/0.5: VBQ = 1.5 VG' - 0.5 VDD + RA x 25 uA, and the rise of VG' and of MK's current with VDD leaves -0.39 V/V (vbq bench: VBQ 0.931 / 0.838 V at tt, 1.08 / 1.32 V); same width as RA: the ratio holds over corners} 1460 3830 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1400 3870 0 1 {name=lq9 lab=QVS}
 C {lab_pin.sym} 1400 3930 0 1 {name=lq10 lab=QN}
-C {sg13g2_pr/rppd.sym} 2100 3900 0 0 {name=RA w=0.5e-6 l=115.58e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RA: 58.8 kohm sets K = RA x 25 uA: about 1.38 V typ, 1.54 V at wcs and 85 C: the gate peak at 1.32 V on slow silicon stays under 1.58 V, also at wake, where the LO buffer adds up to 30 mV for ~100 ns} 2160 3830 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2100 3900 0 0 {name=RA w=0.5e-6 l=33e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RA: 16.8 kohm: RA x 25 uA = 0.42 V of K (K = VBQ + 0.4 VDD: 1.36 V at tt, 1.51 V at ss_cold and 1.32 V, where the gate peaks highest); the resistor's spread moves K by only 42 mV; the peak at wake on slow silicon at 1.32 V, where the LO buffer adds up to 30 mV for ~100 ns, stays under 1.58 V} 2160 3830 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2100 3870 0 1 {name=lq11 lab=VBQ}
 C {lab_pin.sym} 2100 3930 0 1 {name=lq12 lab=QN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MK l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -348,12 +352,12 @@ C {lab_pin.sym} 2120 4770 0 1 {name=lq57 lab=VBQ}
 C {lab_pin.sym} 2080 4800 0 0 {name=lq58 lab=NG}
 C {lab_pin.sym} 2120 4830 0 1 {name=lq59 lab=VSS}
 C {lab_pin.sym} 2120 4800 0 1 {name=lq60 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 5100 0 0 {name=CC model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-T {CC: Miller cap 0.29 pF: loop crossover 10 to 17 MHz, phase margin 76 to 81 deg over corners and supply} 60 5030 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 5100 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {CC: Miller cap 0.6 pF: with RB = RA/0.5 the feedback factor is 0.67 (was 0.27); at 0.29 pF VBQ overshot 15 to 22 mV at wake, at 0.6 pF 0 to 5 mV (vbq bench, every corner); VBQ settles in 42 to 99 ns} 60 5030 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 5070 0 1 {name=lq61 lab=VBQ}
 C {lab_pin.sym} 0 5130 0 1 {name=lq62 lab=QZ}
 C {sg13g2_pr/rppd.sym} 700 5100 0 0 {name=RZ w=0.5e-6 l=6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RZ: 3.2 kohm (~1/gm of MO) in series with CC: cancels the right-half-plane zero; VBQ's overshoot at wake is 4 mV at tt, 2 mV at ss_hot} 760 5030 0 0 0.15 0.15 {}
+T {RZ: 3.2 kohm (~1/gm of MO) in series with CC: cancels the right-half-plane zero} 760 5030 0 0 0.15 0.15 {}
 C {lab_pin.sym} 700 5070 0 1 {name=lq63 lab=QZ}
 C {lab_pin.sym} 700 5130 0 1 {name=lq64 lab=QG}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5100 0 0 {name=MPU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

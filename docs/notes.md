@@ -180,3 +180,15 @@ ff_hot: bias 0.187 uA. Left open: a tail boost during the one-shot (75 uA) made 
 conversion gain at the slow corners fell 0.38 dB (gain bench: ss_cold 5.42 against 5.80 dB, ss_hot 4.14 against
 4.51 dB; tt 5.57 against 5.43 dB, ff_hot 5.38 against 5.08 dB): a VBQ near VDD moves the LO crossing up to the
 switch threshold (underlap 2.7 % at ss_hot, was 14 %), and the pairs' underlap was helping the gain more than Ron.
+
+**Switches off on slow silicon with low-R passives (crossings).** Symptom: at ss_bcs (slow MOS, bcs resistors and
+capacitors, -40 C, 1.08 V) the conversion gain was -2.8 dB and both switch pairs were off for 96 to 100 % of the
+LO period (`make crossings`, gain and gate_peak benches, extracted core). Cause: K = RA x 25 uA followed the
+resistor alone; bcs put RA 10 % low, VBQ about 0.15 V low, just where slow silicon wants the most gate. Fix: the
+amplifier's reference is now VG', the gate of MRG, a replica of M1 at its current density, instead of 0.6 VDD, so
+VBQ = 1.5 VG' - 0.5 VDD + RA x 25 uA (RA 16.8 kohm, RB = RA/0.5): K rises with VG on slow silicon whatever the
+resistor corner, and the resistor's spread moves it only 42 mV. With RB = RA/0.5 the loop's feedback factor rose
+from 0.27 to 0.67 and VBQ overshot 15 to 22 mV at wake; CC 0.6 pF (was 0.29) leaves 0 to 5 mV (vbq bench at
+every corner and 1.08 / 1.32 V). Runs after the fix (extracted core): ss_bcs gain 5.44 dB, Ron 201 ohm, underlap
+30 % at 3.9 GHz; gate peak 1.539 V worst (ss_cold, 1.32 V), 1.563 V at wake there; Ron 100 to 130 ohm at the four
+locked corners and both supplies; wake_time 80 ns worst (ss_cold); VBQ settles in 42 to 99 ns.
