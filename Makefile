@@ -38,14 +38,14 @@ typ: netlist
 	signoff sim $(CONFIG) idd --corner tt --schematic
 
 # Every corner, plus the fixed-seed mismatch samples (signoff's own run).
-corners: netlist
+corners: netlist build/layout/fusmir_core.gds $(MERGED)
 	signoff run $(CONFIG)
 
 # Crossings, outside CI: each block's shortest bench (core: core_response; LO buffer: gate_peak; bias: gain, which
 # prints VG, M7's margin and the output resistance; control: wake) once at the locked corners crossed the other
 # way (signoff/crossings.toml). Figures in build/crossings/*/spec/values.csv.
 CROSS_BENCHES := core_response gate_peak gain wake
-crossings: netlist
+crossings: netlist build/layout/fusmir_core.gds $(MERGED)
 	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner ss_cold --at vdd=1.32 --out build/crossings/ss_cold_1v32
 	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner ff_hot --at vdd=1.08 --out build/crossings/ff_hot_1v08
 	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner ss_bcs --out build/crossings/ss_bcs

@@ -22,7 +22,7 @@ XCIFB IFN IFP cap_cmim w=32e-6 l=32e-6 m=1
 xcore VDD VSS INP INN IFP IFN LOA LOB VBP VCAS ENB fusmir_core
 * LO buffer: AC-coupled inverters, gate swing about 0.4 VDD around VBQ.
 xlo VDD VSS LOP LON LOA LOB VBQ ENB PRE fusmir_lobuf
-* Bias: IREF mirror, VBP, VCAS, VBQ replica with clamp, wake one-shot.
+* Bias: IREF mirror, VBP, VCAS, VBQ = 1.5 VG' - 0.5 VDD + RA IREF/2 (VG' a replica of the input diodes), wake one-shot.
 xbias VDD VSS IREF ENB VBP VCAS VBQ ENDLY fusmir_bias
 * Control: EN buffer and precharge pulse.
 xctrl VDD VSS EN ENDLY ENB PRE fusmir_ctrl

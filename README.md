@@ -16,65 +16,93 @@ Electromagnetics Research, vol. 129 (2012), to this kit.
                |                        |                                    |
 RFP -||- INP --+--[ quad: LOA / LOB ]-- GP --+  M2 (4 x M1) - M2C (VCAS) --> IFP
 RFN -||- INN --+--[  four switches  ]-- GN --+  M2 (4 x M1) - M2C (VCAS) --> IFN
-     CRF       |    keepers GP-INP, GN-INN                                (filter, 50 ohm per side to VDD/2)
+     CRF       |    keepers GP-INP, GN-INN                    CIF across IFP/IFN (filter, 50 ohm per side to VDD/2)
              M1 (NMOS diode)
 LOP/LON -||- INV1 (RF self-bias) - INV2 -||- LOA/LOB (RB to VBQ)    fusmir_lobuf
-IREF -> fusmir_bias -> VBP, VCAS, VBQ (clamped), ENDLY (wake one-shot)
+IREF -> fusmir_bias -> VBP, VCAS, VBQ = 1.5 VG' - 0.5 VDD + RA IREF/2, ENDLY (wake one-shot)
 EN   -> fusmir_ctrl -> ENB, PRE = EN and not ENDLY (precharge)
 ```
 
 Blocks (one a file): cells/fusmir_input.sch, fusmir_quad.sch, fusmir_output.sch and fusmir_core.sch (the three
-together: the block that will be drawn), fusmir_lobuf.sch, fusmir_bias.sch, fusmir_ctrl.sch (xschem; the last
-three are written by the scripts in cells/gen/, which hold their device lists and reasons); the top is
-netlist/fusmir.spice (hand-written SPICE, with the RF coupling capacitors). Benches are plain ngspice decks in
-benches/, sharing benches/fixture.spice (the sources and the load of the architecture's bench conditions).
+together: the drawn core), fusmir_lobuf.sch, fusmir_bias.sch, fusmir_ctrl.sch (xschem schematics, each device's
+reason beside it); the top is netlist/fusmir.spice (hand-written SPICE: the RF coupling capacitors CRF, the IF
+capacitor CIF and the estimated wire loads of the routes between blocks). The core is drawn by one Magic script,
+layout/core.tcl, from the kit's device generators (M1/M2 and the cascodes in one common-centroid row with dummies,
+the quad in common centroid, M7/M8 interdigitated in two PMOS rows): 103 x 57 um.
+
+![the drawn core](docs/core.png)
+
+Benches are plain ngspice decks in benches/, sharing benches/fixture.spice (the sources and the load of the
+architecture's bench conditions); benches/post.py computes the transient figures and tests/ holds its known-answer
+tests.
 
 ## Results
 
-Every figure below comes from the CI run of this commit (`.ci/run`, which runs `make test`: `signoff run
-signoff/fusmir.toml`), on the schematics: no layout is drawn yet, so nothing is extracted and no row is signed off
-(signoff's verdict: SIGNOFF OPEN). Corners as the locked limits define them; IREF is 50 uA at each.
+Every figure below comes from the `make test` run of this commit (the run that `.ci/run` makes: `signoff run
+signoff/core.toml`, then `signoff run signoff/fusmir.toml`). The core is its extraction (capacitance only,
+signoff's own extraction with each device's parallel fingers merged: layout/merge_fingers.py); the LO buffer,
+bias and control are schematics, so signoff labels the rows "on the schematic". signoff/core.toml: DRC no
+violation, LVS match, the layout fault caught, row core_gain_lf met (SIGNOFF PASS). signoff/fusmir.toml: SIGNOFF
+OPEN, everything that fails is on the open list. Corners as the locked limits define them; IREF is 50 uA at each.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| conversion_gain, dB (>= 3, extracted) | 5.43 | 5.80 | 4.51 | 5.08 |
-| band_spread, dB (<= 3): gain at 0.5 / 2.5 / 4.0 GHz | 1.11: 4.72 / 5.43 / 5.83 | 2.20: 4.38 / 5.80 / 6.59 | 1.70: 3.41 / 4.51 / 5.10 | 0.70: 4.60 / 5.08 / 5.30 |
-| iip3, dBm (>= -3) | 4.60 | 1.92 | 3.48 | 5.81 |
-| return_loss, dB (<= -8, extracted) | -10.9 | -14.0 | -12.4 | -10.3 |
-| wake_time, ns (<= 300, extracted) | 20 | 40 | 30 | 20 |
-| supply_current, mA (<= 28, tt) | 23.9 (LO 3.9 GHz) | | | |
-| powerdown_current, uA (<= 5, ff_hot) | | | | 0.88 |
+| conversion_gain, dB (>= 3, extracted) | 5.58 | 5.43 | **4.26** | 5.41 |
+| band_spread, dB (<= 3): gain at 0.5 / 2.5 / 4.0 GHz | 1.45: 4.58 / 5.58 / 6.02 | **1.90**: 4.07 / 5.43 / 5.97 | 1.48: 3.17 / 4.26 / 4.65 | 1.21: 4.53 / 5.41 / 5.74 |
+| iip3, dBm (>= -3) | 4.39 | **3.47** | 3.98 | 5.25 |
+| return_loss, dB (<= -8, extracted) | -9.69 | -9.63 | **-9.30** | -9.98 |
+| wake_time, ns (<= 300, extracted) | 50 | **80** | 60 | 30 |
+| supply_current, mA (<= 28, tt) | 24.25 (LO 3.9 GHz) | | | |
+| powerdown_current, uA (<= 5, ff_hot) | | | | 0.89 |
 | model_gain_match, dB (+-1) | not built | not built | not built | not built |
-| noise_figure, dB (<= 12, stretch) | 12.1 | 17.8 | 14.3 | 11.5 |
-| lo_if_leakage, dB (<= -40, stretch; 20 mismatch samples at tt) | -29.0 worst, -39.5 median; 10 of 20 miss | | | |
-| gate_peak, V (<= 1.6; project row) | 1.43 | 1.42 | 1.41 | 1.38 |
-| gate_peak at 1.32 V, V (<= 1.6; project rows) | | 1.578 | 1.5997 | |
-| gate_peak_wake, V (<= 1.6; project row): highest LOA/LOB from EN on | 1.47 | 1.44 | 1.44 | 1.41 |
-| gate_peak_wake at 1.32 V, V (<= 1.6; project row) | | **1.634** | **1.645** | |
-| core_loss, dB (<= 2.0; project row) | 5.69 | 12.3 | 8.62 | 4.98 |
-| if_dc, mA (<= 1.0; project row): DC through an IF pin, out (-) or in (+) | -0.24 | -0.76 | -0.68 | +0.12 |
+| noise_figure, dB (<= 12, stretch; 290 K) | 13.7 | 13.2 | 14.7 | 14.9 |
+| lo_if_leakage, dB (<= -40, stretch; 20 mismatch samples at tt) | -45.1 worst, -53.6 median | | | |
+| gate_peak, V (<= 1.6; project row) | 1.378 | 1.519 | 1.467 | 1.221 |
+| gate_peak at 1.32 V, V (<= 1.6; project rows) | | **1.539** | 1.479 | |
+| gate_peak_wake, V (<= 1.6; project row): highest LOA/LOB from EN on | 1.401 | 1.534 | 1.485 | 1.240 |
+| gate_peak_wake at 1.32 V, V (<= 1.6; project row) | | **1.563** | 1.506 | |
+| core_loss, dB (<= 2.0; project row; out of reach, three attempts) | 8.72 | 9.16 | **9.29** | 9.13 |
+| if_dc, mA (<= 1.0; project row): DC through an IF pin, out (-) or in (+) | -0.25 | **-0.76** | -0.68 | +0.11 |
+| if_dc_diff, mA (<= 0.2; project row; 20 mismatch samples at tt) | **0.372** worst, 0.10 median; 3 of 20 over | | | |
+| core_gain_lf, dB (>= 9.0; signoff/core.toml, the core alone) | 9.55 | 9.51 | **9.15** | 9.44 |
 
-Diagnostics printed beside the figures (same run): VG 0.671 / 0.735 / 0.692 / 0.606 V and M7's VSD - Vdsat
-0.231 / 0.093 / 0.064 / 0.381 V (tt / ss_cold / ss_hot / ff_hot); output resistance per side 428 / 460 / 403 /
-588 ohm; switch Ron 84 / 246 / 146 / 71 ohm; the switch pairs never overlap and underlap 5.6 / 26 / 14 / 1.3 % of a
-3.9 GHz LO period (both off: the VBQ clamp holds the crossing below the switch threshold). The open items, with their figures and reasons, are in
-signoff/pending, which CI prints.
+Worst corner in bold. Margins at the worst corner, extracted: conversion gain 1.26 dB, band spread 1.10 dB, IIP3
+6.47 dB, return loss 1.30 dB, wake 220 ns, supply 3.75 mA, power-down 4.11 uA, gate peak 61 mV (37 mV at wake).
+
+Diagnostics printed beside the figures (same run; tt / ss_cold / ss_hot / ff_hot): VG 0.671 / 0.735 / 0.692 /
+0.606 V; M7's VSD - Vdsat 0.231 / 0.093 / 0.064 / 0.381 V; output resistance per side 359 / 372 / 337 / 356 ohm
+(at 100 MHz, with CIF); switch Ron 110 / 106 / 110 / 130 ohm; the pairs never overlap, and both are off (underlap)
+for 8.8 / 11.5 / 6.9 / 8.2 % of the 2.4 GHz LO period during the gain run (13.7 / 18.6 / 11.1 / 12.5 % at 3.9 GHz).
+The underlap is intended as break-before-make: VBQ keeps the LO crossing below the switch threshold at every
+corner, so the two pairs never short INP to INN; while both are off GP/GN hold their charge and the mixer partly
+samples, which is why the gain rises with the LO frequency and with the underlap (design-review table, F7).
+
+Outside CI, on this commit's design (runs named in docs/review.md): the crossings of the locked corners
+(`make crossings`: ss_cold at 1.32 V, ff_hot at 1.08 V, slow silicon with bcs and fast with wcs passives) meet every
+row but core_loss (gain 4.45 dB worst, at ff_hot 1.08 V; gate peak 1.563 V worst); IREF at 45 / 50 / 55 uA at tt
+gives 5.38 / 5.58 / 5.69 dB and 22.3 / 24.3 / 26.2 mA, and at 55 uA the gate peak on slow silicon at 1.32 V is
+1.597 V (VBQ follows IREF: design notes). The open items, with their figures and reasons, are in signoff/pending,
+which CI prints.
 
 ## Set-up and use
 
 On a machine with the tools below, two commands do all:
 
     make typ     # the whole mixer, schematic, tt, 2.5 GHz RF, 2.4 GHz LO: gain, VG, M7's margin, current
-    make test    # signoff over every row, corner and mismatch sample, then the open items (signoff/pending)
+    make test    # known-answer tests, the drawn core, signoff on core and mixer, then the open items
 
-`make corners` runs the same sign-off without the lock check; `make netlist` writes build/netlist from the
-schematics. `make layout`, `make extract`, `make model`, `make datasheet` and `make band` are not built yet and
-say so (they stand in signoff/pending).
+`make unit` runs the known-answer tests of the measurement code alone (seconds); `make layout` draws the core
+(Magic) and runs signoff/core.toml (DRC, LVS, extraction, the core's own row, the layout fault); `make extract`
+puts the extracted core back into the gain, s11 and wake benches at tt; `make corners` runs the mixer's sign-off
+without the lock check; `make crossings` runs each block's shortest bench at the crossed corners; `make
+layout-png` redraws docs/core.png; `make netlist` writes build/netlist from the schematics. `make model`, `make
+datasheet` and `make band` are not built yet and say so (they stand in signoff/pending).
 
-Tools: ngspice (45), xschem, python3 with numpy, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the
-project's sign-off tool, which runs every bench at every corner and judges the rows of the locked limits
-(signoff/fusmir.limits.toml, an exact copy of the specification's locked limits, included by signoff/fusmir.toml). Only a last line
-of SIGNOFF PASS from signoff is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+Tools: ngspice (45), xschem, Magic, Netgen, KLayout, python3 with numpy, GNU make, the IHP SG13G2 kit under
+$PDK_ROOT, and `signoff`, the project's sign-off tool, which runs every bench at every corner and judges the rows
+of the locked limits (signoff/fusmir.limits.toml, an exact copy of the specification's locked limits, included
+by signoff/fusmir.toml) and the drawn core (signoff/core.toml). Only a last line of SIGNOFF PASS from signoff is
+signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Design notes (each failure met: symptom, cause, fix) are in docs/notes.md; the design review's findings with the
 run that covers each are in docs/review.md.

@@ -192,3 +192,25 @@ from 0.27 to 0.67 and VBQ overshot 15 to 22 mV at wake; CC 0.6 pF (was 0.29) lea
 every corner and 1.08 / 1.32 V). Runs after the fix (extracted core): ss_bcs gain 5.44 dB, Ron 201 ohm, underlap
 30 % at 3.9 GHz; gate peak 1.539 V worst (ss_cold, 1.32 V), 1.563 V at wake there; Ron 100 to 130 ohm at the four
 locked corners and both supplies; wake_time 80 ns worst (ss_cold); VBQ settles in 42 to 99 ns.
+
+**The gate peak follows IREF.** Symptom: with IREF at 55 uA the gate peak on slow silicon at -40 C and 1.32 V is
+1.597 V, 3 mV under the row, against 1.539 V at 50 uA (gate_peak bench, ss_cold, `--at vdd=1.32 --at iref=55e-6`,
+extracted core). Cause: K = 1.5 VG' + RA x IREF/2 takes IREF twice: through RA's 25 uA (0.42 V of K) and through
+VG', whose replica current and M1's (VBP) are both mirrored from IREF. About 6 mV of peak per % of IREF. Not
+fixed: the specification's bench gives 50 uA at every corner (design review R9), and the 61 mV of margin there
+covers a reference good to +-10 % with 3 mV left; a reference worse than that needs K from a voltage reference.
+
+**GP below VG at the end of the precharge.** Symptom: when PRE falls, v(GP) is 0.553 V at ss_cold against VG
+0.710 V (R7 asked them equal; the first circuit had them within 2 mV), 0.607 against 0.660 V at tt (wake bench).
+Cause: VBQ now settles in 42 to 99 ns, after the 40 to 50 ns precharge, so the quad stays off through it and GP
+charges from its power-down level through the 50 kohm keeper alone (about 25 ns with M2's gate). Not changed: M2
+conducts through the precharge (GP above its threshold) and the wake row is met with 220 ns to spare (80 ns at
+ss_cold).
+
+**core_loss, attempts 2 and 3.** Attempt 2 (VBQ that follows VG, CLO against the route): the schematic core loses
+6.82 / 7.23 / 7.31 / 7.23 dB from 0.5 to 4 GHz (tt / ss_cold / ss_hot / ff_hot; core_response --schematic), the
+worst corner down from 12.3 dB. Attempt 3 (the drawn core with INP's and GP's wiring cut, by the layout's own
+note): 8.72 / 9.16 / 9.29 / 9.13 dB extracted (`make test`). With the on pair shorted by 0.01 ohm (its
+capacitance kept) the schematic core still loses 2.53 dB at tt (core_response, one run): C1 and C2 alone put
+gm1 / (C1 + C2) near 4 GHz. Out of reach with the mirror ratio and current the conversion-gain and supply rows
+need; recorded in the row's out_of_reach.

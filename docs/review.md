@@ -1,62 +1,99 @@
 # fusmir design review table
 
-Each finding of the design review (the fusmir design review, one round before any circuit: R1 to R9) and of the
-second review of the plan (cases 1 and 2), the test or run that covers it, and its result.
-Results are from the schematic run of `signoff run signoff/fusmir.toml` named in README ("Results"); a result
-without a run is marked "not run". The first-cut numbers at tt stand against the architecture's budgets in the
-last table.
+Each finding of the design review (the fusmir design review, one round before any circuit: R1 to R9), of the
+second review of the plan (cases 1 and 2), of the review of the first circuit (F1 to F12) and of the review that
+asked for the corners, mismatch and the drawn core (items 1.1 to 4.5), with the test or run that covers it and its
+result. "make test" means the run of README's Results (this commit: the drawn core extracted, the LO buffer, bias
+and control schematic); other runs are named where they are used; a result without a run is marked "not run".
+Corners are given in the order tt / ss_cold / ss_hot / ff_hot.
 
-## Design review
+## Design review (the plan)
 
-| id | finding (short) | run that covers it | result (schematic) |
+| id | finding (short) | run that covers it | result |
 |---|---|---|---|
-| R1 | Ron between M1's node and M2's gate cannot peak; it only costs bandwidth | project row core_loss: benches/core_response.sp, held-phase current gain at 0.1, 0.5, 2.5, 4 GHz and its -1 dB frequency, every corner | core_loss missed: 5.69 dB at tt, 12.3 at ss_cold, 8.62 at ss_hot, 4.98 at ff_hot (limit 2.0); -1 dB frequency 1.23 / 0.48 / 0.81 / 1.38 GHz. As R1 says, Ron only costs bandwidth; the conversion gain itself is far flatter (band_spread 2.20 dB worst) |
-| R2 | gain budget short at ss_hot: M2 needs a cascode, M8 a long L, N 3 to 3.5 | conversion_gain (benches/gain.sp, every corner), which also prints rout_ohm, the output node's differential resistance per side | met: 5.43 / 5.80 / 4.51 / 5.08 dB (tt / ss_cold / ss_hot / ff_hot), worst ss_hot; rout 428 / 460 / 403 / 588 ohm per side, short of the 2 kohm budget (M8 at L = 0.5 um) |
-| R3 | a static hold cannot turn the quad on: held-phase decks force the running LO levels | benches/s11.sp and benches/noise.sp print the forced levels (hold_hi_v, hold_lo_v) and s11.sp the held-phase gain they give (hp_gain_a_db, hp_gain_b_db) | forced high/low 1.361/0.529 V at tt (1.328/0.548 ss_cold, 1.319/0.568 ss_hot, 1.315/0.438 ff_hot); held-phase current gain at 0.5 GHz 8.54 / 8.47 dB (phase A / B) at tt; S11 -10.9 dB at tt, -10.3 worst (ff_hot) |
-| R4 | VBQ = VDD overdrives the gates at ff_hot and overlaps the pairs; ss_cold starves them | project row gate_peak (benches/gate_peak.sp: peak, trough, crossing less VG, Ron of a switch replica; every corner); wake.sp prints the transient peak at wake | gate_peak met: 1.43 / 1.42 / 1.41 / 1.38 V; crossing less VG 0.29 / 0.17 / 0.27 / 0.26 V against the switch threshold (body effect at VG) of 0.43 / 0.51 / 0.45 / 0.34 V, so the pairs never overlap (0 %) and underlap 5.6 / 26 / 14 / 1.3 % of a 3.9 GHz period; Ron 84 / 246 / 146 / 71 ohm; peak at wake 1.47 / 1.44 / 1.44 / 1.41 V |
-| R5 | longer L for headroom breaks the capacitance budget; VG is 0.68 to 0.75 V at ss_cold | benches/gain.sp prints vg_v and m7_margin_v (M7's VSD - Vdsat, from a replica of M7 at the circuit's own VBP and VG), every corner | VG 0.671 / 0.735 / 0.692 / 0.606 V; M7 VSD - Vdsat 0.231 / 0.093 / 0.064 / 0.381 V: positive at every corner, least at ss_hot (64 mV) |
-| R6 | power-down: M7 and M8 each stand alone across a supply | powerdown_current (benches/ipd.sp at ff_hot) prints each block's share | met: 0.88 uA at ff_hot (limit 5): core 0.53, LO buffer 0.12, bias 0.18, control 0.04 uA; the filter takes 0.20 uA out of the IF pins (not added) |
-| R7 | GP/GN float during precharge: keepers GP-INP, GN-INN | benches/wake.sp prints v(GP) and VG when PRE falls (gp_at_pre_end_v, vg_at_pre_end_v), every corner | v(GP) when PRE falls 0.672 / 0.708 / 0.692 / 0.585 V, equal to VG within 2 mV at each corner: M2 conducts through the precharge (PRE falls 38 / 50 / 49 / 30 ns after EN) |
-| R8 | wake cannot be resolved with 100 ns FFT windows | benches/wake.sp with benches/post.py: 10 ns windows, final = mean of the last 100 ns of a 500 ns run; prints window_ns and drift_db | window 10 ns; final drift 0.0004 dB (tt), 0.0000 elsewhere; wake_time 20 / 40 / 30 / 20 ns |
-| R9 | IREF fixed at 50 uA at every corner; sensitivity to IREF for the datasheet | the corners carry iref = 50 uA (locked limits); the IREF +-10 % table at tt is not run yet (datasheet, pending) | not run: the datasheet is not built |
+| R1 | Ron between M1's node and M2's gate cannot peak; it only costs bandwidth | project row core_loss (benches/core_response.sp: held-phase current gain at 0.1, 0.5, 2.5, 4 GHz and its -1 dB frequency, every corner); the core alone in signoff/core.toml (benches/core_alone.sp) | core_loss missed, out of reach after three attempts (row's out_of_reach): 8.72 / 9.16 / 9.29 / 9.13 dB extracted, limit 2.0; -1 dB at 0.81 / 0.77 / 0.77 / 0.77 GHz (make test). As R1 says, Ron only costs bandwidth; even with Ron = 0 the schematic core loses 2.53 dB at tt. The conversion gain is far flatter: band_spread 1.90 dB worst |
+| R2 | gain budget short at ss_hot: cascode M2, long-L M8, N 3 to 3.5 | conversion_gain (benches/gain.sp, every corner), which also prints rout_ohm | met, extracted: 5.58 / 5.43 / 4.26 / 5.41 dB (worst ss_hot, 1.26 dB margin); rout 359 / 372 / 337 / 356 ohm per side at 100 MHz with CIF, short of the 2 kohm budget (M8 at L = 0.5 um) |
+| R3 | a static hold cannot turn the quad on: held-phase decks force the running LO levels | s11.sp and noise.sp print the forced levels (now read over 80 to 100 ns, F5) and s11.sp the held-phase gain | forced high / low 1.296 / 0.475, 1.416 / 0.692, 1.364 / 0.660, 1.149 / 0.249 V; held-phase gain at 0.5 GHz (phase A) 5.07 / 4.14 / 3.83 / 5.35 dB; return_loss met: -9.69 / -9.63 / -9.30 / -9.98 dB (make test) |
+| R4 | VBQ = VDD overdrives the gates at ff_hot and overlaps the pairs; ss_cold starves them | project rows gate_peak, gate_peak_ss_1v32, gate_peak_ss_hot_1v32, gate_peak_wake, gate_peak_wake_1v32 (gate_peak.sp: peak, trough, crossing, Ron, overlap, underlap; wake.sp: the peak at wake) | all met (make test): steady 1.378 / 1.519 / 1.467 / 1.221 V, 1.539 V at ss_cold 1.32 V (61 mV margin); at wake 1.401 / 1.534 / 1.485 / 1.240 V, 1.563 V at ss_cold 1.32 V (37 mV). Ron 110 / 106 / 110 / 130 ohm; never overlap; underlap 13.7 / 18.6 / 11.1 / 12.5 % of a 3.9 GHz period; off-margin at ff_hot: trough 0.17 V against VG + Vth 0.95 V |
+| R5 | longer L for headroom breaks the capacitance budget; VG 0.68 to 0.75 V at ss_cold | gain.sp prints vg_v and m7_margin_v | VG 0.671 / 0.735 / 0.692 / 0.606 V; M7 VSD - Vdsat 0.231 / 0.093 / 0.064 / 0.381 V: positive everywhere, least at ss_hot |
+| R6 | power-down: M7 and M8 each stand alone across a supply | powerdown_current (ipd.sp at ff_hot, each block's share) | met: 0.89 uA (limit 5): core 0.53, LO buffer 0.12, bias 0.19, control 0.04 uA |
+| R7 | GP/GN float during precharge: keepers GP-INP, GN-INN | wake.sp prints v(GP) and VG when PRE falls | M2 conducts through the precharge, but v(GP) is now below VG when PRE falls: 0.607 / 0.553 / 0.617 / 0.605 V against 0.660 / 0.710 / 0.691 / 0.602 V (the quad stays off while VBQ settles; design notes). wake_time still met: 50 / 80 / 60 / 30 ns |
+| R8 | wake cannot be resolved with 100 ns FFT windows | wake.sp with post.py: 10 ns windows, final = mean of the last 100 ns; known-answer tests of the window picker (tests/test_post.py, Wake) | window 10 ns; final drift under 0.002 dB; the tests pass (make unit) |
+| R9 | IREF fixed at 50 uA; report the sensitivity | gain and idd at tt with IREF 45 and 55 uA (`signoff sim signoff/fusmir.toml gain idd --corner tt --at iref=45e-6,55e-6`, extracted core, this design); gate_peak at ss_cold 1.32 V with 55 uA | gain 5.38 / 5.58 / 5.69 dB and supply 22.3 / 24.3 / 26.2 mA at 45 / 50 / 55 uA; the gate peak follows IREF (about 6 mV per %): 1.597 V at 55 uA on slow silicon at 1.32 V (design notes). For the datasheet |
 
-## Second review of the plan (cases 1 and 2)
+## Second review of the plan
 
-| case | finding (short) | held for the plan? | run that covers it | result |
-|---|---|---|---|---|
-| 1 | on slow silicon at -40 C and 1.32 V the VBQ replica sits near VDD and the gate peak reaches about 1.83 V; no locked corner has this | yes: the replica alone would do it (VG + Vth,sw is 1.39 V at ss_cold, bias block bench). VBQ is now clamped (about 0.95 V) | project rows gate_peak_ss_1v32 and gate_peak_ss_hot_1v32 (benches/gate_peak.sp, steady state, ss_cold and ss_hot at vdd = 1.32), gate_peak_wake (benches/wake.sp, every corner) and gate_peak_wake_1v32 (the same at 1.32 V on slow silicon) | steady state fixed, wake still open (listed in signoff/pending): VBQ is clamped (about 0.95 V at tt) instead of following the replica; in steady state gate_peak_ss_1v32 is met at 1.578 V and gate_peak_ss_hot_1v32 by 0.3 mV (1.5997 V); at wake the gates reach 1.634 V (ss_cold, 1.32 V) and 1.645 V (ss_hot, 1.32 V): gate_peak_wake_1v32 missed; at the locked corners gate_peak_wake is met (1.47 V worst); see the design notes, "VBQ clamp" |
-| 2 | the supply-current bench leaves out the DC that the filter feeds into the IF pins | yes: the loads supply M2's DC only within about 10 % over corners, and the bench read only I(VDD) | benches/idd.sp and benches/ipd.sp add max(0, DC into IFP + IFN) to I(VDD) and print both parts; project row if_dc (benches/gain.sp, every corner) bounds the DC through either IF pin to 1 mA, so the loads cannot be undersized unseen | fixed: at tt the filter takes 0.39 to 0.50 mA out of the IF pins (the loads supply slightly more than M2 sinks), so nothing is added: supply_current 23.9 mA (LO 3.9 GHz); at ff_hot in power-down 0.20 uA out, nothing added: 0.88 uA; if_dc met: 0.24 / 0.76 / 0.68 / 0.12 mA (out, out, out, in) at tt / ss_cold / ss_hot / ff_hot |
+| case | finding (short) | run that covers it | result |
+|---|---|---|---|
+| 1 | slow silicon at -40 C and 1.32 V: the gate peak; no locked corner has it | project rows gate_peak_ss_1v32, gate_peak_ss_hot_1v32, gate_peak_wake_1v32 | fixed (make test): 1.539 / 1.479 V steady, 1.563 / 1.506 V at wake (ss_cold / ss_hot at 1.32 V); VBQ = 1.5 VG' - 0.5 VDD + RA IREF/2 |
+| 2 | the supply-current bench left out the DC that the filter feeds into the IF pins | idd.sp and ipd.sp add it; project row if_dc | met: 0.25 / 0.76 / 0.68 / 0.11 mA (out, out, out, in); supply 24.25 mA, power-down 0.89 uA |
 
-## First-cut numbers at tt against the architecture's budgets
+## Review of the first circuit
 
-| quantity at tt | architecture's budget or target | first cut (schematic, CI run of README) |
+| id | finding (short) | test or run that covers it | result |
+|---|---|---|---|
+| F1 | three schematics written by a script | cells/gen/ and `make schematics` deleted; the .sch files are the sources | done; `make netlist` builds all four from cells/*.sch |
+| F2 | no wire loads; LOA/LOB's swing is a divider against the route | estimates in netlist/fusmir.spice (each with its length and fF/um); CLO 0.49 pF, RB 20 kohm; a run at ss_cold with 0, 40 and 80 fF on each of LOA and LOB (var copies of make test's ss_cold gate_peak and gain decks with CWLOA/CWLOB changed) | final design, extracted core, ss_cold: Ron 91.7 / 105.6 / 122.0 ohm, underlap 14.1 / 18.6 / 23.1 % at 3.9 GHz, peak 1.548 / 1.519 / 1.494 V, gain 5.18 / 5.43 / 5.65 dB (underlap 8.9 / 11.5 / 14.1 % at 2.4 GHz). With the first CLO (0.29 pF) and bias: Ron 246 / 398 / 677 ohm |
+| F3 | post.py untested | tests/test_post.py on tests/cases/ (written by tests/make_cases.py): a tone of known amplitude through the DFT and pcg_db, a two-tone IF with known IM3 (unequal IM3 tones), band spread in both orders, the wake window picker at and over 1 dB, the leak and noise figures; missing, garbled, too-short, non-uniform and cut files must fail; `make unit`, run by `make test` | 20 tests pass (none is a listed miss); each tolerance catches a factor of 2 |
+| F4 | NF normalised to the corner's temperature | post.py nf_db: F = 1 + (inoise^2 - 4kTc R)/(4k 290 K R); tests Noise (10 dB at 85 C, 0 dB for the source alone at three temperatures) | fixed; stretch noise_figure 13.7 / 13.2 / 14.7 / 14.9 dB (make test), missed, listed |
+| F5 | held levels read at 40 to 60 ns | s11.sp, noise.sp and core_response.sp read 80 to 100 ns, as gate_peak.sp | done (make test uses them) |
+| F6 | a fixed VBQ clamp under a swing of 0.4 VDD | bias block: VBQ = 1.5 VG' - 0.5 VDD + RA IREF/2 from an amplifier; vbq bench (diagnostic); the gate rows | met with at least 37 mV on every gate_peak row (R4); Ron at ss_cold 106 ohm (was 246) |
+| F7 | the quad underlaps at the slow corners and the mixer partly samples | gain.sp prints underlap_pct beside the gain, every corner | 8.8 / 11.5 / 6.9 / 8.2 % of the 2.4 GHz period; intended as break-before-make (README, Results); the gain rises with it (F2 run). The transient-noise cross-check of the held-phase NF is not run (datasheet, open list) |
+| F8 | core_loss misses at every corner | attempts 2 and 3 on Ron, C1 and C2; an analysis | out of reach, recorded in the row's out_of_reach (R1) |
+| F9 | LO-to-IF leakage -29 dB worst | leak.sp, 20 samples; pairs matched in reruns and 1 mV gate offsets on the nominal deck (design notes); CIF across the IF pins | set by the input pair's offset (M1, M7) commutated by the quad; with CIF (3.1 pF): -45.1 dB worst, -53.6 median (make test), for an estimated 0.13 dB of gain (a pole at 0.57 GHz with 45 ohm a side) |
+| F10 | no planted fault; unbuilt faults and project words | [[fault]] lobuf_header_on (fusmir.toml, caught by powerdown_current) and layout_gate_swap (core.toml, caught by lvs); the unbuilt ones listed; "lead", "issue" gone from project files | both caught (make test); fault-model and fault-logic listed |
+| F11 | the locked limits lacked a typical-corner row and the logic rows | lock copied again; signoff lock passes | conversion_gain_typical met (5.58 dB); the four logic rows listed as not built |
+| F12 | supply three times the published 8 mA | not a row; port note of the datasheet | 24.25 mA at tt (make test); the datasheet is not built yet |
+
+## Corners, mismatch and the drawn core (items of the review that asked for them)
+
+| item | test or run that covers it | result |
 |---|---|---|
-| conversion gain | 4.0 dB at ss_hot extracted with 1 dB margin (N = 3.5); about 5 dB at tt by the same stack | 5.43 dB at tt, 4.51 dB at ss_hot (schematic: extraction not yet) |
-| mirror ratio N | 3 to 3.5 | 3.3 in current at tt (4 x M1 by width) |
-| supply current | <= 26 mA at N = 3.5 (LO buffer <= 3 mA, bias <= 0.5 mA) | 23.9 mA at LO 3.9 GHz (21.8 at 0.4 GHz) |
-| band spread | target 2.5 dB at the worst corner | 1.11 dB at tt, 2.20 dB worst (ss_cold) |
-| held-phase loss of the core, 0.5 / 2.5 / 4 GHz | 0.05 / 0.9 / 2.0 dB | 0.17 / 3.2 / 5.9 dB from 0.1 GHz (4 GHz less 0.5 GHz: 5.69 dB); **largest miss** |
-| input match | target -10 dB | -10.9 dB |
-| IIP3 | target 0 dBm | 4.60 dBm |
-| wake | target 150 ns | 20 ns |
-| power-down at ff_hot | core <= 3 uA, LO buffer <= 0.5, bias and logic <= 0.5 | 0.53 / 0.12 / 0.22 uA |
-| output resistance per side | >= 2 kohm with the cascode | 428 ohm (M8's ro at L = 0.5 um) |
-| Ron | <= 50 ohm at tt; ss_cold <= 2.5 x tt | 84 ohm at tt; 246 ohm at ss_cold (2.9 x) |
-| LOA/LOB peak | <= 1.6 V | 1.43 V (1.5997 V at ss_hot, 1.32 V) |
-| DSB NF (stretch) | expected 7 to 9 dB | 12.1 dB |
+| 1.1 no schematic writer | as F1 | done |
+| 1.2 estimated wire loads | as F2 | done; the core's own estimates are its extraction |
+| 1.3 tests for the measurement code | as F3; also tests/test_merge.py for layout/merge_fingers.py | 24 tests pass |
+| 1.4 project words | grep of README, docs and signoff for lead, issue, brief | none left |
+| 1.5 new locked rows | `signoff lock` | passes; logic rows listed |
+| 1.6 noise figure at 290 K | as F4 | done |
+| 1.7 held levels after recentring | as F5 | done |
+| 1.8 faults on the open list | signoff/pending | fault-model and fault-logic listed; the circuit and layout faults built |
+| 2.1 crossings | `make crossings` (signoff/crossings.toml): core_response, gate_peak, gain and wake at ss_cold 1.32 V, ff_hot 1.08 V, ss with bcs, ff with wcs passives, extracted core | ss_bcs stopped the mixer (gain -2.8 dB, switches off) until VBQ took a replica of VG; now every row met but core_loss: gain 6.38 / 4.45 / 5.44 / 5.55 dB, gate peak 1.539 / 1.218 / 1.443 / 1.323 V, at wake 1.563 / 1.238 / 1.465 / 1.346 V, wake 60 / 40 / 60 / 40 ns, Ron 100 / 120 / 216 / 85 ohm; if_dc 0.89 mA at ss_bcs (limit 1). Kept outside CI, listed (crossing-ss_bcs) |
+| 2.2 gate peak, second attempt | as F6 and R4 | met with 37 mV or more on every gate_peak row; Ron at ss_cold 106 ohm without the route's effect counted twice (246 before) |
+| 2.3 core_loss, attempts 2 and 3 | as F8 | out of reach |
+| 2.4 IREF | as R9 | recorded |
+| 3.1 LO-to-IF leakage | as F9 | stretch met |
+| 3.2 differential DC under mismatch | project row if_dc_diff (leak.sp, 20 samples at tt, limit 0.2 mA reasoned beside it) | missed: 0.372 mA worst, 3 of 20 over (make test); M2's pair sets it (the kit's length mismatch at L = 0.13 um); listed, first attempt |
+| 4.1 layout/core.tcl | the script; architecture section 6 | drawn with the kit's generators, common centroid with dummies; 103 x 57 um |
+| 4.2 `make layout`, signoff/core.toml | make test runs signoff/core.toml | SIGNOFF PASS: drc no violation, lvs match (20 devices, 11 ports), core_gain_lf 9.55 / 9.51 / 9.15 / 9.44 dB (limit 9.0) |
+| 4.3 `make extract` | fusmir.toml gives fusmir_core its layout and the merged extraction; make test judges every row on it | conversion_gain 5.58 / 5.43 / 4.26 / 5.41 dB, return_loss worst -9.30 dB, wake_time worst 80 ns, all met. Against the schematic core (earlier runs of the same design stage, not one paired run): return loss about 1 dB worse (R3), core_loss about 2 dB worse (F8) |
+| 4.4 faults | as F10 | both caught |
+| 4.5 picture of the core | docs/core.png by `make layout-png` | committed |
 
-The largest miss at tt is the core's held-phase response (5.7 dB from 0.5 to 4 GHz against 2.0), with its
-companions Ron (84 against 50 ohm) and the output resistance (428 against 2000 ohm); the noise figure follows
-from them.
-
-## Drawn core (signoff/core.toml, `make layout`)
+## The drawn core alone (signoff/core.toml)
 
 The core alone (benches/core_alone.sp): bias from bench devices, the quad held in phase A, RF differential from
-50 ohm, IF pins held at VDD/2. Current gain, IF differential over RF differential, of the extracted core.
+50 ohm, IF pins held at VDD/2. Current gain, IF differential over RF differential, of the extracted core; runs of
+`make layout` on the layout as committed (the core has not changed since).
 
-| item | run that covers it | result (extracted core; tt / ss_cold / ss_hot / ff_hot) |
+| item | run that covers it | result (extracted core) |
 |---|---|---|
 | R1 on the drawn core: Ron and the layout's wiring only cost bandwidth | core_alone, every corner: gain at 0.1, 0.5, 2.5 and 4 GHz and the -1 dB frequency; the same deck on the schematic (`signoff sim ... --schematic`) for comparison | 0.5 GHz 9.27 / 8.37 / 8.66 / 9.24 dB; 2.5 GHz 5.08 / -0.17 / 2.79 / 5.86 dB; 4 GHz 1.88 / -4.32 / -0.98 / 3.01 dB (schematic 3.52 / -2.44 / 0.97 / 4.54); -1 dB at 0.97 / 0.47 / 0.72 / 1.14 GHz. The drawn core costs 1.5 to 1.9 dB at 4 GHz, mostly GP's capacitance (design notes, layout of the core) |
 | row core_gain_lf: the drawn mirror's ratio, at least 9.0 dB at 0.1 GHz | core_alone, every corner | met: 9.55 / 9.51 / 9.15 / 9.44 dB, least at ss_hot |
 | architecture, section 6: one common-centroid array with dummies; INP/INN, GP/GN and LOA/LOB symmetric | drc and lvs of signoff/core.toml; `signoff extract` for the wiring | drc: no violation; lvs: 20 devices and 11 ports match; wiring INP 143.6 / INN 143.3 fF, GP 68.0 / GN 68.5 fF, LOA 14.0 / LOB 13.8 fF |
 | a switch's gate on the wrong LO phase must not pass | [[fault]] layout_gate_swap (MSA1's gate on LOB) | caught by lvs |
+
+## Numbers at tt against the architecture's budgets
+
+| quantity at tt | architecture's budget or target | this design (make test) |
+|---|---|---|
+| conversion gain | 4.0 dB at ss_hot extracted with 1 dB margin (N = 3.5) | 4.26 dB at ss_hot extracted, 5.58 dB at tt |
+| supply current | <= 26 mA at N = 3.5 | 24.25 mA at LO 3.9 GHz |
+| band spread | target 2.5 dB at the worst corner | 1.90 dB worst (ss_cold) |
+| held-phase loss of the core, 0.5 to 4 GHz | 2.0 dB | 8.72 dB extracted; **largest miss**, out of reach |
+| input match | target -10 dB | -9.69 dB (-9.30 worst) |
+| IIP3 | target 0 dBm | 4.39 dBm (3.47 worst) |
+| wake | target 150 ns | 50 ns (80 worst) |
+| output resistance per side | >= 2 kohm with the cascode | 359 ohm at 100 MHz with CIF |
+| Ron | <= 50 ohm at tt; ss_cold <= 2.5 x tt | 110 ohm at tt; 106 ohm at ss_cold (1.0 x) |
+| LOA/LOB peak | <= 1.6 V | 1.378 V (1.563 V worst, at wake on slow silicon at 1.32 V) |
+| DSB NF (stretch) | expected 7 to 9 dB | 13.7 dB |
