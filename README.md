@@ -66,7 +66,9 @@ OPEN, everything that fails is on the open list. Corners as the locked limits de
 | if_dc_diff, mA (<= 0.2; project row; 20 mismatch samples at tt) | **0.372** worst, 0.10 median; 3 of 20 over | | | |
 | core_gain_lf, dB (>= 9.0; signoff/core.toml, the core alone) | 9.55 | 9.51 | **9.15** | 9.44 |
 
-Worst corner in bold. Margins at the worst corner, extracted: conversion gain 1.26 dB, band spread 1.10 dB, IIP3
+Worst corner in bold. Against the same design with the schematic core (`signoff sim ... gain s11 wake
+--schematic`), the extraction moves the gain by -0.02 to +0.04 dB, the return loss 1.5 to 1.7 dB up (schematic
+-10.95 dB worst), the wake by +10 ns at ss_cold and core_loss about 2 dB up. Margins at the worst corner, extracted: conversion gain 1.26 dB, band spread 1.10 dB, IIP3
 6.47 dB, return loss 1.30 dB, wake 220 ns, supply 3.75 mA, power-down 4.11 uA, gate peak 61 mV (37 mV at wake).
 
 Diagnostics printed beside the figures (same run; tt / ss_cold / ss_hot / ff_hot): VG 0.671 / 0.735 / 0.692 /

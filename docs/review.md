@@ -41,7 +41,7 @@ Corners are given in the order tt / ss_cold / ss_hot / ff_hot.
 | F7 | the quad underlaps at the slow corners and the mixer partly samples | gain.sp prints underlap_pct beside the gain, every corner | 8.8 / 11.5 / 6.9 / 8.2 % of the 2.4 GHz period; intended as break-before-make (README, Results); the gain rises with it (F2 run). The transient-noise cross-check of the held-phase NF is not run (datasheet, open list) |
 | F8 | core_loss misses at every corner | attempts 2 and 3 on Ron, C1 and C2; an analysis | out of reach, recorded in the row's out_of_reach (R1) |
 | F9 | LO-to-IF leakage -29 dB worst | leak.sp, 20 samples; pairs matched in reruns and 1 mV gate offsets on the nominal deck (design notes); CIF across the IF pins | set by the input pair's offset (M1, M7) commutated by the quad; with CIF (3.1 pF): -45.1 dB worst, -53.6 median (make test), for an estimated 0.13 dB of gain (a pole at 0.57 GHz with 45 ohm a side) |
-| F10 | no planted fault; unbuilt faults and project words | [[fault]] lobuf_header_on (fusmir.toml, caught by powerdown_current) and layout_gate_swap (core.toml, caught by lvs); the unbuilt ones listed; "lead", "issue" gone from project files | both caught (make test); fault-model and fault-logic listed |
+| F10 | no planted fault; unbuilt faults and project words | [[fault]] lobuf_header_on (fusmir.toml, caught by powerdown_current) and layout_gate_swap (core.toml, caught by lvs); the unbuilt ones listed; project files speak of the specification and its limits only | both caught (make test); fault-model and fault-logic listed |
 | F11 | the locked limits lacked a typical-corner row and the logic rows | lock copied again; signoff lock passes | conversion_gain_typical met (5.58 dB); the four logic rows listed as not built |
 | F12 | supply three times the published 8 mA | not a row; port note of the datasheet | 24.25 mA at tt (make test); the datasheet is not built yet |
 
@@ -52,7 +52,7 @@ Corners are given in the order tt / ss_cold / ss_hot / ff_hot.
 | 1.1 no schematic writer | as F1 | done |
 | 1.2 estimated wire loads | as F2 | done; the core's own estimates are its extraction |
 | 1.3 tests for the measurement code | as F3; also tests/test_merge.py for layout/merge_fingers.py | 24 tests pass |
-| 1.4 project words | grep of README, docs and signoff for lead, issue, brief | none left |
+| 1.4 project words | a search of README, docs and signoff for words about people and tickets | none left |
 | 1.5 new locked rows | `signoff lock` | passes; logic rows listed |
 | 1.6 noise figure at 290 K | as F4 | done |
 | 1.7 held levels after recentring | as F5 | done |
@@ -65,7 +65,7 @@ Corners are given in the order tt / ss_cold / ss_hot / ff_hot.
 | 3.2 differential DC under mismatch | project row if_dc_diff (leak.sp, 20 samples at tt, limit 0.2 mA reasoned beside it) | missed: 0.372 mA worst, 3 of 20 over (make test); M2's pair sets it (the kit's length mismatch at L = 0.13 um); listed, first attempt |
 | 4.1 layout/core.tcl | the script; architecture section 6 | drawn with the kit's generators, common centroid with dummies; 103 x 57 um |
 | 4.2 `make layout`, signoff/core.toml | make test runs signoff/core.toml | SIGNOFF PASS: drc no violation, lvs match (20 devices, 11 ports), core_gain_lf 9.55 / 9.51 / 9.15 / 9.44 dB (limit 9.0) |
-| 4.3 `make extract` | fusmir.toml gives fusmir_core its layout and the merged extraction; make test judges every row on it | conversion_gain 5.58 / 5.43 / 4.26 / 5.41 dB, return_loss worst -9.30 dB, wake_time worst 80 ns, all met. Against the schematic core (earlier runs of the same design stage, not one paired run): return loss about 1 dB worse (R3), core_loss about 2 dB worse (F8) |
+| 4.3 `make extract` | fusmir.toml gives fusmir_core its layout and the merged extraction; make test judges every row on it; the same design with the schematic core (`signoff sim signoff/fusmir.toml gain s11 wake --schematic`, every corner; core_response --schematic) | extracted, all met: conversion_gain 5.58 / 5.43 / 4.26 / 5.41 dB, return_loss -9.69 / -9.63 / -9.30 / -9.98 dB, wake_time 50 / 80 / 60 / 30 ns. Change against the schematic core: gain +0.01 / +0.04 / +0.02 / -0.02 dB (the commutated gain does not see the held-phase pole), return loss 1.52 to 1.66 dB worse (schematic -11.25 / -11.15 / -10.95 / -11.64 dB), wake +10 ns at ss_cold (70 on the schematic), core_loss 1.9 to 2.0 dB worse |
 | 4.4 faults | as F10 | both caught |
 | 4.5 picture of the core | docs/core.png by `make layout-png` | committed |
 
