@@ -61,7 +61,7 @@ OPEN, everything that fails is on the open list. Corners as the locked limits de
 | gate_peak at 1.32 V, V (<= 1.6; project rows) | | **1.539** | 1.479 | |
 | gate_peak_wake, V (<= 1.6; project row): highest LOA/LOB from EN on | 1.401 | 1.534 | 1.485 | 1.240 |
 | gate_peak_wake at 1.32 V, V (<= 1.6; project row) | | **1.563** | 1.506 | |
-| core_loss, dB (<= 2.0; project row; out of reach, three attempts) | 8.72 | 9.16 | **9.29** | 9.13 |
+| core_loss, dB (<= 2.0; project row; out of reach, three attempts: docs/attempts/) | 8.72 | 9.16 | **9.29** | 9.13 |
 | if_dc, mA (<= 1.0; project row): DC through an IF pin, out (-) or in (+) | -0.25 | **-0.76** | -0.68 | +0.11 |
 | if_dc_diff, mA (<= 0.2; project row; 20 mismatch samples at tt) | **0.372** worst, 0.10 median; 3 of 20 over | | | |
 | core_gain_lf, dB (>= 9.0; signoff/core.toml, the core alone) | 9.55 | 9.51 | **9.15** | 9.44 |

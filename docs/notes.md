@@ -213,4 +213,12 @@ worst corner down from 12.3 dB. Attempt 3 (the drawn core with INP's and GP's wi
 note): 8.72 / 9.16 / 9.29 / 9.13 dB extracted (`make test`). With the on pair shorted by 0.01 ohm (its
 capacitance kept) the schematic core still loses 2.53 dB at tt (core_response, one run): C1 and C2 alone put
 gm1 / (C1 + C2) near 4 GHz. Out of reach with the mirror ratio and current the conversion-gain and supply rows
-need; recorded in the row's out_of_reach.
+need; recorded in docs/attempts/core_loss_1.md to _3.md, which the row's out_of_reach names.
+
+**core_loss's records read as file names.** Symptom: the clean-clone CI run of 5590bfc printed "error core_loss:
+out_of_reach of core_loss: there is no file attempt 1, ..." in signoff/fusmir.toml's spec check; the run still
+ended SIGNOFF OPEN, because core_loss is on the open list, so the error went unseen. Cause: signoff takes each
+entry of out_of_reach as the path of an attempt's record, and the row held the records' text inline. Fix: each
+attempt's record is a file (docs/attempts/core_loss_1.md to _3.md: what was changed, the run, its figures; the
+third holds the analysis), and out_of_reach names the three; a one-corner run of the row on a scratch
+configuration then printed "core_loss is unmet and recorded as out of reach".

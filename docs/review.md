@@ -11,7 +11,7 @@ Corners are given in the order tt / ss_cold / ss_hot / ff_hot.
 
 | id | finding (short) | run that covers it | result |
 |---|---|---|---|
-| R1 | Ron between M1's node and M2's gate cannot peak; it only costs bandwidth | project row core_loss (benches/core_response.sp: held-phase current gain at 0.1, 0.5, 2.5, 4 GHz and its -1 dB frequency, every corner); the core alone in signoff/core.toml (benches/core_alone.sp) | core_loss missed, out of reach after three attempts (row's out_of_reach): 8.72 / 9.16 / 9.29 / 9.13 dB extracted, limit 2.0; -1 dB at 0.81 / 0.77 / 0.77 / 0.77 GHz (make test). As R1 says, Ron only costs bandwidth; even with Ron = 0 the schematic core loses 2.53 dB at tt. The conversion gain is far flatter: band_spread 1.90 dB worst |
+| R1 | Ron between M1's node and M2's gate cannot peak; it only costs bandwidth | project row core_loss (benches/core_response.sp: held-phase current gain at 0.1, 0.5, 2.5, 4 GHz and its -1 dB frequency, every corner); the core alone in signoff/core.toml (benches/core_alone.sp) | core_loss missed, out of reach after three attempts (records docs/attempts/core_loss_1.md to _3.md, which the row's out_of_reach names): 8.72 / 9.16 / 9.29 / 9.13 dB extracted, limit 2.0; -1 dB at 0.81 / 0.77 / 0.77 / 0.77 GHz (make test). As R1 says, Ron only costs bandwidth; even with Ron = 0 the schematic core loses 2.53 dB at tt. The conversion gain is far flatter: band_spread 1.90 dB worst |
 | R2 | gain budget short at ss_hot: cascode M2, long-L M8, N 3 to 3.5 | conversion_gain (benches/gain.sp, every corner), which also prints rout_ohm | met, extracted: 5.58 / 5.43 / 4.26 / 5.41 dB (worst ss_hot, 1.26 dB margin); rout 359 / 372 / 337 / 356 ohm per side at 100 MHz with CIF, short of the 2 kohm budget (M8 at L = 0.5 um) |
 | R3 | a static hold cannot turn the quad on: held-phase decks force the running LO levels | s11.sp and noise.sp print the forced levels (now read over 80 to 100 ns, F5) and s11.sp the held-phase gain | forced high / low 1.296 / 0.475, 1.416 / 0.692, 1.364 / 0.660, 1.149 / 0.249 V; held-phase gain at 0.5 GHz (phase A) 5.07 / 4.14 / 3.83 / 5.35 dB; return_loss met: -9.69 / -9.63 / -9.30 / -9.98 dB (make test) |
 | R4 | VBQ = VDD overdrives the gates at ff_hot and overlaps the pairs; ss_cold starves them | project rows gate_peak, gate_peak_ss_1v32, gate_peak_ss_hot_1v32, gate_peak_wake, gate_peak_wake_1v32 (gate_peak.sp: peak, trough, crossing, Ron, overlap, underlap; wake.sp: the peak at wake) | all met (make test): steady 1.378 / 1.519 / 1.467 / 1.221 V, 1.539 V at ss_cold 1.32 V (61 mV margin); at wake 1.401 / 1.534 / 1.485 / 1.240 V, 1.563 V at ss_cold 1.32 V (37 mV). Ron 110 / 106 / 110 / 130 ohm; never overlap; underlap 13.7 / 18.6 / 11.1 / 12.5 % of a 3.9 GHz period; off-margin at ff_hot: trough 0.17 V against VG + Vth 0.95 V |
@@ -39,7 +39,7 @@ Corners are given in the order tt / ss_cold / ss_hot / ff_hot.
 | F5 | held levels read at 40 to 60 ns | s11.sp, noise.sp and core_response.sp read 80 to 100 ns, as gate_peak.sp | done (make test uses them) |
 | F6 | a fixed VBQ clamp under a swing of 0.4 VDD | bias block: VBQ = 1.5 VG' - 0.5 VDD + RA IREF/2 from an amplifier; vbq bench (diagnostic); the gate rows | met with at least 37 mV on every gate_peak row (R4); Ron at ss_cold 106 ohm (was 246) |
 | F7 | the quad underlaps at the slow corners and the mixer partly samples | gain.sp prints underlap_pct beside the gain, every corner | 8.8 / 11.5 / 6.9 / 8.2 % of the 2.4 GHz period; intended as break-before-make (README, Results); the gain rises with it (F2 run). The transient-noise cross-check of the held-phase NF is not run (datasheet, open list) |
-| F8 | core_loss misses at every corner | attempts 2 and 3 on Ron, C1 and C2; an analysis | out of reach, recorded in the row's out_of_reach (R1) |
+| F8 | core_loss misses at every corner | attempts 2 and 3 on Ron, C1 and C2; an analysis | out of reach; the attempts' records are docs/attempts/core_loss_1.md to _3.md, named in the row's out_of_reach (R1) |
 | F9 | LO-to-IF leakage -29 dB worst | leak.sp, 20 samples; pairs matched in reruns and 1 mV gate offsets on the nominal deck (design notes); CIF across the IF pins | set by the input pair's offset (M1, M7) commutated by the quad; with CIF (3.1 pF): -45.1 dB worst, -53.6 median (make test), for an estimated 0.13 dB of gain (a pole at 0.57 GHz with 45 ohm a side) |
 | F10 | no planted fault; unbuilt faults and project words | [[fault]] lobuf_header_on (fusmir.toml, caught by powerdown_current) and layout_gate_swap (core.toml, caught by lvs); the unbuilt ones listed; project files speak of the specification and its limits only | both caught (make test); fault-model and fault-logic listed |
 | F11 | the locked limits lacked a typical-corner row and the logic rows | lock copied again; signoff lock passes | conversion_gain_typical met (5.58 dB); the four logic rows listed as not built |
