@@ -12,9 +12,9 @@
 XCRFP INP RFP cap_cmim w=82e-6 l=82e-6 m=2
 XCRFN INN RFN cap_cmim w=82e-6 l=82e-6 m=2
 * CIF: 3.1 pF across the IF pins, two cap_cmim of 32u x 32u (1.54 pF each) in antiparallel, so that each pin sees
-* one top and one bottom plate. With the filter's 50 ohm and the output resistance (about 45 ohm per side) it puts
-* a pole at 0.56 GHz: 12.8 dB less LO-to-IF leakage at 2.4 GHz and more on the 2 LO products, for 0.14 dB of
-* conversion gain at 100 MHz. The leakage is the quad commutating the input pair's offset (M1's threshold and
+* one top and one bottom plate. With the filter's 50 ohm in parallel with the output resistance (about 45 ohm
+* per side) it puts a pole at about 0.57 GHz: 12.8 dB less LO-to-IF leakage at 2.4 GHz and more on the 2 LO
+* products, for about 0.13 dB of conversion gain at 100 MHz. The leakage is the quad commutating the input pair's offset (M1's threshold and
 * length mismatch, and M7's) to the LO frequency (design notes, LO-to-IF leakage).
 XCIFA IFP IFN cap_cmim w=32e-6 l=32e-6 m=1
 XCIFB IFN IFP cap_cmim w=32e-6 l=32e-6 m=1

@@ -151,6 +151,7 @@ one pair-sigma long 0.154 mA (the kit's 2 nm a device at L = 0.13 um); M8 gives 
 0.15 mV), M2C 0.005 mA; the quad commutates M1's and M7's share away (offset runs as above). About 0.17 mA one
 sigma. Not fixed: a longer M2 lowers the length share only as 1/L and adds to C2, which the held-phase response
 already misses; the row stays on the open list with its figure.
+
 **VBQ rose with supply; the clamp's MOS offsets carried it (bias block, VBQ).** Symptom: the clamp meant as
 VBQ = min(VDD, K - 0.4 VDD) gave 0.94 to 0.95 V at tt, ss_cold and ss_hot, 0.88 V at ff_hot and 1.02 V at
 ss/-40 C/1.32 V: VBQ rose with supply; the steady peak at ss/85 C/1.32 V kept 0.3 mV, the peak at wake missed
