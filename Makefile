@@ -1,20 +1,22 @@
 # fusmir: double-balanced current-mode downconversion mixer, IHP SG13G2.
 # `make typ` runs the main job; `make test` runs the whole sign-off (every corner, mismatch samples).
 SHELL := /bin/bash
-CELLS := fusmir_core fusmir_lobuf fusmir_bias fusmir_ctrl
+# fusmir_ctrl is not among them: it is the control logic's routed netlist (`make flow`, below).
+CELLS := fusmir_core fusmir_lobuf fusmir_bias
 NETDIR := build/netlist
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/fusmir.toml
 MERGED := build/extracted/fusmir_core.merged.spice
+FLOW_SPICE := build/flow/fusmir_ctrl.spice
 
-.PHONY: all netlist unit typ crossings corners test tools layout layout-png extract model datasheet band clean
+.PHONY: all netlist unit typ crossings corners test tools layout layout-png extract flow model model-records datasheet band nf-check clean
 
 all: typ
 
 tools:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set (the IHP SG13G2 kit is needed)"; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "error: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
-	@for t in xschem ngspice magic netgen klayout signoff python3; do command -v $$t >/dev/null || { echo "error: $$t is not on PATH"; exit 1; }; done
+	@for t in xschem ngspice magic netgen klayout iverilog vvp openroad yosys signoff python3; do command -v $$t >/dev/null || { echo "error: $$t is not on PATH"; exit 1; }; done
 	@python3 -c 'import numpy' || { echo "error: python3 has no numpy (benches/post.py needs it)"; exit 1; }
 
 # xschem writes each leaf as a .subckt with its children; a stale or partial netlist is never kept.
@@ -33,23 +35,64 @@ netlist: tools
 	done
 
 # The whole mixer, schematic, typical corner, 2.5 GHz RF, 2.4 GHz LO: gain (with VG and M7's margin) and current.
-typ: netlist
+typ: netlist $(FLOW_SPICE)
 	signoff sim $(CONFIG) gain --corner tt --schematic
 	signoff sim $(CONFIG) idd --corner tt --schematic
 
 # Every corner, plus the fixed-seed mismatch samples (signoff's own run).
-corners: netlist build/layout/fusmir_core.gds $(MERGED)
+corners: netlist build/layout/fusmir_core.gds $(MERGED) $(FLOW_SPICE)
 	signoff run $(CONFIG)
 
 # Crossings, outside CI: each block's shortest bench (core: core_response; LO buffer: gate_peak; bias: gain, which
 # prints VG, M7's margin and the output resistance; control: wake) once at the locked corners crossed the other
 # way (signoff/crossings.toml). Figures in build/crossings/*/spec/values.csv.
 CROSS_BENCHES := core_response gate_peak gain wake
-crossings: netlist build/layout/fusmir_core.gds $(MERGED)
+crossings: netlist build/layout/fusmir_core.gds $(MERGED) $(FLOW_SPICE)
 	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner ss_cold --at vdd=1.32 --out build/crossings/ss_cold_1v32
 	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner ff_hot --at vdd=1.08 --out build/crossings/ff_hot_1v08
 	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner ss_bcs --out build/crossings/ss_bcs
 	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner ff_wcs --out build/crossings/ff_wcs
+
+# The control logic (rtl/fusmir_ctrl.sv) through OpenROAD-flow-scripts' stock flow on ihp-sg13g2, timed at the
+# kit's slow and fast corners (flow/run.sh, about a minute; openroad, yosys and ORFS at FLOW_HOME, default
+# /opt/orfs/flow). build/flow/fusmir_ctrl.spice is the routed netlist that the transistor benches simulate as
+# fusmir_ctrl (signoff/fusmir.toml, [[cell]]); the run prints worst_slack_ns and violations.
+$(FLOW_SPICE): rtl/fusmir_ctrl.sv $(wildcard flow/*)
+	flow/run.sh build/flow
+
+flow: $(FLOW_SPICE)
+
+# The model (model/fusmir.sv): its signoff bench fits and checks it at each corner (the gain, iip3, s11 and wake
+# decks on the extracted core, then the model in Icarus; row model_gain_match), then model/params.svh is
+# regenerated from the four runs' fits (benches/model.py --table refuses a missing corner or a missed check).
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+MODEL_RUNS := $(MODEL_CORNERS:%=model-%)
+.PHONY: $(MODEL_RUNS)
+$(MODEL_RUNS): model-%: tools netlist $(MERGED) $(FLOW_SPICE)
+	@rm -rf build/model/$*
+	signoff sim $(CONFIG) model --corner $* --out build/model/$*
+
+model: $(MODEL_RUNS)
+	python3 benches/model.py --table -o model/params.svh $(addprefix build/model/,$(MODEL_CORNERS))
+	@echo "make model: ran the model bench (signoff sim $(CONFIG) model) at $(MODEL_CORNERS) in build/model/CORNER, then benches/model.py --table: model/params.svh"
+
+# Records outside CI (for the datasheet): the model over the band, IIP3 against level and wake against EN's timing
+# at the four corners, from model/params.svh, beside the transistor points of `make model`'s runs.
+model-records:
+	python3 benches/model.py --records docs/records/model $(addprefix build/model/,$(MODEL_CORNERS))
+
+# The datasheet, docs/datasheet.md with its curves (docs/ds_*.png), written by benches/datasheet.py from: the
+# sign-off run of `make test` (build/signoff/fusmir and build/signoff/core; made here first when missing), the IREF
+# runs at 45 and 55 uA at tt (made here), and the recorded sweeps in docs/records (`make band`, `make
+# model-records`, `make nf-check`). It needs matplotlib.
+datasheet: tools $(FLOW_SPICE)
+	@python3 -c 'import matplotlib' || { echo "error: python3 has no matplotlib (the datasheet's curves need it)"; exit 1; }
+	@if [ ! -f build/signoff/fusmir/report.json ] || [ ! -f build/signoff/core/report.json ]; then \
+	  echo "make datasheet: no sign-off run in build/signoff: running make test first"; $(MAKE) test || exit 1; fi
+	rm -rf build/datasheet/iref
+	signoff sim $(CONFIG) gain idd --corner tt --at iref=45e-6,55e-6 --out build/datasheet/iref
+	python3 benches/datasheet.py --run build/signoff/fusmir --core build/signoff/core --iref build/datasheet/iref --records docs/records --out docs
+	@echo "make datasheet: wrote docs/datasheet.md from build/signoff (make test), build/datasheet/iref (signoff sim gain idd at IREF 45 and 55 uA) and docs/records"
 
 # Known-answer tests of the measurement code (benches/post.py), inputs in tests/cases/: seconds.
 unit:
@@ -57,7 +100,7 @@ unit:
 
 # The test command of README and CI: the measurement code's tests, signoff over every row and corner, then the
 # open items.
-test: unit netlist build/layout/fusmir_core.gds $(MERGED)
+test: unit netlist build/layout/fusmir_core.gds $(MERGED) $(FLOW_SPICE)
 	signoff lock
 	set -o pipefail; signoff run signoff/core.toml 2>&1 | tee build/signoff-core.log
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
@@ -91,8 +134,26 @@ $(MERGED): build/layout/fusmir_core.gds layout/merge_fingers.py cells/fusmir_cor
 extract: tools netlist $(MERGED)
 	signoff sim $(CONFIG) gain s11 wake --corner tt --out build/signoff/extract
 
-model datasheet band:
-	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1
+
+# The long band sweep, outside CI (`make band`; signoff/band.toml: the bench band_sweep, 15 RF points from 0.50 to
+# 4.00 GHz with LO = RF - 100 MHz, and rows that carry each point and the spread into values.csv): one signoff run
+# a corner on the extracted core, about 30 min each (`make -j2 band` runs two at once), then the record,
+# docs/band.md and docs/band.png (benches/band_report.py, which needs matplotlib). A run that fails or misses a row
+# still goes into the record, named; the generator exits non-zero when a run gave no figures.
+BAND_CORNERS := tt ss_cold ss_hot ff_hot
+BAND_RUNS := $(BAND_CORNERS:%=band-%)
+.PHONY: band-tools $(BAND_RUNS)
+band-tools: tools
+	@python3 -c 'import matplotlib' || { echo "error: python3 has no matplotlib (make band plots docs/band.png with it)"; exit 1; }
+
+$(BAND_RUNS): band-%: band-tools netlist $(MERGED) $(FLOW_SPICE)
+	@rm -rf build/band/$*; mkdir -p build/band
+	signoff sim signoff/band.toml band_sweep --corner $* --out build/band/$* 2>&1 | tee build/band/$*.log; \
+	  echo "make band: band_sweep at $* in build/band/$*, signoff exit $${PIPESTATUS[0]} (1 also for a missed row), log build/band/$*.log"
+
+band: $(BAND_RUNS)
+	python3 benches/band_report.py $(BAND_CORNERS:%=build/band/%/spec/values.csv)
+	@echo "make band: ran signoff sim signoff/band.toml band_sweep at $(BAND_CORNERS) (build/band/CORNER), then benches/band_report.py: docs/band.md, docs/band.png"
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ Each deck writes its waveforms with ngspice's wrdata (time, value pairs after li
 missing, garbled, too short for its window, or not on a uniform time grid, so a failed simulation is never a
 figure. tests/test_post.py holds its known-answer tests (`make unit`).
 
-    python3 benches/post.py gain|band|iip3|wake|leak|noise
+    python3 benches/post.py gain|band|iip3|wake|leak|noise|band_sweep
 """
 import math
 import os
@@ -151,7 +151,33 @@ def noise(folder=None):
     return {"noise_f_hz": f[0], "nf_dsb_db": nf_db(v[0], float(os.environ["SIGNOFF_TEMP"]))}
 
 
+SWEEP_MHZ = tuple(range(500, 4001, 250))   # band_sweep.sp's RF points: 0.50 to 4.00 GHz, 0.25 GHz apart
+
+
+def band_sweep(folder=None):
+    """The long sweep (make band): gain at each RF point of band_sweep.sp (LO = RF - 100 MHz), the spread
+    (largest less smallest) and the RF frequencies of the lowest and highest gain. Every point must be there."""
+    out, gains = {}, []
+    for mhz in SWEEP_MHZ:
+        name = f"band_sweep_{mhz:04d}.txt"
+        t, v = load(name, folder=folder)
+        try:
+            a = tone(t, v, 100e6, 100e-9, 200e-9)
+        except PostError as exc:
+            raise PostError(f"{name}: {exc}") from None
+        if not a > 0:
+            raise PostError(f"{name} holds no IF tone at 100 MHz")
+        g = pcg_db(a, VRF_GAIN)
+        out[f"g_{mhz:04d}_db"] = g
+        gains.append(g)
+    out["spread_db"] = spread(gains)
+    out["f_gmin_ghz"] = SWEEP_MHZ[int(np.argmin(gains))] / 1e3
+    out["f_gmax_ghz"] = SWEEP_MHZ[int(np.argmax(gains))] / 1e3
+    return out
+
+
 FIGURES = {"gain": gain, "band": band, "iip3": iip3, "wake": wake, "leak": leak, "noise": noise}
+FIGURES["band_sweep"] = band_sweep
 
 
 def main(argv):

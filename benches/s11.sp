@@ -4,7 +4,9 @@
 * as the mean of the samples above, and below, the mean; the deck then forces xdut.loa/xdut.lob to them
 * (phase A: LOA high, LOB low; phase B: the other way) and runs the AC analysis (design review R3).
 * Figures: s11_max_db (worse phase), s11a_max_db, s11b_max_db, the forced levels, and the held-phase
-* current gain at 0.5 GHz into the IF load (hp_gain_db) that they give.
+* current gain at 0.5 GHz into the IF load (hp_gain_db) that they give, and rin_ohm, the differential input
+* resistance Re(Zd) at 2.5 GHz, once for each phase (A, then B: the model's fit takes their mean). The S11 curve of
+* each phase is written to s11a_curve.txt and s11b_curve.txt (the datasheet's plot).
 .param flo=2.4e9 frf=2.5e9 vrf=0 frf2=1e9 vrf2=0 ten=-1 loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice
@@ -41,8 +43,12 @@ ac lin 36 0.5e9 4e9
 let id = (v(rfp_s) - v(RFP))/50
 let zd = (v(RFP) - v(RFN))/id
 let s11 = (zd - 100)/(zd + 100)
+let rin = real(zd)
+meas ac rin_a find rin at=2.5e9
+echo "rin_ohm = $&rin_a"
 let s11db = db(s11)
 let s11a_max_db = vecmax(s11db)
+wrdata s11a_curve.txt s11db
 set s11a = $&s11a_max_db
 echo "s11a_max_db = $s11a"
 let hp = (i(vifp_meas) - i(vifn_meas))/(2*id)
@@ -55,8 +61,12 @@ ac lin 36 0.5e9 4e9
 let id = (v(rfp_s) - v(RFP))/50
 let zd = (v(RFP) - v(RFN))/id
 let s11 = (zd - 100)/(zd + 100)
+let rin = real(zd)
+meas ac rin_b find rin at=2.5e9
+echo "rin_ohm = $&rin_b"
 let s11db = db(s11)
 let s11b_max_db = vecmax(s11db)
+wrdata s11b_curve.txt s11db
 echo "s11b_max_db = $&s11b_max_db"
 let hp = (i(vifp_meas) - i(vifn_meas))/(2*id)
 let hpb = db(hp[0])

@@ -8,6 +8,7 @@ swapped IM3 tones or a sign. The broken inputs must make post.py exit non-zero.
 import filecmp
 import math
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -51,6 +52,59 @@ class Band(unittest.TestCase):
         self.assertAlmostEqual(post.spread([4.72, 5.43, 5.83]), 1.11, places=9)
         self.assertAlmostEqual(post.spread([5.83, 5.43, 4.72]), 1.11, places=9)
         self.assertAlmostEqual(post.spread([-2.0, 1.0, -0.5]), 3.0, places=9)
+
+
+class BandSweep(unittest.TestCase):
+    """The long sweep (benches/band_sweep.sp): 15 points, the lowest (2.5 dB) at 1.25 GHz and the highest
+    (6.9 dB) at 3.25 GHz, neither at an end; a missing, garbled or cut point must fail the whole sweep."""
+
+    GAINS = (4.6, 4.7, 4.8, 2.5, 5.0, 5.1, 5.2, 5.3, 5.4, 5.5, 5.6, 6.9, 5.8, 5.9, 6.0)
+
+    def run_post(self, folder):
+        env = dict(os.environ, SIGNOFF_DIR=folder)
+        return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), "band_sweep"], env=env,
+                              capture_output=True, text=True)
+
+    def broken_copy(self, tmp, name, how):
+        """The band_sweep case copied into tmp with the point name broken: removed, garbled or cut short."""
+        for f in os.listdir(case("band_sweep")):
+            shutil.copy(os.path.join(case("band_sweep"), f), tmp)
+        path = os.path.join(tmp, name)
+        with open(path) as fh:
+            lines = fh.read().splitlines(True)
+        if how == "missing":
+            os.remove(path)
+        else:
+            with open(path, "w") as fh:
+                fh.writelines(lines[:300] + ["Error: timestep too small\n"] + lines[300:] if how == "garbled"
+                              else lines[:300])
+        return tmp
+
+    def test_known_gains(self):
+        figs = post.band_sweep(case("band_sweep"))
+        self.assertEqual(len(post.SWEEP_MHZ), 15)
+        for mhz, g in zip(range(500, 4001, 250), self.GAINS):
+            self.assertAlmostEqual(figs[f"g_{mhz:04d}_db"], g, delta=0.01, msg=mhz)
+        self.assertAlmostEqual(figs["spread_db"], 4.4, delta=0.01)
+        self.assertAlmostEqual(figs["f_gmin_ghz"], 1.25, places=9)
+        self.assertAlmostEqual(figs["f_gmax_ghz"], 3.25, places=9)
+
+    def test_prints_every_point(self):
+        res = self.run_post(case("band_sweep"))
+        self.assertEqual(res.returncode, 0, msg=res.stderr)
+        names = [line.split(" = ")[0] for line in res.stdout.splitlines()]
+        self.assertEqual(names, [f"g_{mhz:04d}_db" for mhz in range(500, 4001, 250)]
+                         + ["spread_db", "f_gmin_ghz", "f_gmax_ghz"])
+        self.assertIn("g_1250_db = 2.5", res.stdout)
+
+    def test_broken_point_fails(self):
+        for how, name in (("missing", "band_sweep_4000.txt"), ("garbled", "band_sweep_2500.txt"),
+                          ("cut", "band_sweep_0500.txt")):
+            with tempfile.TemporaryDirectory() as tmp:
+                res = self.run_post(self.broken_copy(tmp, name, how))
+                self.assertNotEqual(res.returncode, 0, msg=f"{how}: {res.stdout}")
+                self.assertEqual(res.stdout, "", msg=how)
+                self.assertIn(name, res.stderr, msg=how)
 
 
 class Iip3(unittest.TestCase):

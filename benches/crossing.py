@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Slow silicon with best-case (low-R, low-C) passives, in CI: the gain bench (benches/gain.sp) at the ss_cold
+corner's silicon, supply and temperature with the kit's bcs resistor, capacitor and bipolar corners in place of
+its wcs ones. No locked corner holds this crossing; on it the first bias design stopped the mixer (gain -2.8 dB:
+VBQ followed the passives while the switches' threshold followed the silicon), so the project row
+conversion_gain_ss_bcs guards it (design notes, corners; `make crossings` runs it with every block's bench).
+
+signoff runs this command at the corners its row names (ss_cold), from the project's root, with
+SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. It copies the header with its three passive corner libraries
+(res_wcs, cap_wcs, hbt_wcs) turned to bcs, writes the gain deck on that header and the blocks' netlist (as the
+model bench does: benches/model.py, bench_deck), runs ngspice in $SIGNOFF_DIR/gain and prints the gain bench's
+figures (post.py gain) as 'name = number'. It exits non-zero on a header that is not a slow-silicon corner with
+wcs passives, on any ngspice error, or on a missing output.
+"""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import model  # noqa: E402  (the deck writer and the ngspice checks of the model bench)
+import post   # noqa: E402
+
+SWAPS = (("res_wcs", "res_bcs"), ("cap_wcs", "cap_bcs"), ("hbt_wcs", "hbt_bcs"))
+
+
+def crossed_header(text):
+    """The header with slow silicon kept and the passives' wcs libraries turned to bcs."""
+    if not re.search(r"^\.lib\s+\S+cornerMOSlv\.lib\s+mos_ss\s*$", text, re.M):
+        raise model.BenchError("the header is not a slow-silicon corner (no '.lib ... cornerMOSlv.lib mos_ss')")
+    for old, new in SWAPS:
+        pat = re.compile(rf"^(\.lib\s+\S+\s+){old}\s*$", re.M)
+        if len(pat.findall(text)) != 1:
+            raise model.BenchError(f"the header has no single '.lib ... {old}' line to cross")
+        text = pat.sub(rf"\g<1>{new}", text)
+    return "* crossed by benches/crossing.py: slow silicon, bcs passives\n" + text
+
+
+def main():
+    header, netlist, sdir = (os.environ[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    model.check_netlist(netlist)
+    folder = os.path.join(sdir, "gain")
+    os.makedirs(folder, exist_ok=True)
+    with open(header) as fh:
+        crossed = crossed_header(fh.read())
+    hpath = os.path.join(folder, "header_ss_bcs.spice")
+    with open(hpath, "w") as fh:
+        fh.write(crossed)
+    with open(os.path.join(folder, "gain.sp"), "w") as fh:
+        fh.write(model.bench_deck("gain", hpath, netlist, "ss_bcs"))
+    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
+        fh.write(model.spiceinit())
+    with open(os.path.join(folder, "ngspice.log"), "w") as log:
+        rc = subprocess.call(["ngspice", "-b", "gain.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                             env=dict(os.environ, PDK="ihp-sg13g2"))
+    with open(os.path.join(folder, "ngspice.log")) as fh:
+        text = fh.read()
+    if rc != 0:
+        raise model.BenchError(f"ngspice exited {rc}: see {folder}/ngspice.log")
+    bad = model.ng_errors(text)
+    if bad:
+        raise model.BenchError(f"ngspice: {bad[0].strip()!r} (see {folder}/ngspice.log)")
+    figs = {"pcg_db": post.gain(folder)["pcg_db"]}
+    for name in ("vg_v", "underlap_pct"):
+        figs[name] = model.one(model.figures(text), name, "gain bench")
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (model.BenchError, post.PostError, KeyError, OSError) as exc:
+        sys.exit(f"crossing.py: {exc}")
