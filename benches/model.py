@@ -532,7 +532,7 @@ def records(outdir, folders, table_path=None):
     for c in CORNERS:
         p = rows[c]
         tr = fits.get(c, {}).get("transistors", {})
-        work = os.path.join(outdir, "runs", c)
+        work = os.path.join(ROOT, "build", "model", "records-runs", c)   # the model runs themselves stay in build/
         os.makedirs(work, exist_ok=True)
         vvp = compile_model(work, None if table_path == os.path.join(ROOT, "model", "params.svh")
                             else os.path.abspath(table_path), corner=c)

@@ -5,10 +5,10 @@
 // cannot override a typed one from another parameter), so Verilator sees corner names of other widths.
 /* verilator lint_off WIDTHEXPAND */
 localparam bit  P_KNOWN   = CORNER == "tt" || CORNER == "ss_cold" || CORNER == "ss_hot" || CORNER == "ff_hot";
-localparam real GI        = CORNER == "tt" ? 1.64879 : CORNER == "ss_cold" ? 1.62503 : CORNER == "ss_hot" ? 1.45425 : CORNER == "ff_hot" ? 1.62496 : 0.0;
-localparam real RIN_OHM   = CORNER == "tt" ? 71.0003 : CORNER == "ss_cold" ? 70.8913 : CORNER == "ss_hot" ? 74.9888 : CORNER == "ff_hot" ? 72.3718 : 0.0;
-localparam real IIP3_DBM  = CORNER == "tt" ? 4.43538 : CORNER == "ss_cold" ? 3.52438 : CORNER == "ss_hot" ? 4.03032 : CORNER == "ff_hot" ? 5.28787 : 0.0;
+localparam real GI        = CORNER == "tt" ? 1.64876 : CORNER == "ss_cold" ? 1.62501 : CORNER == "ss_hot" ? 1.45425 : CORNER == "ff_hot" ? 1.62492 : 0.0;
+localparam real RIN_OHM   = CORNER == "tt" ? 70.9999 : CORNER == "ss_cold" ? 70.8913 : CORNER == "ss_hot" ? 74.9888 : CORNER == "ff_hot" ? 72.3718 : 0.0;
+localparam real IIP3_DBM  = CORNER == "tt" ? 4.43134 : CORNER == "ss_cold" ? 3.52569 : CORNER == "ss_hot" ? 4.03074 : CORNER == "ff_hot" ? 5.28195 : 0.0;
 localparam real F_POLE_HZ = CORNER == "tt" ? 5.88774e+08 : CORNER == "ss_cold" ? 5.32966e+08 : CORNER == "ss_hot" ? 5.39374e+08 : CORNER == "ff_hot" ? 6.54756e+08 : 0.0;
-localparam real T_OS_NS   = CORNER == "tt" ? 38.3138 : CORNER == "ss_cold" ? 50.4242 : CORNER == "ss_hot" ? 49.3757 : CORNER == "ff_hot" ? 30.2016 : 0.0;
-localparam real T_WAKE_NS = CORNER == "tt" ? 50 : CORNER == "ss_cold" ? 80 : CORNER == "ss_hot" ? 60 : CORNER == "ff_hot" ? 30 : 0.0;
+localparam real T_OS_NS   = CORNER == "tt" ? 38.3203 : CORNER == "ss_cold" ? 50.4627 : CORNER == "ss_hot" ? 49.3917 : CORNER == "ff_hot" ? 30.1733 : 0.0;
+localparam real T_WAKE_NS = CORNER == "tt" ? 50 : CORNER == "ss_cold" ? 70 : CORNER == "ss_hot" ? 60 : CORNER == "ff_hot" ? 30 : 0.0;
 /* verilator lint_on WIDTHEXPAND */

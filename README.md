@@ -20,12 +20,14 @@ RFN -||- INN --+--[  four switches  ]-- GN --+  M2 (4 x M1) - M2C (VCAS) --> IFN
              M1 (NMOS diode)
 LOP/LON -||- INV1 (RF self-bias) - INV2 -||- LOA/LOB (RB to VBQ)    fusmir_lobuf
 IREF -> fusmir_bias -> VBP, VCAS, VBQ = 1.5 VG' - 0.5 VDD + RA IREF/2, ENDLY (wake one-shot)
-EN   -> fusmir_ctrl -> ENB, PRE = EN and not ENDLY (precharge)
+EN   -> fusmir_ctrl -> ENB, PRE = EN and not ENDLY (precharge)   rtl/fusmir_ctrl.sv, routed by the stock OpenROAD flow
 ```
 
 Blocks (one a file): cells/fusmir_input.sch, fusmir_quad.sch, fusmir_output.sch and fusmir_core.sch (the three
-together: the drawn core), fusmir_lobuf.sch, fusmir_bias.sch, fusmir_ctrl.sch (xschem schematics, each device's
-reason beside it); the top is netlist/fusmir.spice (hand-written SPICE: the RF coupling capacitors CRF, the IF
+together: the drawn core), fusmir_lobuf.sch, fusmir_bias.sch (xschem schematics, each device's reason beside
+it); the control logic, rtl/fusmir_ctrl.sv (synthesisable SystemVerilog), taken through the kit's stock
+OpenROAD flow by flow/run.sh (`make flow`): its routed netlist, as the kit's standard cells in SPICE, is the
+fusmir_ctrl that every transistor bench simulates; the top is netlist/fusmir.spice (hand-written SPICE: the RF coupling capacitors CRF, the IF
 capacitor CIF and the estimated wire loads of the routes between blocks). The core is drawn by one Magic script,
 layout/core.tcl, from the kit's device generators (M1/M2 and the cascodes in one common-centroid row with dummies,
 the quad in common centroid, M7/M8 interdigitated in two PMOS rows): 103 x 57 um.
@@ -34,7 +36,11 @@ the quad in common centroid, M7/M8 interdigitated in two PMOS rows): 103 x 57 um
 
 Benches are plain ngspice decks in benches/, sharing benches/fixture.spice (the sources and the load of the
 architecture's bench conditions); benches/post.py computes the transient figures and tests/ holds its known-answer
-tests.
+tests. model/fusmir.sv is a real-number SystemVerilog model of the mixer for the receiver's simulations
+(conversion gain, a third-order term, input resistance, wake delay, with the control logic's RTL inside), fitted
+per corner by its bench (benches/model.py: block runs of the extracted transistors, then the model in Icarus);
+model/params.svh holds the fits (`make model`). benches/logic_tb.sv and reset_tb.sv test the control logic
+inside the model in Icarus. The datasheet is docs/datasheet.md (`make datasheet`).
 
 ## Results
 
@@ -97,11 +103,22 @@ On a machine with the tools below, two commands do all:
 (Magic) and runs signoff/core.toml (DRC, LVS, extraction, the core's own row, the layout fault); `make extract`
 puts the extracted core back into the gain, s11 and wake benches at tt; `make corners` runs the mixer's sign-off
 without the lock check; `make crossings` runs each block's shortest bench at the crossed corners; `make
-layout-png` redraws docs/core.png; `make netlist` writes build/netlist from the schematics. `make model`, `make
-datasheet` and `make band` are not built yet and say so (they stand in signoff/pending).
+layout-png` redraws docs/core.png; `make netlist` writes build/netlist from the schematics; `make flow` takes the
+control logic through the kit's stock OpenROAD flow (about a minute) and writes its routed netlist,
+build/flow/fusmir_ctrl.spice, which every simulation needs (`make typ` and `make test` make it first).
 
-Tools: ngspice (45), xschem, Magic, Netgen, KLayout, python3 with numpy, GNU make, the IHP SG13G2 kit under
-$PDK_ROOT, and `signoff`, the project's sign-off tool, which runs every bench at every corner and judges the rows
+Outside CI: `make model` runs the model's bench at every corner (about 10 minutes a corner) and rewrites
+model/params.svh; `make model-records` runs the model over the band, IIP3 against level and wake against EN's
+timing (docs/records/model/); `make band` runs the long 0.5 to 4.0 GHz sweep at every corner on the extracted
+core (signoff/band.toml, about 30 minutes a corner; `make -j4 band` runs the four at once) and writes docs/band.md,
+docs/band.png and docs/records/band.csv; `make nf-check` cross-checks the held-phase noise figure with a
+transient run of seeded noise sources at tt and ss_cold (docs/records/nf_transient.csv); `make datasheet` writes
+docs/datasheet.md and its curves from the sign-off run of `make test` (run first when missing), IREF runs at 45
+and 55 uA, and those records. The plots need matplotlib.
+
+Tools: ngspice (45), xschem, Magic, Netgen, KLayout, Icarus Verilog (13), OpenROAD with Yosys and
+OpenROAD-flow-scripts (at $FLOW_HOME, default /opt/orfs/flow), python3 with numpy (and matplotlib for the plots),
+GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off tool, which runs every bench at every corner and judges the rows
 of the locked limits (signoff/fusmir.limits.toml, an exact copy of the specification's locked limits, included
 by signoff/fusmir.toml) and the drawn core (signoff/core.toml). Only a last line of SIGNOFF PASS from signoff is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list.

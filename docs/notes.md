@@ -223,3 +223,55 @@ entry of out_of_reach as the path of an attempt's record, and the row held the r
 attempt's record is a file (docs/attempts/core_loss_1.md to _3.md: what was changed, the run, its figures; the
 third holds the analysis), and out_of_reach names the three; a one-corner run of the row on a scratch
 configuration then printed "core_loss is unmet and recorded as out of reach".
+
+## The model, the control logic and its flow, the band sweep
+
+**Timing-driven placement stopped on the 2 pF output.** Symptom: the flow stopped in global placement with
+"CRITICAL RSZ-2008 buffering pin wire5/X: wire step options empty" (flow/run.sh, first runs). Cause: OpenROAD
+26Q2's timing-driven placement cannot rebuffer ENB's 2 pF load. Fix: GPL_TIMING_DRIVEN = 0 (flow/config.mk); the
+later repair steps still size the drivers (buf_8 on ENB, buf_2 on PRE), and both corners keep positive slack.
+
+**ENDLY's edge five times the first estimate.** Symptom: the routed control's ENDLY -> PRE path read faster in
+the flow than in the mixer (edge bench on the routed netlist inside the whole mixer, ss_cold). Cause: ENDLY's
+driver in the bias block follows the one-shot's RC ramp, so its edge is 1.01 to 1.06 ns, not the 0.2 ns first
+set as the input transition. Fix: flow/constraint.sdc gives ENDLY 1.5 ns; worst slack 0.210 ns (slow corner,
+5 % derate).
+
+**An output-slew limit the flow would not repair.** Symptom: with a 1 ns slew limit on ENB and PRE the routed
+block kept 1.69 and 1.65 ns edges: 2 violations. Cause: the flow repairs against the cells' own 2.5 ns limit and
+did not upsize for a port limit. Fix: no limit tighter than the cells'; the transistor benches, which see the
+real edges, are unchanged (wake, ipd, idd within one 10 ns window, 0.034 uA and 0 mA of the schematic control).
+
+**The routed control missing from a command bench's netlist.** Symptom: the model bench stopped at every corner
+with "cells.spice holds no .subckt fusmir_ctrl" once fusmir_ctrl took the flow's netlist (make model). Cause:
+signoff brings a block given by its `netlist` key into $SIGNOFF_NETLIST as an .include line, not as text; the
+bench searched the file's own text. Fix: benches/model.py reads the files $SIGNOFF_NETLIST includes before it
+checks for each block.
+
+**make typ without a control schematic.** Symptom: `signoff sim ... --schematic` stopped with "there is no file
+build/netlist/fusmir_ctrl.spice" after cells/fusmir_ctrl.sch was deleted. Cause: --schematic takes each block's
+schematic key, and the control logic had none. Fix: its [[cell]] names the routed netlist as both, since it is
+the logic's only transistor view.
+
+**Model fit refused at ff_hot.** Symptom: "wake 30 ns is not after the one-shot's 30.2 ns" (model bench,
+ff_hot). Cause: the transistors' gain recovers within a nanosecond of PRE falling, so their 10 ns windows read
+30 ns while the one-shot ends at 30.2 ns. Fix: the model's envelope reaches 1 dB of final at the later of its
+wake time and 0.5 ns after PRE falls, and the bench checks that the model's own 10 ns windows read the same wake.
+
+**Model IIP3 1.1 dB low.** Symptom: a known-answer test with the intercept at -10 dBm and tones at -20 dBm read
+the model's IIP3 1.1 dB low (tests/test_model.py). Cause: at that level the cubic's compression of the
+fundamentals and its clip matter. Fix: the fit solves for the intercept at the bench's level, refuses a level
+that reaches the clip, and the test uses a 0 dBm intercept.
+
+**Icarus reads $isunknown of a concatenation as unknown.** Symptom: the logic bench counted every sample as "an
+output is unknown" while ENB, PRE and ENDLY were all 0 or 1 (a two-line Icarus 13 test: $isunknown({a, b, c})
+returned 1 with known bits). Fix: the benches test each bit, or the reduction XOR of the bits against 1'bx.
+
+**A check racing the stimulus.** Symptom: the logic bench failed "ENB is not the inverse of EN" at exactly 100 ns,
+the time of EN's first edge. Cause: the periodic check ran in the same time step as the stimulus' assignment.
+Fix: the periodic check samples 37 ps off the nanosecond grid of the EN edges, and the IF-zero check waits for
+the model's next 1 ps step after an edge.
+
+**values.csv holds rows only.** Symptom: the first band-sweep run left an empty values.csv (its figures only in
+post.log). Cause: signoff writes the figures that a [[spec]] row takes. Fix: signoff/band.toml, outside CI, has a
+row for each of the 15 points and the spread, with the locked rows' limits.

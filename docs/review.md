@@ -97,3 +97,23 @@ The core alone (benches/core_alone.sp): bias from bench devices, the quad held i
 | Ron | <= 50 ohm at tt; ss_cold <= 2.5 x tt | 110 ohm at tt; 106 ohm at ss_cold (1.0 x) |
 | LOA/LOB peak | <= 1.6 V | 1.378 V (1.563 V worst, at wake on slow silicon at 1.32 V) |
 | DSB NF (stretch) | expected 7 to 9 dB | 13.7 dB |
+
+## The model, the control logic, the band sweep and the datasheet (items of the review that asked for them)
+
+"make test" here is the CI run of this issue's last commit (the closing note names it); other runs are named.
+
+| item | test or run that covers it | result |
+|---|---|---|
+| 1.1 real-number model | model/fusmir.sv: ports as the IP's less the supplies (real RF, LO, IF and IREF, logic EN), equations 1 to 6 in its header, parameters per corner in model/params.svh (`make model`), the control logic's RTL inside | Icarus 13 runs it; Verilator lints the model clean (`verilator --lint-only --timing -Wall`, run by the model's first cut); tests/test_model.py: 29 known-answer tests (make unit) |
+| 1.2 fit bench, row model_gain_match | bench `model` (benches/model.py): gain, iip3, s11 and wake decks on $SIGNOFF_HEADER / $SIGNOFF_NETLIST at the corner, the fit, the model in Icarus at 2.5 / 2.4 GHz | met at every corner, error under 1e-4 dB (make test; also `make model`); the fit and the check share the 2.5 GHz point, so the row checks the model's equations and fit chain, not its band shape (next row) |
+| 1.3 records too long for CI | `make model-records` (docs/records/model/): gain over the band, IIP3 from -40 to -5 dBm a tone, wake with EN toggled during the one-shot | the model is flat over the band: against the long sweep (docs/band.md) it reads 0.9 to 1.4 dB high at 0.5 GHz and 0.3 to 0.6 dB low at 4.0 GHz (datasheet, The model); IIP3 within 0.002 dB of the transistors at -20 dBm; wake equal to the transistors' single-edge wake at every corner, and a whole new one-shot at each EN rise |
+| 1.4 the second circuit fault | [[fault]] model_slip (tests/faults/model_slip.patch: the source's division taken against one side's 50 ohm) | caught by model_gain_match (make test); 2.92 dB at ss_hot on a copy (the model's first cut) |
+| 2.1 RTL | rtl/fusmir_ctrl.sv: ENB = not EN, PRE = EN and not ENDLY (combinational: the IP has no clock; the one-shot's time is the bias block's RC) | synthesised and routed by the flow (2.3) |
+| 2.2 logic bench and reset test | bench `logic` (benches/logic.sh: benches/logic_tb.sv and reset_tb.sv around the model, Icarus, no_corners); rows logic_bench, logic_reset | 0 failures, 0 unknown outputs (make test) |
+| 2.3 stock OpenROAD flow | bench `flow` (flow/run.sh: ORFS on ihp-sg13g2, CORNERS slow fast, timing per corner with 5 % derate, router DRC, antennas, slew/cap/fanout); rows logic_slack, logic_violations; the routed netlist is fusmir_ctrl in every bench (signoff/fusmir.toml [[cell]]) and the bench fails if its netlist differs from the simulated one | worst slack 0.210 ns (setup, slow corner), 0 violations (make test); routed control against the schematic one, same benches (flow's first cut): wake at ss_cold 70 / 80 ns, PRE end 50.46 / 50.42 ns, gate peak at wake 1.5346 / 1.5341 V, power-down 0.926 / 0.892 uA, supply 24.254 / 24.254 mA |
+| 2.3, loads | the flow's SDC loads ENB with 2.045 pF and PRE with 0.523 pF (the hand-drawn control's design loads); the netlists' gate area gives about 1.3 to 1.5 pF on ENB and about 31 fF on PRE (flow's first cut, by reading) | kept: higher loads only make the drivers larger; the transistor benches see the real loads |
+| 2.4 logic fault | [[fault]] ctrl_pre_no_en (tests/faults/ctrl_pre_no_en.patch: PRE loses its EN term) | caught by logic_bench (make test); on a copy: 10212 failures, PRE high in power-down |
+| 3 band sweep | `make band` (signoff/band.toml outside CI: 15 points, 0.50 to 4.00 GHz, every corner, extracted core; rows for each point and the spread, the locked limits); docs/band.md, docs/band.png, docs/records/band.csv | every point over 3 dB (3.17 dB worst, ss_hot at 0.5 GHz), spread 1.45 / 1.90 / 1.48 / 1.21 dB; the gain rises monotonically with RF at every corner; no run failed |
+| 4 datasheet | `make datasheet` (benches/datasheet.py, prose docs/datasheet.in.md): port note, block diagram, ports, conditions, every row at every corner with its run, curves (band, IIP3, S11, wake, layout), IREF 45 / 55 uA, NF estimate and its transient cross-check, the model, the logic, the open items | docs/datasheet.md, generated from the make test run (its header names the run and commit) |
+| 4, NF cross-check | `make nf-check` (benches/nf_transient.py, outside CI): seeded noise sources sized from .noise, transient with the LO running, tt and ss_cold | docs/records/nf_transient.csv; the difference is stated in the datasheet (Noise figure) |
+| crossing ss/bcs (open item of the last review) | project row conversion_gain_ss_bcs (benches/crossing.py: the gain deck with the ss_cold header's passive libraries turned to bcs), in CI | met: 5.44 dB (scratch run of the bench at ss_cold; make test) |
