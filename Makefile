@@ -94,6 +94,15 @@ datasheet: tools $(FLOW_SPICE)
 	python3 benches/datasheet.py --run build/signoff/fusmir --core build/signoff/core --iref build/datasheet/iref --records docs/records --out docs
 	@echo "make datasheet: wrote docs/datasheet.md from build/signoff (make test), build/datasheet/iref (signoff sim gain idd at IREF 45 and 55 uA) and docs/records"
 
+# The noise figure's transient cross-check, outside CI (benches/nf_transient.py): seeded noise sources sized from
+# .noise, the LO running, at tt and ss_cold on the extracted core (about 25 minutes a corner), then the record
+# docs/records/nf_transient.csv, which the datasheet states beside the .noise estimate.
+nf-check: tools netlist $(MERGED) $(FLOW_SPICE)
+	python3 benches/nf_transient.py --config build/nftran/try.toml
+	for c in tt ss_cold; do rm -rf build/nftran/$$c; signoff sim build/nftran/try.toml nf_transient --corner $$c -j 1 --out build/nftran/$$c || exit 1; done
+	python3 benches/nf_transient.py --record docs/records/nf_transient.csv build/nftran/tt/spec/nf_transient/tt build/nftran/ss_cold/spec/nf_transient/ss_cold
+	@echo "make nf-check: ran benches/nf_transient.py's bench at tt and ss_cold (build/nftran/CORNER), then wrote docs/records/nf_transient.csv"
+
 # Known-answer tests of the measurement code (benches/post.py), inputs in tests/cases/: seconds.
 unit:
 	python3 -m unittest discover -s tests -v

@@ -121,9 +121,12 @@ def meets(r, v):
 
 
 def inputs_status(report):
-    """Compare report.json's input hashes with the tree: (same, [changed files])."""
+    """Compare report.json's input hashes with the tree's sources: the files that differ. Built files (build/) are
+    left out: they are made again from the sources by each run."""
     changed = []
     for path, digest in report.get("inputs", {}).items():
+        if path.startswith("build/"):
+            continue
         full = os.path.join(ROOT, path)
         if not os.path.exists(full):
             changed.append(path + " (missing)")
@@ -349,7 +352,7 @@ def main():
     commit = git("rev-parse", "--short", "HEAD")
     dirty = bool(git("status", "--porcelain", "--untracked-files=no"))
     run_name = (f"the sign-off run in {a.run} (signoff/fusmir.toml, verdict SIGNOFF {report.get('verdict')}, "
-                f"inputs {'as in this tree' if not changed else 'differing from this tree in ' + ', '.join(changed)})")
+                f"source inputs {'as in this tree' if not changed else 'differing from this tree in ' + ', '.join(changed)})")
 
     slots = {}
     slots["GENERATED"] = (

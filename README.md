@@ -44,10 +44,11 @@ inside the model in Icarus. The datasheet is docs/datasheet.md (`make datasheet`
 
 ## Results
 
-Every figure below comes from the `make test` run of this commit (the run that `.ci/run` makes: `signoff run
-signoff/core.toml`, then `signoff run signoff/fusmir.toml`). The core is its extraction (capacitance only,
-signoff's own extraction with each device's parallel fingers merged: layout/merge_fingers.py); the LO buffer,
-bias and control are schematics, so signoff labels the rows "on the schematic". signoff/core.toml: DRC no
+Every figure below comes from the `make test` run of commit cb22b2b, CI's clean-clone run (`signoff run
+signoff/core.toml`, then `signoff run signoff/fusmir.toml`); the commits after it change only documents. The core
+is its extraction (capacitance only, signoff's own extraction with each device's parallel fingers merged:
+layout/merge_fingers.py); the LO buffer and bias are schematics and the control logic its routed standard cells,
+so signoff labels the rows "on the schematic". signoff/core.toml: DRC no
 violation, LVS match, the layout fault caught, row core_gain_lf met (SIGNOFF PASS). signoff/fusmir.toml: SIGNOFF
 OPEN, everything that fails is on the open list. Corners as the locked limits define them; IREF is 50 uA at each.
 
@@ -55,27 +56,34 @@ OPEN, everything that fails is on the open list. Corners as the locked limits de
 |---|---|---|---|---|
 | conversion_gain, dB (>= 3, extracted) | 5.58 | 5.43 | **4.26** | 5.41 |
 | band_spread, dB (<= 3): gain at 0.5 / 2.5 / 4.0 GHz | 1.45: 4.58 / 5.58 / 6.02 | **1.90**: 4.07 / 5.43 / 5.97 | 1.48: 3.17 / 4.26 / 4.65 | 1.21: 4.53 / 5.41 / 5.74 |
-| iip3, dBm (>= -3) | 4.39 | **3.47** | 3.98 | 5.25 |
+| iip3, dBm (>= -3) | 4.38 | **3.47** | 3.98 | 5.24 |
 | return_loss, dB (<= -8, extracted) | -9.69 | -9.63 | **-9.30** | -9.98 |
-| wake_time, ns (<= 300, extracted) | 50 | **80** | 60 | 30 |
+| wake_time, ns (<= 300, extracted) | 50 | **70** | 60 | 30 |
 | supply_current, mA (<= 28, tt) | 24.25 (LO 3.9 GHz) | | | |
-| powerdown_current, uA (<= 5, ff_hot) | | | | 0.89 |
-| model_gain_match, dB (+-1) | not built | not built | not built | not built |
+| powerdown_current, uA (<= 5, ff_hot) | | | | 0.93 |
+| model_gain_match, dB (+-1): the model's gain at 2.5 GHz less the transistors' | < 1e-4 | < 1e-4 | < 1e-4 | < 1e-4 |
+| logic_bench, logic_reset (Icarus, the RTL inside the model) | 0 failures, 0 unknown outputs | | | |
+| logic_slack, ns (>= 0), logic_violations (0): the stock OpenROAD flow, slow and fast corners, 5 % derate | **0.210**, 0 | | | |
 | noise_figure, dB (<= 12, stretch; 290 K) | 13.7 | 13.2 | 14.7 | 14.9 |
 | lo_if_leakage, dB (<= -40, stretch; 20 mismatch samples at tt) | -45.1 worst, -53.6 median | | | |
 | gate_peak, V (<= 1.6; project row) | 1.378 | 1.519 | 1.467 | 1.221 |
 | gate_peak at 1.32 V, V (<= 1.6; project rows) | | **1.539** | 1.479 | |
-| gate_peak_wake, V (<= 1.6; project row): highest LOA/LOB from EN on | 1.401 | 1.534 | 1.485 | 1.240 |
-| gate_peak_wake at 1.32 V, V (<= 1.6; project row) | | **1.563** | 1.506 | |
+| gate_peak_wake, V (<= 1.6; project row): highest LOA/LOB from EN on | 1.402 | 1.535 | 1.485 | 1.237 |
+| gate_peak_wake at 1.32 V, V (<= 1.6; project row) | | **1.562** | 1.507 | |
 | core_loss, dB (<= 2.0; project row; out of reach, three attempts: docs/attempts/) | 8.72 | 9.16 | **9.29** | 9.13 |
 | if_dc, mA (<= 1.0; project row): DC through an IF pin, out (-) or in (+) | -0.25 | **-0.76** | -0.68 | +0.11 |
+| conversion_gain_ss_bcs, dB (>= 3; project row): ss silicon with bcs passives, 1.08 V, -40 C | | 5.44 | | |
 | if_dc_diff, mA (<= 0.2; project row; 20 mismatch samples at tt) | **0.372** worst, 0.10 median; 3 of 20 over | | | |
 | core_gain_lf, dB (>= 9.0; signoff/core.toml, the core alone) | 9.55 | 9.51 | **9.15** | 9.44 |
 
 Worst corner in bold. Against the same design with the schematic core (`signoff sim ... gain s11 wake
 --schematic`), the extraction moves the gain by -0.02 to +0.04 dB, the return loss 1.5 to 1.7 dB up (schematic
--10.95 dB worst), the wake by +10 ns at ss_cold and core_loss about 2 dB up. Margins at the worst corner, extracted: conversion gain 1.26 dB, band spread 1.10 dB, IIP3
-6.47 dB, return loss 1.30 dB, wake 220 ns, supply 3.75 mA, power-down 4.11 uA, gate peak 61 mV (37 mV at wake).
+-10.95 dB worst), the wake by +10 ns at ss_cold and core_loss about 2 dB up (runs of the previous design, with the schematic
+control). Margins at the worst corner, extracted: conversion gain 1.26 dB, band spread 1.10 dB, IIP3 6.47 dB,
+return loss 1.30 dB, wake 230 ns, supply 3.75 mA, power-down 4.07 uA, gate peak 61 mV (38 mV at wake), the logic's
+slack 0.210 ns. The model matches by construction at 2.5 GHz (its fit and check share that point); over the band
+it is flat, 0.9 to 1.4 dB above the transistors at 0.5 GHz (docs/datasheet.md, The model). The long band sweep
+(`make band`, docs/band.md): every one of 15 points over 3 dB at every corner, 3.17 dB worst (ss_hot, 0.5 GHz).
 
 Diagnostics printed beside the figures (same run; tt / ss_cold / ss_hot / ff_hot): VG 0.671 / 0.735 / 0.692 /
 0.606 V; M7's VSD - Vdsat 0.231 / 0.093 / 0.064 / 0.381 V; output resistance per side 359 / 372 / 337 / 356 ohm
