@@ -262,8 +262,9 @@ def rows_table(spec, vals, core_vals, run_name):
             result = "met" if ok else "missed, out of reach (three attempts)"
         else:
             result = "met" if ok else "missed"
-        lvl = {"schematic": "core extracted" if name != "model_gain_match" else "model vs core extracted"}.get(
-            level, level or "")
+        lvl = {"schematic": "core extracted" if name != "model_gain_match" else "model vs core extracted",
+               "configured": "RTL in Icarus" if name.startswith("logic_bench") or name == "logic_reset"
+               else "routed logic (flow)"}.get(level, level or "")
         if r.get("samples"):
             lvl += f", {r['samples']} mismatch samples"
         src = "" if r["source"] == "specification" else " (project)"
