@@ -16,8 +16,8 @@ Corners are given in the order tt / ss_cold / ss_hot / ff_hot.
 | R3 | a static hold cannot turn the quad on: held-phase decks force the running LO levels | s11.sp and noise.sp print the forced levels (now read over 80 to 100 ns, F5) and s11.sp the held-phase gain | forced high / low 1.296 / 0.475, 1.416 / 0.692, 1.364 / 0.660, 1.149 / 0.249 V; held-phase gain at 0.5 GHz (phase A) 5.07 / 4.14 / 3.83 / 5.35 dB; return_loss met: -9.69 / -9.63 / -9.30 / -9.98 dB (make test) |
 | R4 | VBQ = VDD overdrives the gates at ff_hot and overlaps the pairs; ss_cold starves them | project rows gate_peak, gate_peak_ss_1v32, gate_peak_ss_hot_1v32, gate_peak_wake, gate_peak_wake_1v32 (gate_peak.sp: peak, trough, crossing, Ron, overlap, underlap; wake.sp: the peak at wake) | all met (make test): steady 1.378 / 1.519 / 1.467 / 1.221 V, 1.539 V at ss_cold 1.32 V (61 mV margin); at wake 1.401 / 1.534 / 1.485 / 1.240 V, 1.563 V at ss_cold 1.32 V (37 mV). Ron 110 / 106 / 110 / 130 ohm; never overlap; underlap 13.7 / 18.6 / 11.1 / 12.5 % of a 3.9 GHz period; off-margin at ff_hot: trough 0.17 V against VG + Vth 0.95 V |
 | R5 | longer L for headroom breaks the capacitance budget; VG 0.68 to 0.75 V at ss_cold | gain.sp prints vg_v and m7_margin_v | VG 0.671 / 0.735 / 0.692 / 0.606 V; M7 VSD - Vdsat 0.231 / 0.093 / 0.064 / 0.381 V: positive everywhere, least at ss_hot |
-| R6 | power-down: M7 and M8 each stand alone across a supply | powerdown_current (ipd.sp at ff_hot, each block's share) | met: 0.89 uA (limit 5): core 0.53, LO buffer 0.12, bias 0.19, control 0.04 uA |
-| R7 | GP/GN float during precharge: keepers GP-INP, GN-INN | wake.sp prints v(GP) and VG when PRE falls | M2 conducts through the precharge, but v(GP) is now below VG when PRE falls: 0.607 / 0.553 / 0.617 / 0.605 V against 0.660 / 0.710 / 0.691 / 0.602 V (the quad stays off while VBQ settles; design notes). wake_time still met: 50 / 80 / 60 / 30 ns |
+| R6 | power-down: M7 and M8 each stand alone across a supply | powerdown_current (ipd.sp at ff_hot, each block's share) | met: 0.93 uA (limit 5): core 0.53, LO buffer 0.12, bias 0.19, control (routed standard cells) 0.08 uA |
+| R7 | GP/GN float during precharge: keepers GP-INP, GN-INN | wake.sp prints v(GP) and VG when PRE falls | M2 conducts through the precharge, but v(GP) is now below VG when PRE falls: 0.607 / 0.553 / 0.617 / 0.605 V against 0.660 / 0.710 / 0.691 / 0.602 V (the quad stays off while VBQ settles; design notes). wake_time still met: 50 / 70 / 60 / 30 ns (80 ns at ss_cold with the earlier schematic control) |
 | R8 | wake cannot be resolved with 100 ns FFT windows | wake.sp with post.py: 10 ns windows, final = mean of the last 100 ns; known-answer tests of the window picker (tests/test_post.py, Wake) | window 10 ns; final drift under 0.002 dB; the tests pass (make unit) |
 | R9 | IREF fixed at 50 uA; report the sensitivity | gain and idd at tt with IREF 45 and 55 uA (`signoff sim signoff/fusmir.toml gain idd --corner tt --at iref=45e-6,55e-6`, extracted core, this design); gate_peak at ss_cold 1.32 V with 55 uA | gain 5.38 / 5.58 / 5.69 dB and supply 22.3 / 24.3 / 26.2 mA at 45 / 50 / 55 uA; the gate peak follows IREF (about 6 mV per %): 1.597 V at 55 uA on slow silicon at 1.32 V (design notes). For the datasheet |
 
@@ -26,7 +26,7 @@ Corners are given in the order tt / ss_cold / ss_hot / ff_hot.
 | case | finding (short) | run that covers it | result |
 |---|---|---|---|
 | 1 | slow silicon at -40 C and 1.32 V: the gate peak; no locked corner has it | project rows gate_peak_ss_1v32, gate_peak_ss_hot_1v32, gate_peak_wake_1v32 | fixed (make test): 1.539 / 1.479 V steady, 1.563 / 1.506 V at wake (ss_cold / ss_hot at 1.32 V); VBQ = 1.5 VG' - 0.5 VDD + RA IREF/2 |
-| 2 | the supply-current bench left out the DC that the filter feeds into the IF pins | idd.sp and ipd.sp add it; project row if_dc | met: 0.25 / 0.76 / 0.68 / 0.11 mA (out, out, out, in); supply 24.25 mA, power-down 0.89 uA |
+| 2 | the supply-current bench left out the DC that the filter feeds into the IF pins | idd.sp and ipd.sp add it; project row if_dc | met: 0.25 / 0.76 / 0.68 / 0.11 mA (out, out, out, in); supply 24.25 mA, power-down 0.93 uA |
 
 ## Review of the first circuit
 
@@ -65,7 +65,7 @@ Corners are given in the order tt / ss_cold / ss_hot / ff_hot.
 | 3.2 differential DC under mismatch | project row if_dc_diff (leak.sp, 20 samples at tt, limit 0.2 mA reasoned beside it) | missed: 0.372 mA worst, 3 of 20 over (make test); M2's pair sets it (the kit's length mismatch at L = 0.13 um); listed, first attempt |
 | 4.1 layout/core.tcl | the script; architecture section 6 | drawn with the kit's generators, common centroid with dummies; 103 x 57 um |
 | 4.2 `make layout`, signoff/core.toml | make test runs signoff/core.toml | SIGNOFF PASS: drc no violation, lvs match (20 devices, 11 ports), core_gain_lf 9.55 / 9.51 / 9.15 / 9.44 dB (limit 9.0) |
-| 4.3 `make extract` | fusmir.toml gives fusmir_core its layout and the merged extraction; make test judges every row on it; the same design with the schematic core (`signoff sim signoff/fusmir.toml gain s11 wake --schematic`, every corner; core_response --schematic) | extracted, all met: conversion_gain 5.58 / 5.43 / 4.26 / 5.41 dB, return_loss -9.69 / -9.63 / -9.30 / -9.98 dB, wake_time 50 / 80 / 60 / 30 ns. Change against the schematic core: gain +0.01 / +0.04 / +0.02 / -0.02 dB (the commutated gain does not see the held-phase pole), return loss 1.52 to 1.66 dB worse (schematic -11.25 / -11.15 / -10.95 / -11.64 dB), wake +10 ns at ss_cold (70 on the schematic), core_loss 1.9 to 2.0 dB worse |
+| 4.3 `make extract` | fusmir.toml gives fusmir_core its layout and the merged extraction; make test judges every row on it; the same design with the schematic core (`signoff sim signoff/fusmir.toml gain s11 wake --schematic`, every corner; core_response --schematic) | extracted, all met: conversion_gain 5.58 / 5.43 / 4.26 / 5.41 dB, return_loss -9.69 / -9.63 / -9.30 / -9.98 dB, wake_time 50 / 70 / 60 / 30 (80 at ss_cold with the earlier schematic control) ns. Change against the schematic core: gain +0.01 / +0.04 / +0.02 / -0.02 dB (the commutated gain does not see the held-phase pole), return loss 1.52 to 1.66 dB worse (schematic -11.25 / -11.15 / -10.95 / -11.64 dB), wake +10 ns at ss_cold (70 on the schematic), core_loss 1.9 to 2.0 dB worse |
 | 4.4 faults | as F10 | both caught |
 | 4.5 picture of the core | docs/core.png by `make layout-png` | committed |
 
