@@ -8,9 +8,9 @@ conversion_gain_ss_bcs guards it (design notes, corners; `make crossings` runs i
 signoff runs this command at the corners its row names (ss_cold), from the project's root, with
 SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. It copies the header with its three passive corner libraries
 (res_wcs, cap_wcs, hbt_wcs) turned to bcs, writes the gain deck on that header and the blocks' netlist (as the
-model bench does: benches/model.py, bench_deck), runs ngspice in $SIGNOFF_DIR/gain and prints the gain bench's
-figures (post.py gain) as 'name = number'. It exits non-zero on a header that is not a slow-silicon corner with
-wcs passives, on any ngspice error, or on a missing output.
+model bench does: benches/model.py, bench_deck), runs ngspice in $SIGNOFF_DIR/gain and prints every figure of
+the gain bench (the deck's and post.py gain's) as 'name = number'. It exits non-zero on a header that is not a
+slow-silicon corner with wcs passives, on any ngspice error, or on a missing output.
 """
 import os
 import re
@@ -62,7 +62,8 @@ def main():
     if bad:
         raise model.BenchError(f"ngspice: {bad[0].strip()!r} (see {folder}/ngspice.log)")
     figs = {"pcg_db": post.gain(folder)["pcg_db"]}
-    for name in ("vg_v", "underlap_pct"):
+    for name in ("vg_v", "m7_margin_v", "rout_ohm", "if_dc_ma", "underlap_pct", "vcas_v", "m2_margin_v",
+                 "m2c_margin_v"):
         figs[name] = model.one(model.figures(text), name, "gain bench")
     for name, value in figs.items():
         print(f"{name} = {value:.6g}")

@@ -6,7 +6,9 @@
 * mode, either way, over the gain window; the loads are meant to supply M2's DC, the filter only the imbalance),
 * underlap_pct (design review F7: the share of the 2.4 GHz LO period, over the gain window, in which LOA and LOB
 * both stand below VG + Vth of a switch, so that neither pair conducts and M2's gates hold their charge: the
-* mixer then partly samples; gate_peak.sp gives the same at 3.9 GHz).
+* mixer then partly samples; gate_peak.sp gives the same at 3.9 GHz), vcas_v, m2_margin_v and m2c_margin_v (design
+* review F16: the worse side's VDS - Vdsat of M2 and of its cascode M2C, from one-finger replicas held at the mean
+* levels of that side's gate, drain and source over the gain window; vcas_v is VCAS's mean there).
 .param flo=2.4e9 frf=2.5e9 vrf=14.142e-3 frf2=1e9 vrf2=0 ten=-1 loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice
@@ -19,12 +21,36 @@ xm7rep d7 g7 s7 s7 sg13_lv_pmos w=260u l=0.5u ng=26
 vrg rg 0 dc 1
 ers rs 0 xdut.inp 0 1
 xswrep rs rg rs 0 sg13_lv_nmos w=30u l=0.2u ng=6
+* M2 and M2C replicas (not part of the IP): one 5 um finger of each, as drawn, on sources that stay at 0 V until
+* the transient has run; then each is set to the mean over the gain window of its own side's gate, drain and
+* source, and an op reads the kit's vdss. M2's drain (M2C's source) is xout_xp / xout_xn in the extracted core
+* and xout.xp / xout.xn in the schematic: each name is tied to ground through 1 Tohm, so the one that does not
+* exist reads 0 V and the sum of the two is the drain in either view.
+rxpe xdut.xcore.xout_xp 0 1e12
+rxps xdut.xcore.xout.xp 0 1e12
+rxne xdut.xcore.xout_xn 0 1e12
+rxns xdut.xcore.xout.xn 0 1e12
+v2pg r2pg 0 dc 0
+v2pd r2pd 0 dc 0
+v2ng r2ng 0 dc 0
+v2nd r2nd 0 dc 0
+vcpg rcpg 0 dc 0
+vcpd rcpd 0 dc 0
+vcng rcng 0 dc 0
+vcnd rcnd 0 dc 0
+xm2prep r2pd r2pg 0 0 sg13_lv_nmos w=5u l=0.13u ng=1
+xm2nrep r2nd r2ng 0 0 sg13_lv_nmos w=5u l=0.13u ng=1
+xmcprep rcpd rcpg r2pd 0 sg13_lv_nmos w=5u l=0.13u ng=1
+xmcnrep rcnd rcng r2nd 0 sg13_lv_nmos w=5u l=0.13u ng=1
 * Output resistance probe, differential (the IF signal is): 1 A AC into IFP and out of IFN in the ac analysis only.
 iprobe 0 IFP dc 0 ac 0
 iprobn IFN 0 dc 0 ac 0
 .options method=gear reltol=1e-4
 .save v(IFP) v(IFN) v(xdut.inp) v(VDD) @n.xm7rep.nsg13_lv_pmos[vdss] @n.xswrep.nsg13_lv_nmos[vth] i(vifp_meas) i(vifn_meas)
-+ v(xdut.loa) v(xdut.lob)
++ v(xdut.loa) v(xdut.lob) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.vcas)
++ v(xdut.xcore.xout_xp) v(xdut.xcore.xout.xp) v(xdut.xcore.xout_xn) v(xdut.xcore.xout.xn)
++ @n.xm2prep.nsg13_lv_nmos[vdss] @n.xm2nrep.nsg13_lv_nmos[vdss] @n.xmcprep.nsg13_lv_nmos[vdss]
++ @n.xmcnrep.nsg13_lv_nmos[vdss]
 .control
 op
 let vg_v = v(xdut.inp)
@@ -47,6 +73,28 @@ meas tran idcp avg i(vifp_meas) from=100n to=200n
 meas tran idcn avg i(vifn_meas) from=100n to=200n
 let if_dc_ma = max(abs(idcp), abs(idcn))*1e3
 echo "if_dc_ma = $&if_dc_ma"
+let xdp = v(xdut.xcore.xout_xp) + v(xdut.xcore.xout.xp)
+let xdn = v(xdut.xcore.xout_xn) + v(xdut.xcore.xout.xn)
+meas tran gpm avg v(xdut.xcore.gp) from=100n to=200n
+meas tran gnm avg v(xdut.xcore.gn) from=100n to=200n
+meas tran xpm avg xdp from=100n to=200n
+meas tran xnm avg xdn from=100n to=200n
+meas tran ifpm avg v(IFP) from=100n to=200n
+meas tran ifnm avg v(IFN) from=100n to=200n
+meas tran vcasm avg v(xdut.vcas) from=100n to=200n
+if xpm < 0.02 or xnm < 0.02
+  echo "error: M2's drain not found (xout_xp / xout.xp)"
+  quit 1
+end
+let vcas_v = vcasm
+echo "vcas_v = $&vcas_v"
+set xpd = $&xpm
+set xnd = $&xnm
+set ifpv = $&ifpm
+set ifnv = $&ifnm
+set gpv = $&gpm
+set gnv = $&gnm
+set vcv = $&vcasm
 linearize v(IFP) v(IFN) v(xdut.loa) v(xdut.lob) v(xdut.inp)
 let tt = time
 let win = (tt ge 100e-9)
@@ -56,5 +104,28 @@ let underlap_pct = 100*mean(none*win)/mean(win)
 echo "underlap_pct = $&underlap_pct"
 let vif = v(IFP) - v(IFN)
 wrdata gain_if.txt vif
+alter v2pg dc = $gpv
+alter v2pd dc = $xpd
+alter v2ng dc = $gnv
+alter v2nd dc = $xnd
+alter vcpg dc = $vcv
+alter vcpd dc = $ifpv
+alter vcng dc = $vcv
+alter vcnd dc = $ifnv
+op
+let m2p = $xpd - @n.xm2prep.nsg13_lv_nmos[vdss]
+let m2n = $xnd - @n.xm2nrep.nsg13_lv_nmos[vdss]
+let mcp = $ifpv - $xpd - @n.xmcprep.nsg13_lv_nmos[vdss]
+let mcn = $ifnv - $xnd - @n.xmcnrep.nsg13_lv_nmos[vdss]
+let m2_margin_v = m2p
+if m2n < m2p
+  let m2_margin_v = m2n
+end
+let m2c_margin_v = mcp
+if mcn < mcp
+  let m2c_margin_v = mcn
+end
+echo "m2_margin_v = $&m2_margin_v"
+echo "m2c_margin_v = $&m2c_margin_v"
 .endc
 .end

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {fusmir_bias: IREF mirror (gated), VBP cascoded diode with one-shot boost, VCAS M2C replica, VBQ = min(about VDD, 1.5 VG' - 0.5 VDD + RA x IREF/2) with VG' a replica of the input diodes' gate, wake one-shot ENDLY; ENB high: all off, VBP=VDD, VCAS=VBQ=0} -400 -700 0 0 0.3 0.3 {}
+T {fusmir_bias: IREF mirror (gated), VBP cascoded diode with one-shot boost, VCAS from a stacked replica of M2C over triode devices, VBQ = min(about VDD, 1.5 VG' - 0.5 VDD + RA x IREF/2) with VG' a replica of the input diodes' gate, wake one-shot ENDLY; ENB high: all off, VBP=VDD, VCAS=VBQ=0} -400 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MPE: ENI inverter; small, drives TG and pull-up gates} 60 -70 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
@@ -228,21 +228,41 @@ T {CBP: VBP decoupling ~2.4 pF to VDD (VSG held against supply noise)} 760 2930 
 C {lab_pin.sym} 700 2970 0 1 {name=l161 lab=VBP}
 C {lab_pin.sym} 700 3030 0 1 {name=l162 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3000 0 0 {name=MPVC l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPVC: 100 uA; wide so it stays a source with ~0.1 V VSD at ss_cold 1.08 V} 1460 2930 0 0 0.15 0.15 {}
+T {MPVC: about 100 uA into the VCAS stack (MCR over MVT and MVU); wide and long, so it still sources with VCAS within about 60 mV of VDD at 1.08 V, where its current falls} 1460 2930 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1420 2970 0 1 {name=l163 lab=VDD}
 C {lab_pin.sym} 1380 3000 0 0 {name=l164 lab=PG}
 C {lab_pin.sym} 1420 3030 0 1 {name=l165 lab=VCAS}
 C {lab_pin.sym} 1420 3000 0 1 {name=l166 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3000 0 0 {name=MCR l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MCR: M2C replica (M2C density 50 uA/um, body effect as M2C)} 2160 2930 0 0 0.15 0.15 {}
+T {MCR: M2C replica diode at M2C's current density, its source at VCS as M2C's at M2's drain (same body effect): VCAS = VGS(M2C) + VCS} 2160 2930 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 2970 0 1 {name=l167 lab=VCAS}
 C {lab_pin.sym} 2080 3000 0 0 {name=l168 lab=VCAS}
-C {lab_pin.sym} 2120 3030 0 1 {name=l169 lab=S}
+C {lab_pin.sym} 2120 3030 0 1 {name=l169 lab=VCS}
 C {lab_pin.sym} 2120 3000 0 1 {name=l170 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 3300 0 0 {name=RS w=1e-6 l=11.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RS: sets replica source ~0.30 V = M2 VDS target: M2/M1 current ratio 3.3 and M2C still saturated at 1.08 V} 60 3230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 0 3270 0 1 {name=l171 lab=S}
-C {lab_pin.sym} 0 3330 0 1 {name=l172 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MVT1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MVT1: with MVT2, the triode pair under MCR, gate VCAS (a stacked replica in place of a resistor): VCS, M2's drain target, sits above M2's Vdsat and follows it over process and temperature, as both scale with the current over the mobility; L = 0.13 um as M2, two in series for a low conductance at the least width} 60 3230 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 3270 0 1 {name=l171 lab=VCS}
+C {lab_pin.sym} -20 3300 0 0 {name=lv1 lab=VCAS}
+C {lab_pin.sym} 20 3330 0 1 {name=l172 lab=VT}
+C {lab_pin.sym} 20 3300 0 1 {name=lv2 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 3300 0 0 {name=MVT2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MVT2: lower half of the VCAS-gated triode pair} -640 3230 0 0 0.15 0.15 {}
+C {lab_pin.sym} -680 3270 0 1 {name=lv3 lab=VT}
+C {lab_pin.sym} -720 3300 0 0 {name=lv4 lab=VCAS}
+C {lab_pin.sym} -680 3330 0 1 {name=lv5 lab=VSS}
+C {lab_pin.sym} -680 3300 0 1 {name=lv6 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 3000 0 0 {name=MVU1 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MVU1: with MVU2, a triode pair beside MVT, gate VDD: MPVC's current rises with VDD (little headroom at 1.08 V) and this pair's conductance with it, so VCS holds over the supply range; its share against MVT sets that balance} -640 2930 0 0 0.15 0.15 {}
+C {lab_pin.sym} -680 2970 0 1 {name=lv7 lab=VCS}
+C {lab_pin.sym} -720 3000 0 0 {name=lv8 lab=VDD}
+C {lab_pin.sym} -680 3030 0 1 {name=lv9 lab=VU}
+C {lab_pin.sym} -680 3000 0 1 {name=lv10 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 2700 0 0 {name=MVU2 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MVU2: lower half of the VDD-gated triode pair; in power-down MCR is off (VCAS at VSS), so the pair carries nothing} -640 2630 0 0 0.15 0.15 {}
+C {lab_pin.sym} -680 2670 0 1 {name=lv11 lab=VU}
+C {lab_pin.sym} -720 2700 0 0 {name=lv12 lab=VDD}
+C {lab_pin.sym} -680 2730 0 1 {name=lv13 lab=VSS}
+C {lab_pin.sym} -680 2700 0 1 {name=lv14 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 3300 0 0 {name=MNVC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MNVC: power-down: VCAS to VSS} 760 3230 0 0 0.15 0.15 {}
 C {lab_pin.sym} 720 3270 0 1 {name=l173 lab=VCAS}
