@@ -275,3 +275,33 @@ the model's next 1 ps step after an edge.
 **values.csv holds rows only.** Symptom: the first band-sweep run left an empty values.csv (its figures only in
 post.log). Cause: signoff writes the figures that a [[spec]] row takes. Fix: signoff/band.toml, outside CI, has a
 row for each of the 15 points and the spread, with the locked rows' limits.
+
+## The gate drive, the VBQ loop and the mirror's headroom
+
+**M2 at the edge of triode at 1.08 V.** Symptom: on slow silicon at 1.08 V M2's VDS - Vdsat read 22 mV (ss_cold)
+and 11 mV (ss_hot), and 2 mV with bcs passives (gain bench, its new figure m2_margin_v; crossing bench
+gain_ss_bcs). Cause: VCAS came from MPVC's current into the M2C replica over a resistor (RS): the drain target
+moved with the resistor corner and did not follow M2's Vdsat. Fix: RS gives way to a triode pair of NMOS at
+M2's length (MVT1/MVT2, gate VCAS), the stacked replica the review asked for: its conductance follows mobility
+and threshold as M2's Vdsat does. Row m2_margin (every corner) and m2_margin_ss_bcs.
+
+**VCAS rose with the supply.** Symptom: the plain stacked replica moved VCAS by +80 mV from 1.08 to 1.32 V and
+left M2C 11 mV at ff_hot. Cause: MPVC has 50 to 75 mV of headroom at 1.08 V, so its current runs from about 60
+to 105 uA over the supply range. Fix: a second triode pair gated by VDD (MVU1/MVU2) beside MVT, whose conductance
+rises with the supply as MPVC's current does. A low-density PMOS source of its own did not help: weak inversion
+still needs more than 50 mV. This is a balance, not tracking: M2C's own margin falls to 28 to 38 mV at tt,
+ss_hot and ff_hot and is negative (-52 mV) on fast silicon at 1.08 V, where the two Vdsats add up to the 0.54 V
+IF level (gain bench, ff_hot at vdd 1.08, outside CI). A supply-independent stack current (a PMOS source
+regulated against a replica) is the lasting fix.
+
+**A follower that pinned VCAS at VDD.** Symptom: a PMOS follower lifting MCR's drain up to VCAS left MCR in
+triode and VCAS at VDD on ss_cold. Cause: the follower's |VGS| is about 0.65 V. Fix: dropped.
+
+**Long triode devices drift with temperature.** Symptom: L = 0.5 um triode devices held VCAS over the supply but
+gave M2 9 mV at ss_cold against 37 mV at ss_hot. Cause: the long-channel threshold's temperature drift, which
+M2 at L = 0.13 um does not share. Fix: L = 0.13 um, as M2; series pairs at the least width, since single narrow
+devices barely moved with size (narrow-width effect).
+
+**Margins read from a vector that linearize had replaced.** Symptom: the gain deck's first margin figures read
+"no such vector". Cause: `linearize` makes a new plot, and the measurements ran against it. Fix: the deck
+measures the mean levels first and carries them to the closing operating point as variables.
