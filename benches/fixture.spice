@@ -1,15 +1,17 @@
 * fusmir bench fixture (architecture, section 3: bench conditions). Shared by every deck.
 * A deck sets, before including this file: flo (LO), frf and vrf (RF tone and its open-circuit amplitude per
 * side), frf2 and vrf2 (a second tone, vrf2 = 0 for none), ten (EN rising edge; negative holds EN high from the
-* start; beyond the run holds it low), and loamp (LO open-circuit p-p per side; 0 holds the LO static).
+* start; beyond the run holds it low), toff (EN falling edge, optional), and loamp (LO open-circuit p-p per side; 0 holds the LO static).
 * Available RF power of one tone: (2 vrf)^2 / (8 x 100 ohm); -30 dBm is vrf = 14.142 mV.
 * Supply through a 0 V source (vdd_meas), so i(vdd_meas) is the supply current.
 vsupply vdd_src 0 {vdd}
 vdd_meas vdd_src VDD 0
 * IREF: 50 uA into the pin from the chip's reference (not from this VDD).
 iiref 0 IREF {iref}
-* EN: 1.2 V CMOS, 100 ps edge.
-ven EN 0 pwl(0 {ten < 0 ? vdd : 0} {max(ten,0)} {ten < 0 ? vdd : 0} {max(ten,0)+100p} {vdd})
+* EN: 1.2 V CMOS, 100 ps edges; it falls at toff, 1 s unless a deck sets toff after including this file (the
+* last .param wins).
+.param toff=1
+ven EN 0 pwl(0 {ten < 0 ? vdd : 0} {max(ten,0)} {ten < 0 ? vdd : 0} {max(ten,0)+100p} {vdd} {toff} {vdd} {toff+100p} 0)
 * LO: square wave from 50 ohm per side, open-circuit loamp p-p, 30 ps 10-90 % edges, 50 % duty, LOP and LON in
 * antiphase. Written as tanh(k sin(2 pi flo t)) with k = 2.197 / (2 pi flo 30 ps), which puts the 10-90 % points
 * 30 ps apart at every LO frequency; unlike a pulse source it starts from its mean, so the AC-coupled buffer

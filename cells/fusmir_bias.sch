@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {fusmir_bias: IREF mirror (gated), VBP cascoded diode with one-shot boost, VCAS M2C replica, VBQ = min(about VDD, 1.5 VG' - 0.5 VDD + RA x IREF/2) with VG' a replica of the input diodes' gate, wake one-shot ENDLY; ENB high: all off, VBP=VDD, VCAS=VBQ=0} -400 -700 0 0 0.3 0.3 {}
+T {fusmir_bias: IREF mirror (gated), VBP cascoded diode, held at VDD until the one-shot ends and then slewed down by its own sink, VCAS M2C replica, VBQ = min(about VDD, 1.5 VG' - 0.5 VDD + RA x IREF/2) with VG' a replica of the input diodes' gate, wake one-shot ENDLY; ENB high: all off, VBP=VDD, VCAS=VBQ=0} -400 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MPE: ENI inverter; small, drives TG and pull-up gates} 60 -70 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
@@ -18,39 +18,39 @@ C {lab_pin.sym} 680 0 0 0 {name=l6 lab=ENB}
 C {lab_pin.sym} 720 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 720 0 0 1 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPB1: BOOST NOR2 = not(ENB or ENDLY): series PMOS 1} 1460 -70 0 0 0.15 0.15 {}
+T {MPB1: RUN = not(ENB or TB) = EN and ENDLY, high from the end of the one-shot until power-down; series PMOS 1} 1460 -70 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1420 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 1380 0 0 0 {name=l10 lab=ENB}
 C {lab_pin.sym} 1420 30 0 1 {name=l11 lab=BX}
 C {lab_pin.sym} 1420 0 0 1 {name=l12 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPB2: BOOST NOR2 series PMOS 2} 2160 -70 0 0 0.15 0.15 {}
+T {MPB2: RUN NOR2 series PMOS 2 (TB)} 2160 -70 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 -30 0 1 {name=l13 lab=BX}
-C {lab_pin.sym} 2080 0 0 0 {name=l14 lab=ENDLY}
-C {lab_pin.sym} 2120 30 0 1 {name=l15 lab=BOOST}
+C {lab_pin.sym} 2080 0 0 0 {name=l14 lab=TB}
+C {lab_pin.sym} 2120 30 0 1 {name=l15 lab=RUN}
 C {lab_pin.sym} 2120 0 0 1 {name=l16 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNB1: BOOST NOR2 pull-down (ENB)} 60 230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 270 0 1 {name=l17 lab=BOOST}
+T {MNB1: RUN NOR2 pull-down (ENB)} 60 230 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 270 0 1 {name=l17 lab=RUN}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=ENB}
 C {lab_pin.sym} 20 330 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l20 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=MNB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNB2: BOOST NOR2 pull-down (ENDLY)} 760 230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 720 270 0 1 {name=l21 lab=BOOST}
-C {lab_pin.sym} 680 300 0 0 {name=l22 lab=ENDLY}
+T {MNB2: RUN NOR2 pull-down (TB)} 760 230 0 0 0.15 0.15 {}
+C {lab_pin.sym} 720 270 0 1 {name=l21 lab=RUN}
+C {lab_pin.sym} 680 300 0 0 {name=l22 lab=TB}
 C {lab_pin.sym} 720 330 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 720 300 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MPBB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPBB: BOOSTB inverter for the PMOS boost switches} 1460 230 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MPUI l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPUI: PUG = not ENB, MPUBP's own driver: its wide gate stays off ENI, which feeds the one-shot and the mirror switches} 1460 230 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1420 270 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 1380 300 0 0 {name=l26 lab=BOOST}
-C {lab_pin.sym} 1420 330 0 1 {name=l27 lab=BOOSTB}
+C {lab_pin.sym} 1380 300 0 0 {name=l26 lab=ENB}
+C {lab_pin.sym} 1420 330 0 1 {name=l27 lab=PUG}
 C {lab_pin.sym} 1420 300 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=MNBB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNBB: BOOSTB inverter pull-down} 2160 230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2120 270 0 1 {name=l29 lab=BOOSTB}
-C {lab_pin.sym} 2080 300 0 0 {name=l30 lab=BOOST}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=MNUI l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNUI: PUG pull-down, 4u: MPUBP on within a gate delay of ENB rising} 2160 230 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 270 0 1 {name=l29 lab=PUG}
+C {lab_pin.sym} 2080 300 0 0 {name=l30 lab=ENB}
 C {lab_pin.sym} 2120 330 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 2120 300 0 1 {name=l32 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RD w=0.5e-6 l=111e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -80,7 +80,7 @@ C {lab_pin.sym} -20 1200 0 0 {name=l62 lab=T}
 C {lab_pin.sym} 20 1230 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 20 1200 0 1 {name=l64 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1200 0 0 {name=MPT2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPT2: ENDLY driver: clean CMOS edge into ctrl and BOOST NOR} 760 1130 0 0 0.15 0.15 {}
+T {MPT2: ENDLY driver: clean CMOS edge into the control logic} 760 1130 0 0 0.15 0.15 {}
 C {lab_pin.sym} 720 1170 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 680 1200 0 0 {name=l66 lab=TB}
 C {lab_pin.sym} 720 1230 0 1 {name=l67 lab=ENDLY}
@@ -146,9 +146,9 @@ C {lab_pin.sym} 2080 1800 0 0 {name=l106 lab=NG}
 C {lab_pin.sym} 2120 1830 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 2120 1800 0 1 {name=l108 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=MSBP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MSBP: series switch: blocks the sink leak from VBP = VDD in power-down (~25 mV drop)} 60 2030 0 0 0.15 0.15 {}
+T {MSBP: series switch, gate RUN: the 75 uA sink starts only when the one-shot ends, and slews VBP (about 10 pF) down from VDD, so that M7 lifts INP slowly with the quad running and M2 follows M8; it also blocks the sink leak from VBP = VDD in power-down} 60 2030 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 2070 0 1 {name=l109 lab=VBP}
-C {lab_pin.sym} -20 2100 0 0 {name=l110 lab=ENI}
+C {lab_pin.sym} -20 2100 0 0 {name=l110 lab=RUN}
 C {lab_pin.sym} 20 2130 0 1 {name=l111 lab=NBP}
 C {lab_pin.sym} 20 2100 0 1 {name=l112 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 2100 0 0 {name=MPD l=0.5u w=7.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -163,64 +163,22 @@ C {lab_pin.sym} 1420 2070 0 1 {name=l117 lab=DD}
 C {lab_pin.sym} 1380 2100 0 0 {name=l118 lab=VSS}
 C {lab_pin.sym} 1420 2130 0 1 {name=l119 lab=VBP}
 C {lab_pin.sym} 1420 2100 0 1 {name=l120 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2100 0 0 {name=MNBB2 l=0.5u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNBB2: boost sink 8x (600 uA) while BOOST: slews 10 pF + decap from VDD in ~15 ns} 2160 2030 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2120 2070 0 1 {name=l121 lab=NBB}
-C {lab_pin.sym} 2080 2100 0 0 {name=l122 lab=NGB}
-C {lab_pin.sym} 2120 2130 0 1 {name=l123 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2100 0 0 {name=MNPU l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNPU: VBP pull-up gated by ENB itself, as the core's MPD that drops GP: M8 starts off in the same instant as M2 and tracks it over the corners; as a follower it stops short of VDD, and MPUBP finishes} 2160 2030 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 2070 0 1 {name=l121 lab=VDD}
+C {lab_pin.sym} 2080 2100 0 0 {name=l122 lab=ENB}
+C {lab_pin.sym} 2120 2130 0 1 {name=l123 lab=VBP}
 C {lab_pin.sym} 2120 2100 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MSB2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MSB2: series switch: boost sink off in sync with its diode leg; blocks its leak (660 nA at ff_hot) in power-down} 60 2330 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 2370 0 1 {name=l125 lab=VBP}
-C {lab_pin.sym} -20 2400 0 0 {name=l126 lab=BOOST}
-C {lab_pin.sym} 20 2430 0 1 {name=l127 lab=NBB}
-C {lab_pin.sym} 20 2400 0 1 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 2400 0 0 {name=MTNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MTNB: TG NMOS: boost sink gate NGB = NG during the one-shot (gate switching: no kick on NG)} 760 2330 0 0 0.15 0.15 {}
-C {lab_pin.sym} 720 2370 0 1 {name=l129 lab=NGB}
-C {lab_pin.sym} 680 2400 0 0 {name=l130 lab=BOOST}
-C {lab_pin.sym} 720 2430 0 1 {name=l131 lab=NG}
-C {lab_pin.sym} 720 2400 0 1 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2400 0 0 {name=MTPB l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MTPB: TG PMOS (long L, low |Vth|) for NG ~0.5 V} 1460 2330 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1420 2370 0 1 {name=l133 lab=NG}
-C {lab_pin.sym} 1380 2400 0 0 {name=l134 lab=BOOSTB}
-C {lab_pin.sym} 1420 2430 0 1 {name=l135 lab=NGB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2400 0 0 {name=MPUH l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPUH: holds VBP at VDD while RUN is low (the precharge pulse): M7 and M8 stay off while the LO buffer recentres and fusmir_pre lifts INP and INN} 1460 2330 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1420 2370 0 1 {name=l133 lab=VDD}
+C {lab_pin.sym} 1380 2400 0 0 {name=l134 lab=RUN}
+C {lab_pin.sym} 1420 2430 0 1 {name=l135 lab=VBP}
 C {lab_pin.sym} 1420 2400 0 1 {name=l136 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2400 0 0 {name=MNGBD l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNGBD: boost sink off after the one-shot and in power-down} 2160 2330 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2120 2370 0 1 {name=l137 lab=NGB}
-C {lab_pin.sym} 2080 2400 0 0 {name=l138 lab=BOOSTB}
-C {lab_pin.sym} 2120 2430 0 1 {name=l139 lab=VSS}
-C {lab_pin.sym} 2120 2400 0 1 {name=l140 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MPDB l=0.5u w=65.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPDB: boost diode 8.4x MPD (8x plus the drop of its TG): VBP the same with and without boost} 60 2630 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 2670 0 1 {name=l141 lab=VDD}
-C {lab_pin.sym} -20 2700 0 0 {name=l142 lab=VBP}
-C {lab_pin.sym} 20 2730 0 1 {name=l143 lab=DDB}
-C {lab_pin.sym} 20 2700 0 1 {name=l144 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 2700 0 0 {name=MPCB l=0.13u w=96.0u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPCB: boost cascode, 8x MPC} 760 2630 0 0 0.15 0.15 {}
-C {lab_pin.sym} 720 2670 0 1 {name=l145 lab=DDB}
-C {lab_pin.sym} 680 2700 0 0 {name=l146 lab=VSS}
-C {lab_pin.sym} 720 2730 0 1 {name=l147 lab=YB}
-C {lab_pin.sym} 720 2700 0 1 {name=l148 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2700 0 0 {name=MSB1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MSB1: TG NMOS: connects the boost diode only during the one-shot (else it floats off)} 1460 2630 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1420 2670 0 1 {name=l149 lab=VBP}
-C {lab_pin.sym} 1380 2700 0 0 {name=l150 lab=BOOST}
-C {lab_pin.sym} 1420 2730 0 1 {name=l151 lab=YB}
-C {lab_pin.sym} 1420 2700 0 1 {name=l152 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2700 0 0 {name=MSB1P l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MSB1P: TG PMOS: low drop at ff_hot where VBP ~0.73 V} 2160 2630 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2120 2670 0 1 {name=l153 lab=YB}
-C {lab_pin.sym} 2080 2700 0 0 {name=l154 lab=BOOSTB}
-C {lab_pin.sym} 2120 2730 0 1 {name=l155 lab=VBP}
-C {lab_pin.sym} 2120 2700 0 1 {name=l156 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MPUBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPUBP: power-down: VBP to VDD (M7, M8 off)} 60 2930 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MPUBP l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPUBP: power-down: VBP to VDD (M7, M8 off) within about a nanosecond, with M2 (GP falls through MPD, VCAS through MNVC); 32u with MNPU balances the two over the corners: wider turns M8 off before M2, narrower after} 60 2930 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 2970 0 1 {name=l157 lab=VDD}
-C {lab_pin.sym} -20 3000 0 0 {name=l158 lab=ENI}
+C {lab_pin.sym} -20 3000 0 0 {name=l158 lab=PUG}
 C {lab_pin.sym} 20 3030 0 1 {name=l159 lab=VBP}
 C {lab_pin.sym} 20 3000 0 1 {name=l160 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 700 3000 0 0 {name=CBP model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
