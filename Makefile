@@ -2,7 +2,7 @@
 # `make typ` runs the main job; `make test` runs the whole sign-off (every corner, mismatch samples).
 SHELL := /bin/bash
 # fusmir_ctrl is not among them: it is the control logic's routed netlist (`make flow`, below).
-CELLS := fusmir_core fusmir_lobuf fusmir_bias
+CELLS := fusmir_core fusmir_lobuf fusmir_pre fusmir_bias
 NETDIR := build/netlist
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/fusmir.toml

@@ -19,7 +19,7 @@ rcn cifn mid 50
 xc_core sc 0 cinp cinn cifp cifn 0 0 hi 0 hi fusmir_core
 rlp mid clop 50
 rln mid clon 50
-xc_lobuf sl 0 clop clon cloa clob 0 hi 0 cinp cinn fusmir_lobuf
+xc_lobuf sl 0 clop clon cloa clob 0 hi 0 fusmir_lobuf
 iiref2 0 ciref {iref}
 xc_bias sb 0 ciref hi cvbp cvcas cvbq cendly fusmir_bias
 xc_ctrl st 0 0 0 cenb cpre fusmir_ctrl

@@ -49,7 +49,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import post  # noqa: E402
 
 BENCHES = ("gain", "iip3", "s11", "wake")
-CELLS = ("fusmir_core", "fusmir_lobuf", "fusmir_bias", "fusmir_ctrl")
+CELLS = ("fusmir_core", "fusmir_lobuf", "fusmir_pre", "fusmir_bias", "fusmir_ctrl")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 RS = 50.0                  # source per side, ohm (fixture)
 RL_DIFF = post.RL_DIFF     # filter input, differential, ohm

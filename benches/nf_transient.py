@@ -670,7 +670,7 @@ include = "signoff/fusmir.toml"
 [[bench]]
 name = "nf_transient"
 command = "python3 benches/nf_transient.py{args}"
-cell = ["fusmir_core", "fusmir_lobuf", "fusmir_bias", "fusmir_ctrl"]
+cell = ["fusmir_core", "fusmir_lobuf", "fusmir_pre", "fusmir_bias", "fusmir_ctrl"]
 minutes = 60
 """
 

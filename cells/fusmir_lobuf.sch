@@ -175,13 +175,6 @@ C {lab_pin.sym} 2120 2070 0 1 {name=l103 lab=PREB}
 C {lab_pin.sym} 2080 2100 0 0 {name=l104 lab=PRE}
 C {lab_pin.sym} 2120 2130 0 1 {name=l105 lab=VSS}
 C {lab_pin.sym} 2120 2100 0 1 {name=l106 lab=VSS}
-C {fusmir_pre.sym} 400 2500 0 0 {name=xpre}
-T {xpre: precharge of INP/INN during PRE (fusmir_pre), here because it runs on PRE like the precharge switches above; its followers sit at CRF's inner plates, not in this buffer} 300 2400 0 0 0.15 0.15 {}
-C {lab_pin.sym} 280 2520 0 0 {name=l107 lab=VDD}
-C {lab_pin.sym} 280 2540 0 0 {name=l108 lab=VSS}
-C {lab_pin.sym} 280 2560 0 0 {name=l109 lab=INP}
-C {lab_pin.sym} 280 2580 0 0 {name=l110 lab=INN}
-C {lab_pin.sym} 280 2600 0 0 {name=l111 lab=PRE}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=LOP}
@@ -191,5 +184,3 @@ C {opin.sym} -400 -500 0 0 {name=p6 lab=LOB}
 C {ipin.sym} -400 -480 0 0 {name=p7 lab=VBQ}
 C {ipin.sym} -400 -460 0 0 {name=p8 lab=ENB}
 C {ipin.sym} -400 -440 0 0 {name=p9 lab=PRE}
-C {iopin.sym} -400 -420 0 0 {name=p10 lab=INP}
-C {iopin.sym} -400 -400 0 0 {name=p11 lab=INN}

@@ -20,9 +20,11 @@ XCIFA IFP IFN cap_cmim w=32e-6 l=32e-6 m=1
 XCIFB IFN IFP cap_cmim w=32e-6 l=32e-6 m=1
 * The drawn core: input diodes, quad, output mirror.
 xcore VDD VSS INP INN IFP IFN LOA LOB VBP VCAS ENB fusmir_core
-* LO buffer: AC-coupled inverters, gate swing about 0.4 VDD around VBQ. It also holds fusmir_pre, which lifts INP
-* and INN during PRE while the bias block holds M7 and M8 off (design review F17).
-xlo VDD VSS LOP LON LOA LOB VBQ ENB PRE INP INN fusmir_lobuf
+* LO buffer: AC-coupled inverters, gate swing about 0.4 VDD around VBQ.
+xlo VDD VSS LOP LON LOA LOB VBQ ENB PRE fusmir_lobuf
+* Precharge of CRF's inner plates: lifts INP and INN during PRE while the bias block holds M7 and M8 off, so M7's
+* current does not charge CRF from 0 V while M8 already feeds the filter (design review F17).
+xpre VDD VSS INP INN PRE fusmir_pre
 * Bias: IREF mirror, VBP, VCAS, VBQ = 1.5 VG' - 0.5 VDD + RA IREF/2 (VG' a replica of the input diodes), wake one-shot.
 xbias VDD VSS IREF ENB VBP VCAS VBQ ENDLY fusmir_bias
 * Control: EN buffer and precharge pulse.

@@ -69,7 +69,7 @@ class Deck(unittest.TestCase):
                 fh.write("".join(f".subckt {c} A B\n.ends\n" for c in model.CELLS))
             model.check_netlist(path)
             with open(path, "w") as fh:
-                fh.write("".join(f".subckt {c} A B\n.ends\n" for c in model.CELLS[:3]))
+                fh.write("".join(f".subckt {c} A B\n.ends\n" for c in model.CELLS[:-1]))
             with self.assertRaises(model.BenchError):
                 model.check_netlist(path)
 

@@ -305,3 +305,29 @@ devices barely moved with size (narrow-width effect).
 **Margins read from a vector that linearize had replaced.** Symptom: the gain deck's first margin figures read
 "no such vector". Cause: `linearize` makes a new plot, and the measurements ran against it. Fix: the deck
 measures the mean levels first and carries them to the closing operating point as variables.
+
+**Current into the filter at every EN edge.** Symptom: 5.4 to 6.3 mA of common-mode current out of each IF pin at
+the EN edges (if_edges bench, every corner; 5.0 mA at wake on ss_cold, review F17). Cause: M7 and M8 share VBP,
+and the one-shot's 8x boost turned both on at once; M7's current first charged CRF (20 pF) from 0 V, so M1 and
+M2 lagged, and GP then followed INP only through the 50 kohm keepers while the precharge held the quad off. At
+power-down entry the core's MPD turned M2 off at once while VBP rose slowly through a 2u pull-up against about
+10 pF. Fix: the bias block holds VBP at VDD through the precharge pulse (MPUH, gate RUN = EN and ENDLY) and then
+slews it down on its own 75 uA sink (MSBP, gate RUN), so M7 lifts INP with the quad already running and M2
+follows M8; the boost is gone. A leaf of its own, fusmir_pre, lifts INP/INN during PRE through two NMOS
+followers to where M1 carries 1 to 3 % of its current, so M7 no longer charges CRF from 0 V; off, each follower
+adds about 1.7 fF to INP. At power-down MNPU (an NMOS gated by ENB, as the core's MPD) starts lifting VBP at the
+instant MPD drops GP, and a 32u MPUBP on its own driver finishes it. Wake time rose from 30 to 70 ns to 100 to
+150 ns. Row if_edge_current.
+
+**Without the precharge, CRF still charged from M7.** Symptom: with VBP held through PRE and slewed after it, the
+wake excursion still read 1.41 / 1.45 mA (ss_cold / ff_hot). Cause: INP started at 0 V, so all of M7's early
+current charged CRF until INP reached M1's threshold, while M8 already delivered 3.3 times that current. Fix:
+fusmir_pre.
+
+**M8 off too early or too late at power-down.** Symptom: a PMOS pull-up on VBP driven through an inverter gave
+4.0 / 3.6 mA at 16u and, wider, turned M8 off before M2 at ff_hot and after it at ss_cold (sweep of 16u to 96u).
+Cause: a PMOS on an inverter does not track the core's NMOS MPD over the corners. Fix: MNPU, an NMOS gated by
+ENB like MPD, with the PMOS at 32u: 0.82 / 0.45 mA.
+
+**LO ripple in the edge figure.** Symptom: the raw excursion carried about 0.15 mA of LO ripple. Fix: the bench
+takes LO-period means of each pin's current.
