@@ -253,11 +253,11 @@ C {sg13g2_pr/cap_cmim.sym} 1400 3300 0 0 {name=CVC model=cap_cmim w=25.8e-6 l=25
 T {CVC: VCAS decoupling ~1 pF; settles in ~25 ns at 100 uA} 1460 3230 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1400 3270 0 1 {name=l177 lab=VCAS}
 C {lab_pin.sym} 1400 3330 0 1 {name=l178 lab=VSS}
-T {VBQ = K - 0.40 VDD, at most about VDD: an amplifier holds QN (the tap of RA to VBQ and RB to QVS) at QP = VG', the gate voltage of MRG, a replica of the input diodes M1 at their current density, while MK sinks 25 uA (IREF/2) from QN; so VBQ = 1.5 VG' - 0.5 VDD + RA x 25 uA (RA/RB = 0.5), -0.39 V/V with VG' and MK's rise with VDD. K follows the switches' need: on slow silicon VG and the switch threshold both rise, and K with them, whatever the resistor corner (K = RA x 25 uA alone left the switches off at slow silicon with low-R passives: gain -2.8 dB, crossings run ss_bcs). Where K - 0.40 VDD exceeds VDD the amplifier saturates and MO holds VBQ 20 to 35 mV under VDD} 2100 3200 0 0 0.2 0.2 {}
+T {VBQ = K - 0.40 VDD, at most about VDD: an amplifier holds QN (the tap of RA to VBQ and RB to QVS) at QP = VG', the gate voltage of MRG, a replica of the input diodes M1 at their current density, while MK sinks 25 uA (IREF/2) from QN; so VBQ = 1.5 VG' - 0.5 VDD + RA x 25 uA (RA/RB = 0.5), -0.39 V/V with VG' and MK's rise with VDD. K follows the switches' need: on slow silicon VG and the switch threshold both rise, and K with them, whatever the resistor corner (K = RA x 25 uA alone left the switches off at slow silicon with low-R passives: gain -2.8 dB, crossings run ss_bcs). Where K - 0.40 VDD exceeds VDD the amplifier saturates and MO holds VBQ 20 to 35 mV under VDD. Both pull-ups of VBQ (the RB leg through MSW, MO through MOS) follow the bias: their gate SWG falls only while MSN, a copy of the IREF diode, sinks enough current through RSW; with IREF absent, low, or EN low, SWG stays high, MSW and MOS are off and MNQB holds VBQ at VSS, so the switches stay off whatever IREF, EN and VDD do (a bare RA + RB to VDD once pulled VBQ to VDD with IREF absent: gate peak 1.86 V)} 2100 3200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3600 0 0 {name=MSW l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MSW: supply switch of the RB leg (about 20 uA); its mV drop moves VBQ under 1 mV; off in power-down} 2160 3530 0 0 0.15 0.15 {}
+T {MSW: supply switch of the RB leg (about 20 uA); its mV drop moves VBQ under 1 mV; gate SWG: on only while MSN sinks enough of the bias to pull SWG a threshold under VDD, so off with IREF absent or low and in power-down} 2160 3530 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 3570 0 1 {name=lq1 lab=VDD}
-C {lab_pin.sym} 2080 3600 0 0 {name=lq2 lab=ENB}
+C {lab_pin.sym} 2080 3600 0 0 {name=lq2 lab=SWG}
 C {lab_pin.sym} 2120 3630 0 1 {name=lq3 lab=QVS}
 C {lab_pin.sym} 2120 3600 0 1 {name=lq4 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MPR l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -278,7 +278,7 @@ C {lab_pin.sym} 1400 3870 0 1 {name=lq9 lab=QVS}
 C {lab_pin.sym} 1400 3930 0 1 {name=lq10 lab=QN}
 C {sg13g2_pr/rppd.sym} 2100 3900 0 0 {name=RA w=0.5e-6 l=33e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {RA: 16.8 kohm: RA x 25 uA = 0.42 V of K (K = VBQ + 0.4 VDD: 1.36 V at tt, 1.51 V at ss_cold and 1.32 V, where the gate peaks highest); the resistor's spread moves K by only 42 mV; the peak at wake on slow silicon at 1.32 V, where the LO buffer adds up to 30 mV for ~100 ns, stays under 1.58 V} 2160 3830 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2100 3870 0 1 {name=lq11 lab=VBQ}
+C {lab_pin.sym} 2100 3870 0 1 {name=lq11 lab=QF}
 C {lab_pin.sym} 2100 3930 0 1 {name=lq12 lab=QN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MK l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MK: K's current, 25 uA: one finger of MN0 (same W, L), its VDS held at MN0's by MKC: the copy does not follow VDD (L=0.5u moves 37 %/V of VDS)} 60 4130 0 0 0.15 0.15 {}
@@ -342,7 +342,7 @@ C {lab_pin.sym} 720 4830 0 1 {name=lq51 lab=QG}
 C {lab_pin.sym} 720 4800 0 1 {name=lq52 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4800 0 0 {name=MO l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MO: output, 25 to 35 uA; wide, so that at 1.08 V on slow silicon, where the amplifier saturates, VBQ still reaches 1.047 V (-40 C) and 1.061 V (85 C)} 1460 4730 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1420 4770 0 1 {name=lq53 lab=VDD}
+C {lab_pin.sym} 1420 4770 0 1 {name=lq53 lab=QOS}
 C {lab_pin.sym} 1380 4800 0 0 {name=lq54 lab=QG}
 C {lab_pin.sym} 1420 4830 0 1 {name=lq55 lab=VBQ}
 C {lab_pin.sym} 1420 4800 0 1 {name=lq56 lab=VDD}
@@ -376,6 +376,62 @@ C {sg13g2_pr/cap_cmim.sym} 0 5400 0 0 {name=CQ model=cap_cmim w=10e-6 l=10e-6 m=
 T {CQ: 0.15 pF on VBQ for the LO's edge currents above the loop's bandwidth; small, so the second pole (MO's gm over the VBQ load) stays far above the crossover} 60 5330 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 5370 0 1 {name=lq73 lab=VBQ}
 C {lab_pin.sym} 0 5430 0 1 {name=lq74 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 5400 0 0 {name=MSN l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MSN: one MN0 finger (IREF/2) against RSW: SWG falls a PMOS threshold under VDD only once IREF exceeds about 30 to 45 % of its value} 760 5330 0 0 0.15 0.15 {}
+C {lab_pin.sym} 720 5370 0 1 {name=lq75 lab=SWG}
+C {lab_pin.sym} 680 5400 0 0 {name=lq76 lab=NG}
+C {lab_pin.sym} 720 5430 0 1 {name=lq77 lab=VSS}
+C {lab_pin.sym} 720 5400 0 1 {name=lq78 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1400 5400 0 0 {name=RSW w=0.5e-6 l=98e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RSW: 50 kohm: MSN's full 25 uA would drop 1.25 V, more than VDD, so SWG sits near VSS with IREF present; below IREF/3 or so it leaves SWG within a threshold of VDD: MSW and MOS off, MNQB on} 1460 5330 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1400 5370 0 1 {name=lq79 lab=VDD}
+C {lab_pin.sym} 1400 5430 0 1 {name=lq80 lab=SWG}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 5400 0 0 {name=MOS l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MOS: MO's supply switch, gate SWG (as MSW): MO cannot pull VBQ up without the bias; inside the loop, and wide, so that at the 1.08 V ceiling its drop costs VBQ only a few mV} 2160 5330 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 5370 0 1 {name=lq81 lab=VDD}
+C {lab_pin.sym} 2080 5400 0 0 {name=lq82 lab=SWG}
+C {lab_pin.sym} 2120 5430 0 1 {name=lq83 lab=QOS}
+C {lab_pin.sym} 2120 5400 0 1 {name=lq84 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5700 0 0 {name=MNQB l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNQB: holds VBQ low when SWG is high (no bias, or power-down with MNQ); long and narrow, a few uA against the nA that MO, MOS and MSW leak; off (SWG near VSS) while the bias is present} 60 5630 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 5670 0 1 {name=lq85 lab=VBQ}
+C {lab_pin.sym} -20 5700 0 0 {name=lq86 lab=SWG}
+C {lab_pin.sym} 20 5730 0 1 {name=lq87 lab=VSS}
+C {lab_pin.sym} 20 5700 0 1 {name=lq88 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 5700 0 0 {name=MNRL l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNRL: holds the IREF pin (and through the gate NG) at VSS while SWG is high: with IREF absent no mirror gate floats; at most about 2 uA, so an arriving IREF takes over it; off once the bias is up} 760 5630 0 0 0.15 0.15 {}
+C {lab_pin.sym} 720 5670 0 1 {name=lq89 lab=IREF}
+C {lab_pin.sym} 680 5700 0 0 {name=lq90 lab=SWG}
+C {lab_pin.sym} 720 5730 0 1 {name=lq91 lab=VSS}
+C {lab_pin.sym} 720 5700 0 1 {name=lq92 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 5700 0 0 {name=MNQT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNQT: ties the amplifier's tail QT to VSS while SWG is high, so that with no bias the amplifier's nodes rest at defined levels; off once the bias is up} 1460 5630 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1420 5670 0 1 {name=lq93 lab=QT}
+C {lab_pin.sym} 1380 5700 0 0 {name=lq94 lab=SWG}
+C {lab_pin.sym} 1420 5730 0 1 {name=lq95 lab=VSS}
+C {lab_pin.sym} 1420 5700 0 1 {name=lq96 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 5700 0 0 {name=MPSI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPSI: SWGB = not SWG, small inverter} 2160 5630 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 5670 0 1 {name=lq97 lab=VDD}
+C {lab_pin.sym} 2080 5700 0 0 {name=lq98 lab=SWG}
+C {lab_pin.sym} 2120 5730 0 1 {name=lq99 lab=SWGB}
+C {lab_pin.sym} 2120 5700 0 1 {name=lq100 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 6000 0 0 {name=MNSI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNSI: SWGB inverter pull-down} 60 5930 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 5970 0 1 {name=lq101 lab=SWGB}
+C {lab_pin.sym} -20 6000 0 0 {name=lq102 lab=SWG}
+C {lab_pin.sym} 20 6030 0 1 {name=lq103 lab=VSS}
+C {lab_pin.sym} 20 6000 0 1 {name=lq104 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 6000 0 0 {name=MPUN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPUN: with no bias (SWGB low) PG to VDD, as MPUG in power-down: every PMOS mirror off at a defined gate; off once the bias is up} 760 5930 0 0 0.15 0.15 {}
+C {lab_pin.sym} 720 5970 0 1 {name=lq105 lab=VDD}
+C {lab_pin.sym} 680 6000 0 0 {name=lq106 lab=SWGB}
+C {lab_pin.sym} 720 6030 0 1 {name=lq107 lab=PG}
+C {lab_pin.sym} 720 6000 0 1 {name=lq108 lab=VDD}
+C {vsource.sym} 1400 6000 0 0 {name=VLP value=0 savecurrent=false}
+T {VLP: 0 V loop probe between VBQ and RA, where vbq_loop breaks the amplifier's loop (Tian's method); no effect otherwise} 1460 5930 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1400 5970 0 1 {name=lq109 lab=QF}
+C {lab_pin.sym} 1400 6030 0 1 {name=lq110 lab=VBQ}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=IREF}
