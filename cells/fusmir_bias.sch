@@ -91,8 +91,8 @@ C {lab_pin.sym} 1420 1170 0 1 {name=l69 lab=ENDLY}
 C {lab_pin.sym} 1380 1200 0 0 {name=l70 lab=TB}
 C {lab_pin.sym} 1420 1230 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1420 1200 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MN0 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MN0: IREF diode, 50 uA (2 x 25 uA fingers); L=0.5u for mirror accuracy; IREF keeps flowing in power-down} 2160 1130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MN0 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN0: IREF diode, 50 uA (2 x 25 uA fingers); L=1u (area 8 um2) and every copy on NG at the same L: MK's copy of it sets K, and at L=0.5u their mismatch alone moved VBQ by about 25 mV (1 sigma); IREF keeps flowing in power-down} 2160 1130 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 1170 0 1 {name=l73 lab=IREF}
 C {lab_pin.sym} 2080 1200 0 0 {name=l74 lab=IREF}
 C {lab_pin.sym} 2120 1230 0 1 {name=l75 lab=VSS}
@@ -115,8 +115,8 @@ C {lab_pin.sym} 1420 1470 0 1 {name=l85 lab=NG}
 C {lab_pin.sym} 1380 1500 0 0 {name=l86 lab=ENB}
 C {lab_pin.sym} 1420 1530 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 1420 1500 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1500 0 0 {name=MNPM l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNPM: 50 uA into the PMOS mirror diode (fast PG wake)} 2160 1430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1500 0 0 {name=MNPM l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNPM: 50 uA into the PMOS mirror diode (fast PG wake); L as MN0} 2160 1430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 1470 0 1 {name=l89 lab=NPM}
 C {lab_pin.sym} 2080 1500 0 0 {name=l90 lab=NG}
 C {lab_pin.sym} 2120 1530 0 1 {name=l91 lab=VSS}
@@ -139,8 +139,8 @@ C {lab_pin.sym} 1420 1770 0 1 {name=l101 lab=VDD}
 C {lab_pin.sym} 1380 1800 0 0 {name=l102 lab=ENI}
 C {lab_pin.sym} 1420 1830 0 1 {name=l103 lab=PG}
 C {lab_pin.sym} 1420 1800 0 1 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1800 0 0 {name=MNBP l=0.5u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNBP: VBP diode current 75 uA (3 fingers of the IREF diode)} 2160 1730 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1800 0 0 {name=MNBP l=1u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNBP: VBP diode current 75 uA (3 fingers of the IREF diode, L as MN0)} 2160 1730 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 1770 0 1 {name=l105 lab=NBP}
 C {lab_pin.sym} 2080 1800 0 0 {name=l106 lab=NG}
 C {lab_pin.sym} 2120 1830 0 1 {name=l107 lab=VSS}
@@ -163,8 +163,8 @@ C {lab_pin.sym} 1420 2070 0 1 {name=l117 lab=DD}
 C {lab_pin.sym} 1380 2100 0 0 {name=l118 lab=VSS}
 C {lab_pin.sym} 1420 2130 0 1 {name=l119 lab=VBP}
 C {lab_pin.sym} 1420 2100 0 1 {name=l120 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2100 0 0 {name=MNBB2 l=0.5u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNBB2: boost sink 8x (600 uA) while BOOST: slews 10 pF + decap from VDD in ~15 ns} 2160 2030 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2100 0 0 {name=MNBB2 l=1u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNBB2: boost sink 8x (600 uA), L as MN0, while BOOST: slews 10 pF + decap from VDD in ~15 ns} 2160 2030 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 2070 0 1 {name=l121 lab=NBB}
 C {lab_pin.sym} 2080 2100 0 0 {name=l122 lab=NGB}
 C {lab_pin.sym} 2120 2130 0 1 {name=l123 lab=VSS}
@@ -260,14 +260,14 @@ C {lab_pin.sym} 2120 3570 0 1 {name=lq1 lab=VDD}
 C {lab_pin.sym} 2080 3600 0 0 {name=lq2 lab=SWG}
 C {lab_pin.sym} 2120 3630 0 1 {name=lq3 lab=QVS}
 C {lab_pin.sym} 2120 3600 0 1 {name=lq4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MPR l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPR: 50 uA (as MPM) into the replica MRG; off in power-down with PG} 60 3830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MPR l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPR: 200 uA (4x MPM) into the four replicas MRG, MRG2 to MRG4; off in power-down with PG} 60 3830 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 3870 0 1 {name=lq5 lab=VDD}
 C {lab_pin.sym} -20 3900 0 0 {name=lq5g lab=PG}
 C {lab_pin.sym} 20 3930 0 1 {name=lq6 lab=QP}
 C {lab_pin.sym} 20 3900 0 1 {name=lq6b lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 3900 0 0 {name=MRG l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MRG: replica of M1 (L = 0.13 um) at M1's 50 uA/um: QP = VG', which tracks VG over process and temperature} 760 3830 0 0 0.15 0.15 {}
+T {MRG: replica of M1 (L = 0.13 um) at M1's 50 uA/um: QP = VG', which tracks VG over process and temperature; one of four separate instances (MRG2 to MRG4), whose threshold and length draws average: one alone set 1.5 x 11 mV of VBQ's sigma} 760 3830 0 0 0.15 0.15 {}
 C {lab_pin.sym} 720 3870 0 1 {name=lq7 lab=QP}
 C {lab_pin.sym} 680 3900 0 0 {name=lq7g lab=QP}
 C {lab_pin.sym} 720 3930 0 1 {name=lq8 lab=VSS}
@@ -280,8 +280,8 @@ C {sg13g2_pr/rppd.sym} 2100 3900 0 0 {name=RA w=0.5e-6 l=33e-6 model=rppd body=V
 T {RA: 16.8 kohm: RA x 25 uA = 0.42 V of K (K = VBQ + 0.4 VDD: 1.36 V at tt, 1.51 V at ss_cold and 1.32 V, where the gate peaks highest); the resistor's spread moves K by only 42 mV; the peak at wake on slow silicon at 1.32 V, where the LO buffer adds up to 30 mV for ~100 ns, stays under 1.58 V} 2160 3830 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2100 3870 0 1 {name=lq11 lab=QF}
 C {lab_pin.sym} 2100 3930 0 1 {name=lq12 lab=QN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MK l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MK: K's current, 25 uA: one finger of MN0 (same W, L), its VDS held at MN0's by MKC: the copy does not follow VDD (L=0.5u moves 37 %/V of VDS)} 60 4130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MK l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MK: K's current, 25 uA: one finger of MN0 (same W, L), its VDS held at MN0's by MKC: the copy does not follow VDD} 60 4130 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 4170 0 1 {name=lq13 lab=QKD}
 C {lab_pin.sym} -20 4200 0 0 {name=lq14 lab=NG}
 C {lab_pin.sym} 20 4230 0 1 {name=lq15 lab=VSS}
@@ -304,25 +304,25 @@ C {lab_pin.sym} 2120 4170 0 1 {name=lq25 lab=QCB}
 C {lab_pin.sym} 2080 4200 0 0 {name=lq26 lab=QCB}
 C {lab_pin.sym} 2120 4230 0 1 {name=lq27 lab=QD1}
 C {lab_pin.sym} 2120 4200 0 1 {name=lq28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4500 0 0 {name=MD1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4500 0 0 {name=MD1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MD1: diode as MK at 25 uA: QD1 = VGS(MN0), so MK's VDS follows MN0's (-44 to +30 mV over corners and supply, against 0.14 to 0.42 V unshielded)} 60 4430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 4470 0 1 {name=lq29 lab=QD1}
 C {lab_pin.sym} -20 4500 0 0 {name=lq30 lab=QD1}
 C {lab_pin.sym} 20 4530 0 1 {name=lq31 lab=VSS}
 C {lab_pin.sym} 20 4500 0 1 {name=lq32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 4500 0 0 {name=MT l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 4500 0 0 {name=MT l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MT: amplifier tail 25 uA (one MN0 finger): slews the 0.29 pF Miller cap at 85 V/us} 760 4430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 720 4470 0 1 {name=lq33 lab=QT}
 C {lab_pin.sym} 680 4500 0 0 {name=lq34 lab=NG}
 C {lab_pin.sym} 720 4530 0 1 {name=lq35 lab=VSS}
 C {lab_pin.sym} 720 4500 0 1 {name=lq36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4500 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M1: input on QN (feedback), diode side; 4u/1u: ~40 fF on QN keeps its pole (RA||RB = 16 kohm) near 250 MHz} 1460 4430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4500 0 0 {name=M1 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1: input on QN (feedback), diode side; 8u/1u (two fingers): the pair's offset counts 1.5 times in VBQ; ~80 fF on QN keeps its pole (RA||RB = 11 kohm) near 180 MHz, well above the loop's crossover} 1460 4430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1420 4470 0 1 {name=lq37 lab=QX}
 C {lab_pin.sym} 1380 4500 0 0 {name=lq38 lab=QN}
 C {lab_pin.sym} 1420 4530 0 1 {name=lq39 lab=QT}
 C {lab_pin.sym} 1420 4500 0 1 {name=lq40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4500 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4500 0 0 {name=M2 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M2: input on QP, as M1} 2160 4430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 4470 0 1 {name=lq41 lab=QG}
 C {lab_pin.sym} 2080 4500 0 0 {name=lq42 lab=QP}
@@ -346,7 +346,7 @@ C {lab_pin.sym} 1420 4770 0 1 {name=lq53 lab=QOS}
 C {lab_pin.sym} 1380 4800 0 0 {name=lq54 lab=QG}
 C {lab_pin.sym} 1420 4830 0 1 {name=lq55 lab=VBQ}
 C {lab_pin.sym} 1420 4800 0 1 {name=lq56 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4800 0 0 {name=MS l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4800 0 0 {name=MS l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MS: 25 uA out of VBQ: keeps MO conducting (its gm sets the second pole) where RA carries nothing or flows back} 2160 4730 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 4770 0 1 {name=lq57 lab=VBQ}
 C {lab_pin.sym} 2080 4800 0 0 {name=lq58 lab=NG}
@@ -376,7 +376,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 5400 0 0 {name=CQ model=cap_cmim w=10e-6 l=10e-6 m=
 T {CQ: 0.15 pF on VBQ for the LO's edge currents above the loop's bandwidth; small, so the second pole (MO's gm over the VBQ load) stays far above the crossover} 60 5330 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 5370 0 1 {name=lq73 lab=VBQ}
 C {lab_pin.sym} 0 5430 0 1 {name=lq74 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 5400 0 0 {name=MSN l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 5400 0 0 {name=MSN l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MSN: one MN0 finger (IREF/2) against RSW: SWG falls a PMOS threshold under VDD only once IREF exceeds about 30 to 45 % of its value} 760 5330 0 0 0.15 0.15 {}
 C {lab_pin.sym} 720 5370 0 1 {name=lq75 lab=SWG}
 C {lab_pin.sym} 680 5400 0 0 {name=lq76 lab=NG}
@@ -432,6 +432,24 @@ C {vsource.sym} 1400 6000 0 0 {name=VLP value=0 savecurrent=false}
 T {VLP: 0 V loop probe between VBQ and RA, where vbq_loop breaks the amplifier's loop (Tian's method); no effect otherwise} 1460 5930 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1400 5970 0 1 {name=lq109 lab=QF}
 C {lab_pin.sym} 1400 6030 0 1 {name=lq110 lab=VBQ}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 6300 0 0 {name=MRG2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MRG2: as MRG, a separate instance: the four draw their threshold and length apart, so VG' averages them} 760 6230 0 0 0.15 0.15 {}
+C {lab_pin.sym} 720 6270 0 1 {name=lqr2a lab=QP}
+C {lab_pin.sym} 680 6300 0 0 {name=lqr2b lab=QP}
+C {lab_pin.sym} 720 6330 0 1 {name=lqr2c lab=VSS}
+C {lab_pin.sym} 720 6300 0 1 {name=lqr2d lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 6300 0 0 {name=MRG3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MRG3: as MRG, a separate instance: the four draw their threshold and length apart, so VG' averages them} 1460 6230 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1420 6270 0 1 {name=lqr3a lab=QP}
+C {lab_pin.sym} 1380 6300 0 0 {name=lqr3b lab=QP}
+C {lab_pin.sym} 1420 6330 0 1 {name=lqr3c lab=VSS}
+C {lab_pin.sym} 1420 6300 0 1 {name=lqr3d lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 6300 0 0 {name=MRG4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MRG4: as MRG, a separate instance: the four draw their threshold and length apart, so VG' averages them} 2160 6230 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 6270 0 1 {name=lqr4a lab=QP}
+C {lab_pin.sym} 2080 6300 0 0 {name=lqr4b lab=QP}
+C {lab_pin.sym} 2120 6330 0 1 {name=lqr4c lab=VSS}
+C {lab_pin.sym} 2120 6300 0 1 {name=lqr4d lab=VSS}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=IREF}
