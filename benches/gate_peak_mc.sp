@@ -13,7 +13,7 @@ meas tran pka max v(xdut.loa) from=2n to=150n
 meas tran pkb max v(xdut.lob) from=2n to=150n
 let wake_gate_peak_v = max(pka, pkb)
 let atpk = (v(xdut.loa) ge wake_gate_peak_v - 1e-6) + (v(xdut.lob) ge wake_gate_peak_v - 1e-6)
-let t_peak_ns = (sum(time*atpk)/sum(atpk) - 2e-9)*1e9
+let t_peak_ns = (mean(time*atpk)/mean(atpk) - 2e-9)*1e9
 echo "wake_gate_peak_v = $&wake_gate_peak_v"
 echo "t_peak_ns = $&t_peak_ns"
 .endc
