@@ -19,13 +19,14 @@ RFN -||- INN --+--[  four switches  ]-- GN --+  M2 (4 x M1) - M2C (VCAS) --> IFN
      CRF       |    keepers GP-INP, GN-INN                    CIF across IFP/IFN (filter, 50 ohm per side to VDD/2)
              M1 (NMOS diode)
 LOP/LON -||- INV1 (RF self-bias) - INV2 -||- LOA/LOB (RB to VBQ)    fusmir_lobuf
-IREF -> fusmir_bias -> VBP, VCAS, VBQ = 1.5 VG' - 0.5 VDD + RA IREF/2, ENDLY (wake one-shot)
+IREF -> fusmir_bias -> VBP (held at VDD through PRE, then slewed), VCAS, VBQ = 1.5 VG' - 0.5 VDD + RA IREF/2, ENDLY
 EN   -> fusmir_ctrl -> ENB, PRE = EN and not ENDLY (precharge)   rtl/fusmir_ctrl.sv, routed by the stock OpenROAD flow
+PRE  -> fusmir_pre  -> lifts INP/INN during PRE, so M7 does not charge CRF while M8 feeds the filter
 ```
 
 Blocks (one a file): cells/fusmir_input.sch, fusmir_quad.sch, fusmir_output.sch and fusmir_core.sch (the three
-together: the drawn core), fusmir_lobuf.sch, fusmir_bias.sch (xschem schematics, each device's reason beside
-it); the control logic, rtl/fusmir_ctrl.sv (synthesisable SystemVerilog), taken through the kit's stock
+together: the drawn core), fusmir_lobuf.sch, fusmir_pre.sch, fusmir_bias.sch (xschem schematics, each device's
+reason beside it); the control logic, rtl/fusmir_ctrl.sv (synthesisable SystemVerilog), taken through the kit's stock
 OpenROAD flow by flow/run.sh (`make flow`): its routed netlist, as the kit's standard cells in SPICE, is the
 fusmir_ctrl that every transistor bench simulates; the top is netlist/fusmir.spice (hand-written SPICE: the RF coupling capacitors CRF, the IF
 capacitor CIF and the estimated wire loads of the routes between blocks). The core is drawn by one Magic script,
