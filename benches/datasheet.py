@@ -245,6 +245,16 @@ def rows_table(spec, vals, core_vals, run_name):
             good = meets(r, v)
             ok = ok and good
             cells.append(f"{v:.4g}" + ("" if good else " (miss)"))
+        if r.get("statistic"):
+            # signoff stores a statistic's band (mean - 3 sigma, mean + 3 sigma): the row judges its far edge
+            cells = [""] * len(CORNERS)
+            for i, c in enumerate(CORNERS):
+                ws = [v for (n, w), (v, u, nl) in vals.items() if n == name and w.startswith(c + " ")]
+                if ws:
+                    worst = max(ws) if "max" in r else min(ws)
+                    good = meets(r, worst)
+                    ok = ok and good
+                    cells[i] = f"{worst:.4g} ({r['statistic']})" + ("" if good else " (miss)")
         if name in ("lo_if_leakage", "if_dc_diff"):
             cells = [""] * len(CORNERS)
             ws = [v for (n, w), (v, u, nl) in vals.items() if n == name]
@@ -365,13 +375,17 @@ def main():
         slots["GENERATED"] += " **The sign-off run's inputs differ from this tree: rerun `make test`.**"
 
     def at(row, corner):
-        key = (row, corner)
-        if key not in vals:
+        # a row with its own supply or parameters is stored as "CORNER vdd=... iref=..."
+        key = (row, corner) if (row, corner) in vals else next(
+            (k for k in vals if k[0] == row and k[1].startswith(corner + " ")), None)
+        if key is None:
             raise SheetError(f"{row} at {corner} is not in {a.run}/spec/values.csv")
         return vals[key][0]
 
     slots["IDD"] = f"{at('supply_current', 'tt'):.2f}"
     slots["IPD"] = f"{at('powerdown_current', 'ff_hot'):.2f}"
+    slots["IREF_ABSENT"] = f"{at('gate_peak_iref_absent', 'ss_cold'):.3f}"
+    slots["IF_EDGE"] = f"{max(at('if_edge_current', c) for c in CORNERS):.2f}"
     # Ron from the gate bench's log of the same run
     rons = []
     for c in CORNERS:

@@ -45,61 +45,65 @@ inside the model in Icarus. The datasheet is docs/datasheet.md (`make datasheet`
 
 ## Results
 
-Every figure below comes from the `make test` run of commit cb22b2b, CI's clean-clone run (`signoff run
-signoff/core.toml`, then `signoff run signoff/fusmir.toml`); the commits after it change only documents. The core
-is its extraction (capacitance only, signoff's own extraction with each device's parallel fingers merged:
-layout/merge_fingers.py); the LO buffer and bias are schematics and the control logic its routed standard cells,
-so signoff labels the rows "on the schematic". signoff/core.toml: DRC no
-violation, LVS match, the layout fault caught, row core_gain_lf met (SIGNOFF PASS). signoff/fusmir.toml: SIGNOFF
-OPEN, everything that fails is on the open list. Corners as the locked limits define them; IREF is 50 uA at each.
+Every figure below comes from CI's clean-clone run of `make test` on commit @@COMMIT@@ (`signoff run
+signoff/core.toml`, then `signoff run signoff/fusmir.toml`); the commits after it change only documents. The
+core is its extraction (capacitance only, signoff's own extraction with each device's parallel fingers merged:
+layout/merge_fingers.py); the LO buffer, the RF precharge and the bias are schematics and the control logic its
+routed standard cells, so signoff labels the rows "on the schematic". signoff/core.toml: DRC no violation, LVS
+match, the layout fault caught, row core_gain_lf met (SIGNOFF PASS). signoff/fusmir.toml: SIGNOFF OPEN, every
+failed row on the open list, 4 of 4 faults caught. Corners as the locked limits define them; IREF is 50 uA at
+each.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| conversion_gain, dB (>= 3, extracted) | 5.58 | 5.43 | **4.26** | 5.41 |
-| band_spread, dB (<= 3): gain at 0.5 / 2.5 / 4.0 GHz | 1.45: 4.58 / 5.58 / 6.02 | **1.90**: 4.07 / 5.43 / 5.97 | 1.48: 3.17 / 4.26 / 4.65 | 1.21: 4.53 / 5.41 / 5.74 |
-| iip3, dBm (>= -3) | 4.38 | **3.47** | 3.98 | 5.24 |
-| return_loss, dB (<= -8, extracted) | -9.69 | -9.63 | **-9.30** | -9.98 |
-| wake_time, ns (<= 300, extracted) | 50 | **70** | 60 | 30 |
-| supply_current, mA (<= 28, tt) | 24.25 (LO 3.9 GHz) | | | |
-| powerdown_current, uA (<= 5, ff_hot) | | | | 0.93 |
+| conversion_gain, dB (>= 3, extracted) | 6.04 | 5.94 | **4.83** | 5.86 |
+| band_spread, dB (<= 3): gain at 0.5 / 2.5 / 4.0 GHz | 1.44: 5.04 / 6.04 / 6.48 | **1.92**: 4.57 / 5.94 / 6.49 | 1.47: 3.74 / 4.83 / 5.21 | 1.21: 4.98 / 5.86 / 6.19 |
+| iip3, dBm (>= -3) | 4.31 | **3.60** | 4.00 | 4.98 |
+| return_loss, dB (<= -8, extracted) | -9.64 | -9.64 | **-9.25** | -9.97 |
+| wake_time, ns (<= 300, extracted) | 130 | 140 | **150** | 110 |
+| supply_current, mA (<= 28, tt) | 24.93 (LO 3.9 GHz) | | | |
+| powerdown_current, uA (<= 5, ff_hot) | | | | 2.65 |
 | model_gain_match, dB (+-1): the model's gain at 2.5 GHz less the transistors' | < 1e-4 | < 1e-4 | < 1e-4 | < 1e-4 |
+| vbq_stability, degrees (>= 45): phase margin of the VBQ loop | 77.2 (24.6 MHz) | 180: no crossover, the amplifier at its ceiling | 95.4 (5.4 MHz) | **71.8** (22.4 MHz) |
+| vbq_stability_ss_1v32, degrees (>= 45; project row): the same at 1.32 V | | 81.9 (28.6 MHz) | | |
 | logic_bench, logic_reset (Icarus, the RTL inside the model) | 0 failures, 0 unknown outputs | | | |
 | logic_slack, ns (>= 0), logic_violations (0): the stock OpenROAD flow, slow and fast corners, 5 % derate | **0.210**, 0 | | | |
-| noise_figure, dB (<= 12, stretch; 290 K) | 13.7 | 13.2 | 14.7 | 14.9 |
-| lo_if_leakage, dB (<= -40, stretch; 20 mismatch samples at tt) | -45.1 worst, -53.6 median | | | |
-| gate_peak, V (<= 1.6; project row) | 1.378 | 1.519 | 1.467 | 1.221 |
-| gate_peak at 1.32 V, V (<= 1.6; project rows) | | **1.539** | 1.479 | |
-| gate_peak_wake, V (<= 1.6; project row): highest LOA/LOB from EN on | 1.402 | 1.535 | 1.485 | 1.237 |
-| gate_peak_wake at 1.32 V, V (<= 1.6; project row) | | **1.562** | 1.507 | |
-| core_loss, dB (<= 2.0; project row; out of reach, three attempts: docs/attempts/) | 8.72 | 9.16 | **9.29** | 9.13 |
-| if_dc, mA (<= 1.0; project row): DC through an IF pin, out (-) or in (+) | -0.25 | **-0.76** | -0.68 | +0.11 |
-| conversion_gain_ss_bcs, dB (>= 3; project row): ss silicon with bcs passives, 1.08 V, -40 C | | 5.44 | | |
-| if_dc_diff, mA (<= 0.2; project row; 20 mismatch samples at tt) | **0.372** worst, 0.10 median; 3 of 20 over | | | |
+| model_known_answers (0; project row): the model's known-answer tests in Icarus | 0 failures of 4 | | | |
+| noise_figure, dB (<= 12, stretch; 290 K) | 13.6 | 13.2 | 14.5 | 14.8 |
+| lo_if_leakage, dB (<= -40, stretch; 20 mismatch samples at tt) | -43.9 worst | | | |
+| gate_peak, V (<= 1.6; project row) | 1.381 | 1.519 | 1.472 | 1.220 |
+| gate_peak at 1.32 V, V (<= 1.6; project rows) | | **1.544** | 1.483 | |
+| gate_peak_wake, V (<= 1.6; project row): highest LOA/LOB from EN on | 1.412 | 1.541 | 1.498 | 1.232 |
+| gate_peak_wake_1v32, V (<= 1.6; project row, short wake deck) | | **1.574** | 1.516 | |
+| gate_peak_wake_mc, V (<= 1.6; project row): mean + 3 sigma of 20 samples at 1.32 V | | **1.632 (missed)**, sigma 18.8 mV | | |
+| gate_peak_iref_absent, V (<= 1.6; project row): EN high, LO running, IREF 0, 1.32 V | | 0.586 | | |
+| core_loss, dB (<= 2.0; project row; out of reach, three attempts: docs/attempts/) | 8.65 | **9.28** | 9.23 | 9.17 |
+| if_dc, mA (<= 1.0; project row): DC through an IF pin | 0.06 | **0.59** | 0.44 | 0.44 |
+| if_edge_current, mA (<= 1.0; project row): IF pin current's excursion at the EN edges | 0.72 | 0.66 | 0.51 | **0.78** |
+| m2_margin, V (>= 0.05; project row): M2's VDS - Vdsat | 0.100 | 0.054 | **0.051** | 0.088 |
+| m2_margin_ss_bcs, V (>= 0.05; project row): the same, ss silicon with bcs passives, 1.08 V, -40 C | | 0.054 | | |
+| conversion_gain_ss_bcs, dB (>= 3; project row): ss silicon with bcs passives, 1.08 V, -40 C | | 6.29 | | |
+| if_dc_diff, mA (<= 0.2; project row; 20 mismatch samples at tt) | **0.411 (missed)** worst; 3 of 20 over | | | |
 | core_gain_lf, dB (>= 9.0; signoff/core.toml, the core alone) | 9.55 | 9.51 | **9.15** | 9.44 |
 
-Worst corner in bold. Against the same design with the schematic core (`signoff sim ... gain s11 wake
---schematic`), the extraction moves the gain by -0.02 to +0.04 dB, the return loss 1.5 to 1.7 dB up (schematic
--10.95 dB worst), the wake by +10 ns at ss_cold and core_loss about 2 dB up (runs of the previous design, with the schematic
-control). Margins at the worst corner, extracted: conversion gain 1.26 dB, band spread 1.10 dB, IIP3 6.47 dB,
-return loss 1.30 dB, wake 230 ns, supply 3.75 mA, power-down 4.07 uA, gate peak 61 mV (38 mV at wake), the logic's
-slack 0.210 ns. The model matches by construction at 2.5 GHz (its fit and check share that point); over the band
-it is flat, 0.9 to 1.4 dB above the transistors at 0.5 GHz (docs/datasheet.md, The model). The long band sweep
-(`make band`, docs/band.md): every one of 15 points over 3 dB at every corner, 3.17 dB worst (ss_hot, 0.5 GHz).
+Worst corner in bold. Diagnostics printed beside the figures (same run; tt / ss_cold / ss_hot / ff_hot): VG 0.673
+/ 0.739 / 0.696 / 0.606 V; M7's VSD - Vdsat 0.227 / 0.085 / 0.056 / 0.382 V; M2C's VDS - Vdsat 0.027 / 0.102 /
+0.040 / 0.030 V (VCAS 1.048 / 1.022 / 1.014 / 0.996 V); output resistance per side 303 / 350 / 303 / 305 ohm
+(at 100 MHz, with CIF); switch Ron 110 / 109 / 110 / 130 ohm; the pairs never overlap, and both are off
+(underlap) for 8.7 / 11.9 / 6.8 / 8.2 % of the 2.4 GHz LO period during the gain run (13.6 / 19.2 / 11.0 /
+12.6 % at 3.9 GHz). The underlap is intended as break-before-make: VBQ keeps the LO crossing below the switch
+threshold at every corner, so the two pairs never short INP to INN; while both are off GP/GN hold their charge and
+the mixer partly samples (design-review table, F7). The precharge ends 39 / 51 / 50 / 30 ns after EN; the bias
+block then slews VBP down on its own sink, so the wake is 110 to 150 ns (30 to 70 ns with the earlier one-shot
+boost, which pushed 5.4 to 6.3 mA into the filter at the EN edges). Power-down: core 0.53, LO buffer 0.12,
+bias 1.91, control 0.08 uA (the bias block's share rose from 0.19 uA with its larger mirror devices).
 
-Diagnostics printed beside the figures (same run; tt / ss_cold / ss_hot / ff_hot): VG 0.671 / 0.735 / 0.692 /
-0.606 V; M7's VSD - Vdsat 0.231 / 0.093 / 0.064 / 0.381 V; output resistance per side 359 / 372 / 337 / 356 ohm
-(at 100 MHz, with CIF); switch Ron 110 / 106 / 110 / 130 ohm; the pairs never overlap, and both are off (underlap)
-for 8.8 / 11.5 / 6.9 / 8.2 % of the 2.4 GHz LO period during the gain run (13.7 / 18.6 / 11.1 / 12.5 % at 3.9 GHz).
-The underlap is intended as break-before-make: VBQ keeps the LO crossing below the switch threshold at every
-corner, so the two pairs never short INP to INN; while both are off GP/GN hold their charge and the mixer partly
-samples, which is why the gain rises with the LO frequency and with the underlap (design-review table, F7).
-
-Outside CI, on this commit's design (runs named in docs/review.md): the crossings of the locked corners
-(`make crossings`: ss_cold at 1.32 V, ff_hot at 1.08 V, slow silicon with bcs and fast with wcs passives) meet every
-row but core_loss (gain 4.45 dB worst, at ff_hot 1.08 V; gate peak 1.563 V worst); IREF at 45 / 50 / 55 uA at tt
-gives 5.38 / 5.58 / 5.69 dB and 22.3 / 24.3 / 26.2 mA, and at 55 uA the gate peak on slow silicon at 1.32 V is
-1.597 V (VBQ follows IREF: design notes). The open items, with their figures and reasons, are in signoff/pending,
-which CI prints.
+Outside CI, on this design: a supply ramp with EN tied to VDD (bench supply_ramp, slow silicon at -40 C and 1.32
+V) lifts the gate to 1.769 V for a 200 ns ramp and 1.610 V for 1 us, an open item; IREF ramping in after EN
+and removed again kept the gate under 1.541 V (the bias block's first cut). The runs of the previous design
+(crossings, IREF at 45 and 55 uA, the band sweep and the model's records) are named in docs/review.md and have
+not been repeated on this design. The open items, with their figures and reasons, are in signoff/pending, which
+CI prints.
 
 ## Set-up and use
 

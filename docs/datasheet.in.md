@@ -40,7 +40,10 @@ forced by SG13G2's sg13_lv devices at 1.2 V, by the specification's corners, or 
   0.5 um, M8 860 um / 0.5 um, quad switches 30 um / 0.2 um; the drawn core holds both mirrors and the quad in
   common centroid with dummies (103 x 57 um).
 - **Bias.** The reference current is the specification's 50 uA into IREF at every corner, not a supply-derived
-  bias; VBP comes from a cascoded PMOS diode at M7's length, VCAS from a replica of M2C.
+  bias; VBP comes from a cascoded PMOS diode at M7's length, VCAS from a replica of M2C standing on a triode
+  replica of M2 (so M2's drain follows its Vdsat over the corners, with a VDD-gated pair that holds it over the
+  supply). VBQ's pull-ups are switched by a copy of the reference, so without IREF VBQ falls to VSS and the
+  switches stay off.
 - **The VBQ clamp.** VBQ sets the quad's gate bias through RB. A replica of VG + Vth,sw alone put the gate
   peak near 1.8 V on slow silicon at 1.32 V, over the kit's 1.65 V oxide limit; a fixed clamp cannot serve a
   swing of 0.4 VDD over the supply range. VBQ = 1.5 VG' - 0.5 VDD + RA IREF / 2 (VG' a replica of the input
@@ -96,6 +99,24 @@ specification's locked limits define them:
 ## IREF sensitivity
 
 @@IREF@@
+
+## The reference, the enable and the supply
+
+- In power-down the IREF pin stays an NMOS diode to VSS: it sinks whatever the reference drives, 50 uA at
+  0.43 V (tt), 0.48 V (ss_cold) and 0.37 V (ff_hot), and sits at VSS with no reference (a transient of the whole
+  mixer with EN low, `irefpin` deck, schematic bias). Nothing in the IP draws the reference from VDD.
+- The chip may switch the reference off with EN, start it after EN, or remove it while EN is high: without it
+  the bias block holds VBQ at VSS, the quad stays off and no IF leaves the mixer; the gate's peak is then
+  @@IREF_ABSENT@@ V on slow silicon at -40 C and 1.32 V (row gate_peak_iref_absent). When the reference comes
+  up the mixer wakes as from EN (the bias follows it; a ramp of IREF from 80 to 180 ns after EN on slow
+  silicon at 1.32 V peaked at 1.541 V, a run on the bias block's first cut before the EN-edge sequencing, not
+  repeated on this design).
+- EN may toggle at any time: each rise starts a whole precharge, and each edge keeps the IF pins' current within
+  @@IF_EDGE@@ mA of its settled value (row if_edge_current).
+- The supply: with EN tied to VDD, the reference present and the LO running, a ramp of VDD from 0 to 1.32 V in
+  200 ns lifts the gate over the kit's oxide limit at the ramp's end (1.769 V, slow silicon at -40 C; bench
+  supply_ramp), and a 1 us ramp to 1.610 V, over the project's 1.6 V: this is open (see Open items). Until it
+  is mended, hold EN low until the supply has settled.
 
 ## Noise figure
 

@@ -331,3 +331,45 @@ ENB like MPD, with the PMOS at 32u: 0.82 / 0.45 mA.
 
 **LO ripple in the edge figure.** Symptom: the raw excursion carried about 0.15 mA of LO ripple. Fix: the bench
 takes LO-period means of each pin's current.
+
+**VBQ at VDD with the reference absent.** Symptom: with EN high, the LO running and IREF = 0 the gate peaked at
+1.862 V on slow, cold silicon at 1.32 V (gate_peak bench, `--at iref=0`; review F13), all four switches on.
+Cause: the amplifier's tail and MK's copy of IREF are off without a reference, and RA + RB, fed from VDD through
+MSW, pulled VBQ to VDD. Fix: every pull-up of VBQ now needs the bias: MSN, a copy of the IREF diode, pulls SWG
+low through RSW only once IREF is there, and SWG gates both the RB leg's switch MSW and a new switch MOS in MO's
+source; MNQB (gate SWG) holds VBQ at VSS without bias. With IREF absent the peak is 0.47 to 0.59 V at every
+corner and at 1.32 V, and the trough about -0.55 V (the gate below its channel: no oxide stress). Row
+gate_peak_iref_absent.
+
+**No operating point without the reference.** Symptom: with VBQ held low, the operating point at IREF = 0 on
+ss_cold stopped with "timestep too small". Cause: bias nodes with almost no current at -40 C. Fix: MNRL ties the
+IREF pin low (at most about 2 uA, off once the bias is up), MNQT the amplifier's tail, and MPUN (with the SWGB
+inverter) PG to VDD, each only without bias.
+
+**VBQ's mismatch against the wake margin.** Symptom: VBQ's sigma 34.5 mV (30 samples, ss_cold at 1.32 V) against
+37 mV of margin at wake (review F14). Cause: K = RA IREF/2 rests on MK's copy of IREF against MN0, small devices
+at L = 0.5 um, and the replica MRG is one 1 um device. Fix: MN0 and every NG copy at L = 1 um and twice the
+width (ratios held), four replica instances at four times the current, a wider amplifier pair: 17.7 mV. Still
+short: the sampled row gate_peak_wake_mc reads 1.632 V (two attempts recorded in docs/attempts).
+
+**A steeper fall of VBQ with the supply moved VBQ too little.** Symptom: with k = RA/RB raised from 0.5 to 0.75
+and RA raised to hold VBQ at 1.08 V, VBQ at 1.32 V fell only 15 to 22 mV on slow silicon and the wake peak 5 to
+17 mV, while ff_hot lost up to 90 mV of VBQ. Cause: VG' enters with weight 1 + k, and VG' is high on slow
+silicon. Fix: none kept (gate_peak_wake_mc, attempt 2).
+
+**The loop deck found no crossover at ss_cold, 1.08 V.** Symptom: vbq_loop printed no phase margin there. Cause:
+the amplifier sits at its ceiling (VBQ near VDD) and the loop gain is about -12 dB at every frequency. Fix: the
+deck prints 180 degrees for a loop that cannot ring, and the project row vbq_stability_ss_1v32 judges the same
+silicon at 1.32 V, where it regulates.
+
+**The short wake deck printed nothing.** Symptom: gate_peak_mc's peak time failed. Cause: `meas when v = max`
+never met exact equality, and ngspice has no sum(). Fix: the mean time over the points at the peak.
+
+**The gate over the oxide limit while the supply ramps.** Symptom: with EN tied to VDD, IREF present and the LO
+running, a 0 to 1.32 V ramp in 200 ns on ss_cold lifted the gate to 1.769 V at the ramp's end (1.791 V on the
+design before these changes), settling to 1.546 V (bench supply_ramp); a 1 us ramp read 1.610 V (the same deck with the ramp stretched, a
+scratch run). Cause: the wake one-shot, counting from
+the ramping EN, ends the precharge at about VDD = 1.13 V; CLO's charge is set there, and INV2's high level keeps
+rising with the supply, lifting LOA/LOB until RB recentres them (12 ns), while VBQ lags its falling target by up
+to 80 mV. Not mended yet (signoff/pending, supply_ramp_gate_peak): the precharge must end after the supply has
+settled, or the gate's level must not depend on the supply at the precharge's end.

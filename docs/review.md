@@ -3,8 +3,10 @@
 Each finding of the design review (the fusmir design review, one round before any circuit: R1 to R9), of the
 second review of the plan (cases 1 and 2), of the review of the first circuit (F1 to F12) and of the review that
 asked for the corners, mismatch and the drawn core (items 1.1 to 4.5), with the test or run that covers it and its
-result. "make test" means the run of README's Results (this commit: the drawn core extracted, the LO buffer, bias
-and control schematic); other runs are named where they are used; a result without a run is marked "not run".
+result. In the sections before "Review of the specification as built", "make test" means CI's clean-clone run
+of commit cb22b2b, the design before the gate-drive fixes (the drawn core extracted, the LO buffer, bias and
+control schematic); README's Results give this design's figures, and the last section names its run. Other runs
+are named where they are used; a result without a run is marked "not run".
 Corners are given in the order tt / ss_cold / ss_hot / ff_hot.
 
 ## Design review (the plan)
@@ -119,3 +121,29 @@ caught); later commits change documents only. Other runs are named.
 | 4 datasheet | `make datasheet` (benches/datasheet.py, prose docs/datasheet.in.md): port note, block diagram, ports, conditions, every row at every corner with its run, curves (band, IIP3, S11, wake, layout), IREF 45 / 55 uA, NF estimate and its transient cross-check, the model, the logic, the open items | docs/datasheet.md, generated from the make test run (its header names the run and commit) |
 | 4, NF cross-check | `make nf-check` (benches/nf_transient.py, outside CI): seeded noise sources sized from .noise, transient with the LO running, tt and ss_cold | .noise estimate / transient: 13.74 / 14.29 dB (tt), 13.19 / 13.85 dB (ss_cold) with seed 2024 (the record), each +-1.1 dB (1 sigma; 37 bins of 80 to 120 MHz, 900 ns); a second seed at tt (build/nftran/tt_seed7) read 12.42 dB; both seeds at tt 13.55 +- 0.77 dB, 0.2 dB under .noise: agreement within the transient's accuracy; the on switches hold about half the held-phase noise (docs/records/nf_transient.csv) |
 | crossing ss/bcs (open item of the last review) | project row conversion_gain_ss_bcs (benches/crossing.py: the gain deck with the ss_cold header's passive libraries turned to bcs), in CI | met: 5.44 dB (scratch run of the bench at ss_cold; make test) |
+
+## Review of the specification as built (F13 to F26)
+
+"make test" here is CI's clean-clone run named in README's Results. Severity: high where the oxide or a
+binding row is at stake, medium for a project row or a check that cannot fail, low for style.
+
+| id | failing case | severity | fix, or reason for none | test or run that covers it | result |
+|---|---|---|---|---|---|
+| F13 | IREF absent, EN high, LO running: gate 1.862 V at ss_cold 1.32 V | high (oxide) | VBQ's pull-ups (the RB leg's MSW, MOS in MO's source) switched by SWG, which only a copy of the reference pulls low; MNQB holds VBQ at VSS without bias (design notes) | project row gate_peak_iref_absent (gate_peak bench, ss_cold, 1.32 V, IREF 0) | met: 0.586 V (make test); 0.47 to 0.59 V at every corner and at 1.32 V (bias block's runs, first cut) |
+| F14 | VBQ's sigma 31 mV against the 37 mV wake margin (slow silicon, 1.32 V) | high (oxide) | NG mirrors at L = 1 um and twice the width, four replica instances, a wider amplifier pair: VBQ sigma 34.5 -> 17.7 mV; a steeper supply coefficient tried and dropped | project row gate_peak_wake_mc (short deck gate_peak_mc, 20 samples, mean + 3 sigma, ss_cold 1.32 V); attempts in docs/attempts/gate_peak_wake_mc_1.md, _2.md | missed: 1.632 V (sigma 18.8 mV, highest sample 1.624 V, under the kit's 1.65 V); on the open list |
+| F15 | CRF's bottom plate not modelled: S11 -7.94 dB at ss_hot once added | high (binding row) | not in this work: the input node's work follows | - | open; return_loss without the plate -9.25 dB worst (make test) |
+| F16 | M2 9 to 20 mV from triode at 1.08 V, -10 mV with bcs resistors | medium | VCAS from MCR standing on a triode replica of M2 (MVT1/MVT2) with a VDD-gated pair (MVU1/MVU2) in place of RS | project rows m2_margin (gain bench, every corner) and m2_margin_ss_bcs (crossing bench) | met: 100 / 54 / 51 / 88 mV and 54 mV at ss_bcs (make test); gain +0.5 dB (ss_hot 4.83 dB); M2C's own margin fell to 27 to 40 mV at tt, ss_hot, ff_hot and -52 mV on fast silicon at 1.08 V (a gain run outside CI); not sampled under mismatch |
+| F17 | 4.96 mA out of each IF pin at wake on ss_cold; M8 conducting after M2 at power-down | medium | VBP held at VDD through the precharge and slewed on its own sink; fusmir_pre lifts INP/INN during PRE; MNPU (gate ENB) and a 32u MPUBP lift VBP at power-down in step with the core's MPD | project row if_edge_current (bench if_edges: both edges, every corner, 1.0 mA, reasoned beside the row) | met: 0.72 / 0.66 / 0.51 / 0.78 mA (make test; 5.4 to 6.3 mA before on the same deck); wake 110 to 150 ns (was 30 to 70) |
+| F18 | the leakage row runs at LO 2.4 GHz only | medium (stretch) | not in this work: the input node's work follows | - | open |
+| F19 | model_gain_match passes by construction | medium | not in this work: the model's work follows | - | open |
+| F20 | the row never judges the shipped table | medium | not in this work: the model's work follows | - | open |
+| F21 | no second circuit fault; model_slip reruns the model bench | medium | model_slip moved to the model's known-answer tests in Icarus (bench model_tests, row model_known_answers); a circuit fault top_crf_slip (RF- coupling capacitor tied to INP in the top netlist) | [[fault]] model_slip, [[fault]] top_crf_slip | both caught (make test): 3 failed tests; conversion_gain_typical -113 dB |
+| F22 | the model's division holds only for 50 ohm | medium | not in this work: the model's work follows | - | open |
+| F23 | CI 41 to 51 min | medium | model_slip on Icarus (seconds, was about 12 min); the 1.32 V wake peak from a 135 ns deck in place of two 550 ns runs | `.ci/run` on a clean clone | 34.7 min (make test's run); the model bench is still the largest job |
+| F24 | code and documents against the style rule | low | not in this work: the documents' work follows | - | open |
+| F25 | the review table is not doc/design_review.rst | low | not in this work: the documents' work follows | - | open (this table) |
+| F26 | no row shows the VBQ loop's stability | high (locked row) | bench vbq_loop: Tian's method at VLP, a 0 V source inside the loop, every load in place; a project row at ss_cold 1.32 V, where the amplifier regulates | locked row vbq_stability, project row vbq_stability_ss_1v32 | met: 77.2 / no crossover (ceiling) / 95.4 / 71.8 degrees, 81.9 at ss_cold 1.32 V (make test) |
+
+Found while fixing these and not mended (signoff/pending, supply_ramp_gate_peak): with EN tied to VDD and the
+reference present, a supply ramp of 200 ns lifts the gate to 1.769 V (1.610 V for 1 us), because the
+precharge ends before the supply settles (bench supply_ramp; the design before this work read 1.791 V).
