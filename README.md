@@ -45,7 +45,7 @@ inside the model in Icarus. The datasheet is docs/datasheet.md (`make datasheet`
 
 ## Results
 
-Every figure below comes from CI's clean-clone run of `make test` on commit @@COMMIT@@ (`signoff run
+Every figure below comes from CI's clean-clone run of `make test` on commit 8339488 (36.9 minutes on 8 cores; `signoff run
 signoff/core.toml`, then `signoff run signoff/fusmir.toml`); the commits after it change only documents. The
 core is its extraction (capacitance only, signoff's own extraction with each device's parallel fingers merged:
 layout/merge_fingers.py); the LO buffer, the RF precharge and the bias are schematics and the control logic its
@@ -100,9 +100,10 @@ bias 1.91, control 0.08 uA (the bias block's share rose from 0.19 uA with its la
 
 Outside CI, on this design: a supply ramp with EN tied to VDD (bench supply_ramp, slow silicon at -40 C and 1.32
 V) lifts the gate to 1.769 V for a 200 ns ramp and 1.610 V for 1 us, an open item; IREF ramping in after EN
-and removed again kept the gate under 1.541 V (the bias block's first cut). The runs of the previous design
-(crossings, IREF at 45 and 55 uA, the band sweep and the model's records) are named in docs/review.md and have
-not been repeated on this design. The open items, with their figures and reasons, are in signoff/pending, which
+and removed again kept the gate under 1.541 V (the bias block's first cut). IREF at 45 / 50 / 55 uA at tt gives
+5.92 / 6.04 / 6.06 dB and 22.80 / 24.93 / 27.00 mA (`make datasheet` on the same commit). The crossings, the band
+sweep and the model's records are runs of the previous design, named in docs/review.md, not repeated on this
+one. The open items, with their figures and reasons, are in signoff/pending, which
 CI prints.
 
 ## Set-up and use

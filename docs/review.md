@@ -139,7 +139,7 @@ binding row is at stake, medium for a project row or a check that cannot fail, l
 | F20 | the row never judges the shipped table | medium | not in this work: the model's work follows | - | open |
 | F21 | no second circuit fault; model_slip reruns the model bench | medium | model_slip moved to the model's known-answer tests in Icarus (bench model_tests, row model_known_answers); a circuit fault top_crf_slip (RF- coupling capacitor tied to INP in the top netlist) | [[fault]] model_slip, [[fault]] top_crf_slip | both caught (make test): 3 failed tests; conversion_gain_typical -113 dB |
 | F22 | the model's division holds only for 50 ohm | medium | not in this work: the model's work follows | - | open |
-| F23 | CI 41 to 51 min | medium | model_slip on Icarus (seconds, was about 12 min); the 1.32 V wake peak from a 135 ns deck in place of two 550 ns runs | `.ci/run` on a clean clone | 34.7 min (make test's run); the model bench is still the largest job |
+| F23 | CI 41 to 51 min | medium | model_slip on Icarus (seconds, was about 12 min); the 1.32 V wake peak from a 135 ns deck in place of two 550 ns runs | `.ci/run` on a clean clone | 36.9 min on 8 cores, 255 CPU-minutes (make test's run); the model bench is still the largest job |
 | F24 | code and documents against the style rule | low | not in this work: the documents' work follows | - | open |
 | F25 | the review table is not doc/design_review.rst | low | not in this work: the documents' work follows | - | open (this table) |
 | F26 | no row shows the VBQ loop's stability | high (locked row) | bench vbq_loop: Tian's method at VLP, a 0 V source inside the loop, every load in place; a project row at ss_cold 1.32 V, where the amplifier regulates | locked row vbq_stability, project row vbq_stability_ss_1v32 | met: 77.2 / no crossover (ceiling) / 95.4 / 71.8 degrees, 81.9 at ss_cold 1.32 V (make test) |
