@@ -289,7 +289,7 @@ C {lab_pin.sym} -20 4500 0 0 {name=lq30 lab=QD1}
 C {lab_pin.sym} 20 4530 0 1 {name=lq31 lab=VSS}
 C {lab_pin.sym} 20 4500 0 1 {name=lq32 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 4500 0 0 {name=MT l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MT: amplifier tail 25 uA (one MN0 finger): slews the 0.29 pF Miller cap at 85 V/us} 760 4430 0 0 0.15 0.15 {}
+T {MT: amplifier tail 25 uA (one MN0 finger): slews the 0.6 pF Miller cap CC at about 40 V/us} 760 4430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 720 4470 0 1 {name=lq33 lab=QT}
 C {lab_pin.sym} 680 4500 0 0 {name=lq34 lab=NG}
 C {lab_pin.sym} 720 4530 0 1 {name=lq35 lab=VSS}
