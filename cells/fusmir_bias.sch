@@ -91,20 +91,20 @@ C {lab_pin.sym} 1420 1170 0 1 {name=l69 lab=ENDLY}
 C {lab_pin.sym} 1380 1200 0 0 {name=l70 lab=TB}
 C {lab_pin.sym} 1420 1230 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1420 1200 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MN0 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MN0: IREF diode, 50 uA (2 x 25 uA fingers); L=1u (area 8 um2) and every copy on NG at the same L: MK's copy of it sets K, and at L=0.5u their mismatch alone moved VBQ by about 25 mV (1 sigma); IREF keeps flowing in power-down} 2160 1130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MN0 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN0: IREF diode, 50 uA (2 x 25 uA fingers); L=2u (area 32 um2) and every copy on NG at the same L and finger: MK's copy of it sets K, the largest share of VBQ's mismatch, which falls as the square root of the area; IREF keeps flowing in power-down} 2160 1130 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 1170 0 1 {name=l73 lab=IREF}
 C {lab_pin.sym} 2080 1200 0 0 {name=l74 lab=IREF}
 C {lab_pin.sym} 2120 1230 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 2120 1200 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MTN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MTN: TG NMOS: mirror gate NG = IREF node while enabled} 60 1430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MTN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MTN: TG NMOS: mirror gate NG = IREF node while enabled; wide, so that while the supply ramps with EN high (both TG devices near threshold) the drains' coupling cannot lift NG, and with it K and VG', above the diode} 60 1430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1470 0 1 {name=l77 lab=NG}
 C {lab_pin.sym} -20 1500 0 0 {name=l78 lab=ENI}
 C {lab_pin.sym} 20 1530 0 1 {name=l79 lab=IREF}
 C {lab_pin.sym} 20 1500 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1500 0 0 {name=MTP l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MTP: TG PMOS: long L (low |Vth|) passes ~0.6 V at ss_cold where the NMOS is weak} 760 1430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1500 0 0 {name=MTP l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MTP: TG PMOS: long L (low |Vth|) passes ~0.6 V at ss_cold where the NMOS is weak; wide for the same reason as MTN} 760 1430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 720 1470 0 1 {name=l81 lab=IREF}
 C {lab_pin.sym} 680 1500 0 0 {name=l82 lab=ENB}
 C {lab_pin.sym} 720 1530 0 1 {name=l83 lab=NG}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 1420 1470 0 1 {name=l85 lab=NG}
 C {lab_pin.sym} 1380 1500 0 0 {name=l86 lab=ENB}
 C {lab_pin.sym} 1420 1530 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 1420 1500 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1500 0 0 {name=MNPM l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1500 0 0 {name=MNPM l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MNPM: 50 uA into the PMOS mirror diode (fast PG wake); L as MN0} 2160 1430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 1470 0 1 {name=l89 lab=NPM}
 C {lab_pin.sym} 2080 1500 0 0 {name=l90 lab=NG}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 1420 1770 0 1 {name=l101 lab=VDD}
 C {lab_pin.sym} 1380 1800 0 0 {name=l102 lab=ENI}
 C {lab_pin.sym} 1420 1830 0 1 {name=l103 lab=PG}
 C {lab_pin.sym} 1420 1800 0 1 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1800 0 0 {name=MNBP l=1u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1800 0 0 {name=MNBP l=2u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MNBP: VBP diode current 75 uA (3 fingers of the IREF diode, L as MN0)} 2160 1730 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 1770 0 1 {name=l105 lab=NBP}
 C {lab_pin.sym} 2080 1800 0 0 {name=l106 lab=NG}
@@ -197,25 +197,25 @@ C {lab_pin.sym} 2120 2970 0 1 {name=l167 lab=VCAS}
 C {lab_pin.sym} 2080 3000 0 0 {name=l168 lab=VCAS}
 C {lab_pin.sym} 2120 3030 0 1 {name=l169 lab=VCS}
 C {lab_pin.sym} 2120 3000 0 1 {name=l170 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MVT1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MVT1: with MVT2, the triode pair under MCR, gate VCAS (a stacked replica in place of a resistor): VCS, M2's drain target, sits above M2's Vdsat and follows it over process and temperature, as both scale with the current over the mobility; L = 0.13 um as M2, two in series for a low conductance at the least width} 60 3230 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MVT1 l=0.13u w=0.18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MVT1: with MVT2, the triode pair under MCR, gate VCAS (a stacked replica in place of a resistor): VCS, M2's drain target, sits above M2's Vdsat and follows it over process and temperature, as both scale with the current over the mobility; L = 0.13 um as M2, two in series and narrow for a low conductance} 60 3230 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 3270 0 1 {name=l171 lab=VCS}
 C {lab_pin.sym} -20 3300 0 0 {name=lv1 lab=VCAS}
 C {lab_pin.sym} 20 3330 0 1 {name=l172 lab=VT}
 C {lab_pin.sym} 20 3300 0 1 {name=lv2 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 3300 0 0 {name=MVT2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 3300 0 0 {name=MVT2 l=0.13u w=0.18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MVT2: lower half of the VCAS-gated triode pair} -640 3230 0 0 0.15 0.15 {}
 C {lab_pin.sym} -680 3270 0 1 {name=lv3 lab=VT}
 C {lab_pin.sym} -720 3300 0 0 {name=lv4 lab=VCAS}
 C {lab_pin.sym} -680 3330 0 1 {name=lv5 lab=VSS}
 C {lab_pin.sym} -680 3300 0 1 {name=lv6 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 3000 0 0 {name=MVU1 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 3000 0 0 {name=MVU1 l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MVU1: with MVU2, a triode pair beside MVT, gate VDD: MPVC's current rises with VDD (little headroom at 1.08 V) and this pair's conductance with it, so VCS holds over the supply range; its share against MVT sets that balance} -640 2930 0 0 0.15 0.15 {}
 C {lab_pin.sym} -680 2970 0 1 {name=lv7 lab=VCS}
 C {lab_pin.sym} -720 3000 0 0 {name=lv8 lab=VDD}
 C {lab_pin.sym} -680 3030 0 1 {name=lv9 lab=VU}
 C {lab_pin.sym} -680 3000 0 1 {name=lv10 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 2700 0 0 {name=MVU2 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 2700 0 0 {name=MVU2 l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MVU2: lower half of the VDD-gated triode pair; in power-down MCR is off (VCAS at VSS), so the pair carries nothing} -640 2630 0 0 0.15 0.15 {}
 C {lab_pin.sym} -680 2670 0 1 {name=lv11 lab=VU}
 C {lab_pin.sym} -720 2700 0 0 {name=lv12 lab=VDD}
@@ -250,15 +250,15 @@ C {lab_pin.sym} 720 3870 0 1 {name=lq7 lab=QP}
 C {lab_pin.sym} 680 3900 0 0 {name=lq7g lab=QP}
 C {lab_pin.sym} 720 3930 0 1 {name=lq8 lab=VSS}
 C {lab_pin.sym} 720 3900 0 1 {name=lq8b lab=VSS}
-C {sg13g2_pr/rppd.sym} 1400 3900 0 0 {name=RB w=0.5e-6 l=66e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RB: 33.6 kohm = RA/0.5: VBQ = 1.5 VG' - 0.5 VDD + RA x 25 uA, and the rise of VG' and of MK's current with VDD leaves -0.39 V/V (vbq bench: VBQ 0.931 / 0.838 V at tt, 1.08 / 1.32 V); same width as RA: the ratio holds over corners} 1460 3830 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1400 3900 0 0 {name=RB w=0.5e-6 l=63e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RB: twice RA (same width, so the ratio holds over corners): VBQ = 1.5 VG' - 0.5 VDD + RA x 25 uA, and the rise of VG' and of MK's current with VDD leaves about -0.4 V/V} 1460 3830 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1400 3870 0 1 {name=lq9 lab=QVS}
 C {lab_pin.sym} 1400 3930 0 1 {name=lq10 lab=QN}
-C {sg13g2_pr/rppd.sym} 2100 3900 0 0 {name=RA w=0.5e-6 l=33e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RA: 16.8 kohm: RA x 25 uA = 0.42 V of K (K = VBQ + 0.4 VDD: 1.36 V at tt, 1.51 V at ss_cold and 1.32 V, where the gate peaks highest); the resistor's spread moves K by only 42 mV; the peak at wake on slow silicon at 1.32 V, where the LO buffer adds up to 30 mV for ~100 ns, stays under 1.58 V} 2160 3830 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2100 3900 0 0 {name=RA w=0.5e-6 l=31.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RA: about 16 kohm: RA x 25 uA sets the intercept K = VBQ + 0.4 VDD, highest on slow, cold silicon at the highest supply, where the gate peaks highest; chosen so that the peak at wake there, with three sigma of VBQ's mismatch on top, stays under the project's 1.6 V; the resistor's spread moves K by only its share of 0.4 V} 2160 3830 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2100 3870 0 1 {name=lq11 lab=QF}
 C {lab_pin.sym} 2100 3930 0 1 {name=lq12 lab=QN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MK l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MK l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MK: K's current, 25 uA: one finger of MN0 (same W, L), its VDS held at MN0's by MKC: the copy does not follow VDD} 60 4130 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 4170 0 1 {name=lq13 lab=QKD}
 C {lab_pin.sym} -20 4200 0 0 {name=lq14 lab=NG}
@@ -282,13 +282,13 @@ C {lab_pin.sym} 2120 4170 0 1 {name=lq25 lab=QCB}
 C {lab_pin.sym} 2080 4200 0 0 {name=lq26 lab=QCB}
 C {lab_pin.sym} 2120 4230 0 1 {name=lq27 lab=QD1}
 C {lab_pin.sym} 2120 4200 0 1 {name=lq28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4500 0 0 {name=MD1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4500 0 0 {name=MD1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MD1: diode as MK at 25 uA: QD1 = VGS(MN0), so MK's VDS follows MN0's (-44 to +30 mV over corners and supply, against 0.14 to 0.42 V unshielded)} 60 4430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 4470 0 1 {name=lq29 lab=QD1}
 C {lab_pin.sym} -20 4500 0 0 {name=lq30 lab=QD1}
 C {lab_pin.sym} 20 4530 0 1 {name=lq31 lab=VSS}
 C {lab_pin.sym} 20 4500 0 1 {name=lq32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 4500 0 0 {name=MT l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 4500 0 0 {name=MT l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MT: amplifier tail 25 uA (one MN0 finger): slews the 0.6 pF Miller cap CC at about 40 V/us} 760 4430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 720 4470 0 1 {name=lq33 lab=QT}
 C {lab_pin.sym} 680 4500 0 0 {name=lq34 lab=NG}
@@ -324,7 +324,7 @@ C {lab_pin.sym} 1420 4770 0 1 {name=lq53 lab=QOS}
 C {lab_pin.sym} 1380 4800 0 0 {name=lq54 lab=QG}
 C {lab_pin.sym} 1420 4830 0 1 {name=lq55 lab=VBQ}
 C {lab_pin.sym} 1420 4800 0 1 {name=lq56 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4800 0 0 {name=MS l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4800 0 0 {name=MS l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MS: 25 uA out of VBQ: keeps MO conducting (its gm sets the second pole) where RA carries nothing or flows back} 2160 4730 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 4770 0 1 {name=lq57 lab=VBQ}
 C {lab_pin.sym} 2080 4800 0 0 {name=lq58 lab=NG}
@@ -354,7 +354,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 5400 0 0 {name=CQ model=cap_cmim w=10e-6 l=10e-6 m=
 T {CQ: 0.15 pF on VBQ for the LO's edge currents above the loop's bandwidth; small, so the second pole (MO's gm over the VBQ load) stays far above the crossover} 60 5330 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 5370 0 1 {name=lq73 lab=VBQ}
 C {lab_pin.sym} 0 5430 0 1 {name=lq74 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 5400 0 0 {name=MSN l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 5400 0 0 {name=MSN l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MSN: one MN0 finger (IREF/2) against RSW: SWG falls a PMOS threshold under VDD only once IREF exceeds about 30 to 45 % of its value} 760 5330 0 0 0.15 0.15 {}
 C {lab_pin.sym} 720 5370 0 1 {name=lq75 lab=SWG}
 C {lab_pin.sym} 680 5400 0 0 {name=lq76 lab=NG}
@@ -431,6 +431,12 @@ C {lab_pin.sym} 2120 6300 0 1 {name=lqr4d lab=VSS}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=IREF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 6600 0 0 {name=MCL l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MCL: anti-saturation clamp, gate VBQ, source QG: off while the loop regulates (VBQ - QG under its threshold); where the target exceeds VDD it holds QG a threshold under VBQ instead of letting the pair pull it to the tail, so MO stays just on and the loop leaves its ceiling within a few ns as the supply rises} 60 6530 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 6570 0 1 {name=lq111 lab=VDD}
+C {lab_pin.sym} -20 6600 0 0 {name=lq112 lab=VBQ}
+C {lab_pin.sym} 20 6630 0 1 {name=lq113 lab=QG}
+C {lab_pin.sym} 20 6600 0 1 {name=lq114 lab=VSS}
 C {ipin.sym} -400 -540 0 0 {name=p4 lab=ENB}
 C {opin.sym} -400 -520 0 0 {name=p5 lab=VBP}
 C {opin.sym} -400 -500 0 0 {name=p6 lab=VCAS}
