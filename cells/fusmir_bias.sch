@@ -437,6 +437,20 @@ C {lab_pin.sym} 20 6570 0 1 {name=lq111 lab=VDD}
 C {lab_pin.sym} -20 6600 0 0 {name=lq112 lab=VBQ}
 C {lab_pin.sym} 20 6630 0 1 {name=lq113 lab=QG}
 C {lab_pin.sym} 20 6600 0 1 {name=lq114 lab=VSS}
+C {sg13g2_pr/rppd.sym} 700 6900 0 0 {name=RSL w=0.5e-6 l=392e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RSL: about 200 kohm from VDD into SLEW, with CSL a low-pass of the supply (RC about 400 ns): VDD - SLEW is the supply's rise over the last RC, zero while it holds still} 760 6830 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 6870 0 1 {name=lq115 lab=VDD}
+C {lab_pin.sym} 700 6930 0 1 {name=lq116 lab=SLEW}
+C {sg13g2_pr/cap_cmim.sym} 1400 6900 0 0 {name=CSL model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {CSL: about 2 pF: with RSL, a supply rising by more than a PMOS threshold within about 400 ns (a 0 to 1.32 V ramp shorter than about 1 us on slow silicon, longer on fast) opens MPSL} 1460 6830 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1400 6870 0 1 {name=lq117 lab=SLEW}
+C {lab_pin.sym} 1400 6930 0 1 {name=lq118 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 6900 0 0 {name=MPSL l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPSL: while the supply rises fast, lifts SWG over MSN's pull-down: VBQ's pull-ups open and MNQB holds it low, as with the reference absent, because CLO's charge and the loop cannot follow a fast supply and the gate would overshoot; once the supply holds still SLEW returns to VDD and the bias wakes as when IREF arrives late; wide enough to beat MSN's 25 uA a threshold past turn-on} 2160 6830 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 6870 0 1 {name=lq119 lab=VDD}
+C {lab_pin.sym} 2080 6900 0 0 {name=lq120 lab=SLEW}
+C {lab_pin.sym} 2120 6930 0 1 {name=lq121 lab=SWG}
+C {lab_pin.sym} 2120 6900 0 1 {name=lq122 lab=VDD}
 C {ipin.sym} -400 -540 0 0 {name=p4 lab=ENB}
 C {opin.sym} -400 -520 0 0 {name=p5 lab=VBP}
 C {opin.sym} -400 -500 0 0 {name=p6 lab=VCAS}
