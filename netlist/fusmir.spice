@@ -6,11 +6,22 @@
 * IFP/IFN IF current outputs (DC-coupled to the filter), IREF 50 uA into the pin from the chip's reference,
 * EN 1.2 V CMOS enable (low: power-down).
 .subckt fusmir VDD VSS RFP RFN LOP LON IFP IFN IREF EN
-* CRF: 20 pF per side (cap_cmim 82u x 82u, two in parallel, 1.5 fF/um2). At 0.5 GHz it is 16 ohm against the
-* 50 ohm input: 15 pF is the least for -8 dB return loss (architecture, input match budget). Bottom plate
-* (second terminal) to the pad side, so the plate's substrate capacitance loads the 50 ohm source, not INP.
-XCRFP INP RFP cap_cmim w=82e-6 l=82e-6 m=2
-XCRFN INN RFN cap_cmim w=82e-6 l=82e-6 m=2
+* CRF: 16.9 pF per side, two cap_rfcmim of 75u x 75u (8.4 pF each, 1.5 fF/um2): the kit's RF model holds w and
+* l to 7 to 75 um, and the fewest, largest plates carry the least plate per pF. 15 pF is the least for the
+* 0.5 GHz end of the input match (architecture, input match budget); three plates (20 pF) put a third more plate
+* on RFP/RFN, where the 4 GHz end binds, and two of 67 um (13.5 pF) lose at 0.5 GHz what they win at 4 GHz
+* (design notes, CRF's bottom plate).
+* The bottom plate (Metal5 under the MIM) faces the substrate: cap_rfcmim carries it from MINUS to its bulk
+* node bn, Cox (about 50 fF a plate) in series with Csub || Rsub (92 fF, 470 ohm), the kit's RF MIM model; the
+* kit's Metal5-to-substrate extraction rules give 49 fF for the same 76.2 um plate. bn is the substrate under
+* the plates, tied to VSS. Bottom plate (MINUS) to the pad side: through CRF (2 ohm at 4 GHz) either side reads
+* the same return loss and gain, and on RFP the plate stays out of INP's capacitance budget (at most 0.4 pF with
+* what reaches it through Ron), which the return loss is sized by, and becomes part of the pin's own shunt
+* capacitance, beside the pad's and the driving stage's.
+XCRFP1 INP RFP VSS cap_rfcmim w=75e-6 l=75e-6
+XCRFP2 INP RFP VSS cap_rfcmim w=75e-6 l=75e-6
+XCRFN1 INN RFN VSS cap_rfcmim w=75e-6 l=75e-6
+XCRFN2 INN RFN VSS cap_rfcmim w=75e-6 l=75e-6
 * CIF: 3.1 pF across the IF pins, two cap_cmim of 32u x 32u (1.54 pF each) in antiparallel, so that each pin sees
 * one top and one bottom plate. With the filter's 50 ohm in parallel with the output resistance (about 45 ohm
 * per side) it puts a pole at about 0.57 GHz: 12.8 dB less LO-to-IF leakage at 2.4 GHz and more on the 2 LO
