@@ -9,7 +9,7 @@ CONFIG := signoff/fusmir.toml
 MERGED := build/extracted/fusmir_core.merged.spice
 FLOW_SPICE := build/flow/fusmir_ctrl.spice
 
-.PHONY: all netlist unit typ crossings corners test tools layout layout-png extract flow model model-records datasheet band nf-check supply-ramp clean
+.PHONY: all netlist unit typ crossings corners test tools layout layout-png extract flow model model-records datasheet band nf-check supply-ramp leak-sweep leak-sweep-runs clean
 
 all: typ
 
@@ -173,6 +173,27 @@ supply-ramp: tools netlist $(MERGED) $(FLOW_SPICE)
 band: $(BAND_RUNS)
 	python3 benches/band_report.py $(BAND_CORNERS:%=build/band/%/spec/values.csv)
 	@echo "make band: ran signoff sim signoff/band.toml band_sweep at $(BAND_CORNERS) (build/band/CORNER), then benches/band_report.py: docs/band.md, docs/band.png"
+
+# LO-to-IF leakage against LO frequency, outside CI (design review F18): the leak bench at tt, extracted core, at
+# LEAK_LOS (each a multiple of 20 MHz: leak.sp's window holds whole LO periods), nominal (--samples 0) and under
+# the 20 fixed-seed mismatch samples of the rows lo_if_leakage and if_dc_diff; about 90 runs of a minute or two.
+# Then the record docs/records/leak_lo_sweep.csv (benches/post.py leak_sweep): per LO frequency the nominal and
+# the worst sample of lo_if_db and if_dc_diff_ma. signoff exits 1 when if_dc_diff misses, so its exit is only
+# printed; the record refuses a run that left no figure.
+LEAK_LOS := 0.4e9,1.4e9,2.4e9,3.9e9
+LEAK_OUT ?= build/leak_sweep
+LEAK_JOBS ?= 3
+LEAK_RECORD := docs/records/leak_lo_sweep.csv
+leak-sweep-runs: tools netlist $(MERGED) $(FLOW_SPICE)
+	@rm -rf $(LEAK_OUT); mkdir -p $(LEAK_OUT)
+	signoff sim $(CONFIG) leak --corner tt --samples 0 --at flo=$(LEAK_LOS) -j $(LEAK_JOBS) --out $(LEAK_OUT)/nominal \
+	  >$(LEAK_OUT)/nominal.log 2>&1; echo "make leak-sweep: nominal runs, signoff exit $$?, log $(LEAK_OUT)/nominal.log"
+	signoff sim $(CONFIG) leak --corner tt --samples 20 --at flo=$(LEAK_LOS) -j $(LEAK_JOBS) --out $(LEAK_OUT)/samples \
+	  >$(LEAK_OUT)/samples.log 2>&1; echo "make leak-sweep: 20 samples, signoff exit $$?, log $(LEAK_OUT)/samples.log"
+
+leak-sweep: leak-sweep-runs
+	python3 benches/post.py leak_sweep $(LEAK_RECORD) $(LEAK_OUT)/nominal $(LEAK_OUT)/samples \
+	  "made by make leak-sweep (signoff sim $(CONFIG) leak --corner tt --at flo=$(LEAK_LOS), --samples 0 and 20) at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches netlist cells signoff || echo ' (not clean)'); do not edit"
 
 clean:
 	rm -rf build

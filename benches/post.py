@@ -7,6 +7,7 @@ missing, garbled, too short for its window, or not on a uniform time grid, so a 
 figure. tests/test_post.py holds its known-answer tests (`make unit`).
 
     python3 benches/post.py gain|band|iip3|wake|leak|noise|band_sweep
+    python3 benches/post.py leak_sweep RECORD NOMINAL_OUT SAMPLES_OUT COMMENT   (make leak-sweep)
 """
 import math
 import os
@@ -125,15 +126,116 @@ def wake(folder=None):
     return wake_time(t, v)
 
 
+LEAK_WINDOW = (100e-9, 150e-9)   # leak.sp's window: whole LO periods for any flo that is a multiple of 20 MHz
+
+
+def lo_frequency(folder=None, name="leak_lo.txt"):
+    """The LO frequency that the deck ran at, from the line 'flo_hz = F' that leak.sp writes beside its waveform."""
+    path = os.path.join(folder or os.environ.get("SIGNOFF_DIR", "."), name)
+    if not os.path.exists(path):
+        raise PostError(f"{path} is missing: the deck did not say its LO frequency")
+    with open(path) as fh:
+        lines = fh.readlines()
+    for line in lines:
+        key, sep, value = line.partition("=")
+        if sep and key.strip() == "flo_hz":
+            try:
+                f = float(value)
+            except ValueError:
+                break
+            if math.isfinite(f) and f > 0:
+                return f
+            break
+    raise PostError(f"{path} holds no positive 'flo_hz = F' line")
+
+
 def leak(folder=None):
-    """LO tone at the IF pins over the LO's available power (fundamental of the 0.8 V p-p open-circuit square
-    per side, 4/pi x 0.4 V, 100 ohm differential)."""
+    """LO tone at the IF pins, at the deck's own LO frequency, over the LO's available power (fundamental of the
+    0.8 V p-p open-circuit square per side, 4/pi x 0.4 V, 100 ohm differential). tone() refuses an LO frequency
+    whose periods do not fit the window whole."""
+    f_lo = lo_frequency(folder)
     t, v = load("leak_if.txt", folder=folder)
-    a = tone(t, v, 2.4e9, 100e-9, 150e-9)
+    a = tone(t, v, f_lo, *LEAK_WINDOW)
     p_if = a ** 2 / (2 * RL_DIFF)
     a_lo = 2 * (4 / math.pi) * 0.4
     p_lo = a_lo ** 2 / (8 * RS_DIFF)
     return {"lo_if_db": 10 * math.log10(max(p_if, 1e-30) / p_lo)}
+
+
+LEAK_LIMIT_DB = -40.0   # the stretch row lo_if_leakage
+IF_DC_LIMIT_MA = 0.2    # the project row if_dc_diff
+
+
+def _figure(path, name):
+    """The last 'name = number' line of a run's log."""
+    found = None
+    if os.path.exists(path):
+        with open(path) as fh:
+            for line in fh:
+                key, sep, value = line.partition("=")
+                if sep and key.strip() == name:
+                    try:
+                        found = float(value)
+                    except ValueError:
+                        pass
+    if found is None or not math.isfinite(found):
+        raise PostError(f"{path} holds no '{name} = number' line")
+    return found
+
+
+def leak_runs(out):
+    """Every run of the leak bench under a signoff sim --out folder: (LO frequency from the deck's own leak_lo.txt,
+    sample number or 0 for the nominal run, lo_if_db, if_dc_diff_ma)."""
+    top = os.path.join(out, "spec", "leak")
+    if not os.path.isdir(top):
+        raise PostError(f"{top} is missing: no leak runs in {out}")
+    runs = []
+    for name in sorted(os.listdir(top)):
+        folder = os.path.join(top, name)
+        head, sep, tail = name.rpartition("_sample_")
+        sample = int(tail) if sep and tail.isdigit() else 0
+        runs.append((lo_frequency(folder), sample, _figure(os.path.join(folder, "post.log"), "lo_if_db"),
+                     _figure(os.path.join(folder, "run.log"), "if_dc_diff_ma")))
+    if not runs:
+        raise PostError(f"{top} holds no runs")
+    return runs
+
+
+def leak_sweep(nominal, sampled):
+    """One row a LO frequency from the nominal runs (signoff sim --samples 0) and the fixed-seed samples: the
+    nominal and the worst sample (highest lo_if_db, highest if_dc_diff_ma), which sample, and how many samples miss
+    each row's limit. Every LO frequency needs its nominal run and the same number of samples (at least 2)."""
+    nom = {f: (db, ma) for f, s, db, ma in leak_runs(nominal) if s == 0}
+    per = {}
+    for f, s, db, ma in leak_runs(sampled):
+        if s:
+            per.setdefault(f, []).append((s, db, ma))
+    if not per or set(nom) != set(per):
+        raise PostError(f"nominal runs at {sorted(nom)} Hz, samples at {sorted(per)} Hz: they must match")
+    counts = {len(v) for v in per.values()}
+    if len(counts) != 1 or counts.pop() < 2:
+        raise PostError("every LO frequency needs the same number of samples, 2 or more")
+    rows = []
+    for f in sorted(per):
+        runs = per[f]
+        s_db, w_db, _ = max(runs, key=lambda r: r[1])
+        s_ma, _, w_ma = max(runs, key=lambda r: r[2])
+        rows.append({"flo_ghz": f / 1e9, "samples": len(runs),
+                     "lo_if_db_nominal": nom[f][0], "lo_if_db_worst": w_db, "lo_if_db_worst_sample": s_db,
+                     "lo_if_db_median": float(np.median([r[1] for r in runs])),
+                     "lo_if_samples_over_limit": sum(r[1] > LEAK_LIMIT_DB for r in runs),
+                     "if_dc_diff_ma_nominal": nom[f][1], "if_dc_diff_ma_worst": w_ma, "if_dc_diff_ma_worst_sample": s_ma,
+                     "if_dc_samples_over_limit": sum(r[2] > IF_DC_LIMIT_MA for r in runs)})
+    return rows
+
+
+def leak_sweep_csv(rows, comment):
+    """The record's text: one comment line, then a header and one line a LO frequency."""
+    keys = list(rows[0])
+    lines = ["# " + comment, ",".join(keys)]
+    for row in rows:
+        lines.append(",".join(f"{row[k]:.4f}" if isinstance(row[k], float) else str(row[k]) for k in keys))
+    return "\n".join(lines) + "\n"
 
 
 def nf_db(inoise, temp_c):
@@ -181,6 +283,16 @@ FIGURES["band_sweep"] = band_sweep
 
 
 def main(argv):
+    if len(argv) == 6 and argv[1] == "leak_sweep":
+        # post.py leak_sweep RECORD NOMINAL_OUT SAMPLES_OUT COMMENT (make leak-sweep)
+        try:
+            text = leak_sweep_csv(leak_sweep(argv[3], argv[4]), argv[5])
+        except PostError as exc:
+            sys.exit(f"post.py leak_sweep: {exc}")
+        with open(argv[2], "w") as fh:
+            fh.write(text)
+        print(text, end="")
+        return
     if len(argv) != 2 or argv[1] not in FIGURES:
         sys.exit(__doc__)
     try:

@@ -76,11 +76,28 @@ def main():
     # 0.9 x final (-0.92 dB, inside 1 dB) up to 200 ns: 0 ns; 0.88 x final (-1.11 dB) up to 150 ns: 100 ns
     write("wake_inside", "wake_if.txt", tw, if_wave(tw, A_3DB * np.where(tw < 200e-9, 0.9, 1.0), extra=False))
     write("wake_outside", "wake_if.txt", tw, if_wave(tw, A_3DB * np.where(tw < 150e-9, 0.88, 1.0), extra=False))
-    # leak: the LO tone at 2.4 GHz, -40 dB of the LO's available power, 25 ps grid over 100..150 ns
+    # leak: the LO tone at the deck's LO frequency (leak_lo.txt, as leak.sp writes it), 25 ps grid over 100..150 ns,
+    # beside a stronger tone at the other LO frequency, which the figure must not take. At 2.4 GHz: -40 dB of the
+    # LO's available power, with -30 dB at 0.4 GHz; at 0.4 GHz (20 periods in the window): -31 dB, with -20 dB at
+    # 2.4 GHz. leak_off_grid: the 0.4 GHz waveform said to be at 0.41 GHz (20.5 periods), which must fail.
     tl = grid(100e-9, 150.025e-9, 25e-12)
     p_lo = (2 * (4 / math.pi) * 0.4) ** 2 / 800
-    a_leak = math.sqrt(200 * p_lo * 1e-4)
-    write("leak", "leak_if.txt", tl, a_leak * np.cos(2 * math.pi * 2.4e9 * tl + 0.4) + 0.01 * np.cos(2 * math.pi * 100e6 * tl))
+
+    def leak_amp(db):
+        return math.sqrt(200 * p_lo * 10 ** (db / 10))
+
+    def lo_tone(f, db, phase):
+        return leak_amp(db) * np.cos(2 * math.pi * f * tl + phase)
+
+    hum = 0.01 * np.cos(2 * math.pi * 100e6 * tl)
+    for case, f_lo, v in (("leak", 2.4e9, lo_tone(2.4e9, -40, 0.4) + lo_tone(0.4e9, -30, 1.3) + hum),
+                          ("leak_04", 0.4e9, lo_tone(0.4e9, -31, 0.4) + lo_tone(2.4e9, -20, 1.3) + hum),
+                          ("leak_off_grid", 0.41e9, lo_tone(0.4e9, -31, 0.4) + lo_tone(2.4e9, -20, 1.3) + hum)):
+        write(case, "leak_if.txt", tl, v)
+        with open(os.path.join(ROOT, case, "leak_lo.txt"), "w") as fh:
+            fh.write(HEADER + f"flo_hz = {f_lo:g}\n")
+    # leak_no_lo: a waveform without the deck's LO frequency, which must fail
+    write("leak_no_lo", "leak_if.txt", tl, lo_tone(2.4e9, -40, 0.4))
     # noise: the input-referred density of a 10 dB noise figure at 85 C: inoise^2 = 4 k Tc R + 9 x 4 k 290 R
     kb, r = 1.380649e-23, 100.0
     inoise = math.sqrt(4 * kb * (273.15 + 85) * r + 9 * 4 * kb * 290 * r)

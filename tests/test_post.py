@@ -130,8 +130,75 @@ class Wake(unittest.TestCase):
 
 
 class Leak(unittest.TestCase):
+    """The tone is taken at the LO frequency the deck wrote (leak_lo.txt), over 100..150 ns, beside a stronger tone
+    at the other LO frequency; an LO frequency whose periods do not fit the window whole, or none, must fail."""
+
     def test_known_leak(self):
         self.assertAlmostEqual(post.leak(case("leak"))["lo_if_db"], -40.0, delta=0.01)
+
+    def test_known_leak_04(self):
+        self.assertEqual(post.lo_frequency(case("leak_04")), 0.4e9)
+        self.assertAlmostEqual(post.leak(case("leak_04"))["lo_if_db"], -31.0, delta=0.01)
+
+    def test_window_whole_lo_periods(self):
+        for f_lo, periods in ((0.4e9, 20), (1.4e9, 70), (2.4e9, 120), (3.9e9, 195)):
+            t0, t1 = post.LEAK_WINDOW
+            self.assertAlmostEqual((t1 - t0) * f_lo, periods, places=6)
+
+    def test_off_grid_fails(self):
+        with self.assertRaises(post.PostError):
+            post.leak(case("leak_off_grid"))
+
+    def test_no_lo_frequency_fails(self):
+        with self.assertRaises(post.PostError):
+            post.leak(case("leak_no_lo"))
+
+
+class LeakSweep(unittest.TestCase):
+    """The record of make leak-sweep from run folders laid out as signoff sim leaves them: the worst sample is the
+    highest lo_if_db (least negative) and the highest if_dc_diff_ma, each with its sample; a LO frequency without
+    its nominal run, or with fewer samples than the others, must fail."""
+
+    # (LO Hz, sample, lo_if_db, if_dc_diff_ma); sample 0 is the nominal run
+    RUNS = ((0.4e9, 0, -37.5, 0.010), (0.4e9, 1, -45.0, 0.250), (0.4e9, 2, -28.0, 0.050), (0.4e9, 3, -41.0, 0.120),
+            (2.4e9, 0, -55.0, 0.020), (2.4e9, 1, -47.0, 0.090), (2.4e9, 2, -39.5, 0.300), (2.4e9, 3, -60.0, 0.210))
+
+    def lay_out(self, root, runs):
+        for f, sample, db, ma in runs:
+            name = f"tt_flo_{f:.1f}" + (f"_sample_{sample}" if sample else "")
+            folder = os.path.join(root, "nominal" if sample == 0 else "samples", "spec", "leak", name)
+            os.makedirs(folder)
+            with open(os.path.join(folder, "leak_lo.txt"), "w") as fh:
+                fh.write(f"flo_hz = {f:g}\n")
+            with open(os.path.join(folder, "post.log"), "w") as fh:
+                fh.write(f"lo_if_db = {db}\n")
+            with open(os.path.join(folder, "run.log"), "w") as fh:
+                fh.write(f"Note: something\nif_dc_diff_ma = {ma}\nflo_hz = {f:g}\n")
+        return os.path.join(root, "nominal"), os.path.join(root, "samples")
+
+    def test_known_record(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            rows = post.leak_sweep(*self.lay_out(tmp, self.RUNS))
+        self.assertEqual([r["flo_ghz"] for r in rows], [0.4, 2.4])
+        low, high = rows
+        self.assertEqual((low["lo_if_db_nominal"], low["lo_if_db_worst"], low["lo_if_db_worst_sample"]), (-37.5, -28.0, 2))
+        self.assertEqual((low["if_dc_diff_ma_worst"], low["if_dc_diff_ma_worst_sample"]), (0.25, 1))
+        self.assertEqual((low["lo_if_samples_over_limit"], low["if_dc_samples_over_limit"], low["samples"]), (1, 1, 3))
+        self.assertEqual((high["lo_if_db_worst"], high["lo_if_db_worst_sample"], high["lo_if_db_median"]), (-39.5, 2, -47.0))
+        self.assertEqual((high["if_dc_diff_ma_nominal"], high["if_dc_diff_ma_worst"], high["if_dc_samples_over_limit"]), (0.02, 0.3, 2))
+        text = post.leak_sweep_csv(rows, "made by a test")
+        self.assertTrue(text.startswith("# made by a test\nflo_ghz,samples,"))
+        self.assertIn("\n0.4000,3,-37.5000,-28.0000,2,", text)
+
+    def test_missing_nominal_fails(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            with self.assertRaises(post.PostError):
+                post.leak_sweep(*self.lay_out(tmp, [r for r in self.RUNS if r[:2] != (2.4e9, 0)]))
+
+    def test_uneven_samples_fail(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            with self.assertRaises(post.PostError):
+                post.leak_sweep(*self.lay_out(tmp, [r for r in self.RUNS if r[:2] != (2.4e9, 3)]))
 
 
 class Noise(unittest.TestCase):
