@@ -114,10 +114,12 @@ specification's locked limits define them:
   repeated on this design).
 - EN may toggle at any time: each rise starts a whole precharge, and each edge keeps the IF pins' current within
   @@IF_EDGE@@ mA of its settled value (row if_edge_current).
-- The supply: with EN tied to VDD, the reference present and the LO running, a ramp of VDD from 0 to 1.32 V in
-  200 ns lifts the gate over the kit's oxide limit at the ramp's end (1.769 V, slow silicon at -40 C; bench
-  supply_ramp), and a 1 us ramp to 1.610 V, over the project's 1.6 V: this is open (see Open items). Until it
-  is mended, hold EN low until the supply has settled.
+- The supply may ramp with EN already high. A supply that rises by more than a PMOS threshold within about
+  400 ns holds the quad off (the bias block's slew detector acts as a missing reference does) until the supply
+  has held still for a few hundred ns; the mixer then wakes as from EN. Slower ramps leave the bias in
+  regulation throughout. The gate's peak on slow silicon at -40 C for a 0 to 1.32 V ramp of 50 ns, 200 ns,
+  500 ns and 1 us is recorded in docs/records/supply_ramp.csv (`make supply-ramp`, outside CI); every ramp
+  there stays under the project's 1.6 V.
 
 ## Noise figure
 

@@ -349,8 +349,9 @@ inverter) PG to VDD, each only without bias.
 **VBQ's mismatch against the wake margin.** Symptom: VBQ's sigma 34.5 mV (30 samples, ss_cold at 1.32 V) against
 37 mV of margin at wake (review F14). Cause: K = RA IREF/2 rests on MK's copy of IREF against MN0, small devices
 at L = 0.5 um, and the replica MRG is one 1 um device. Fix: MN0 and every NG copy at L = 1 um and twice the
-width (ratios held), four replica instances at four times the current, a wider amplifier pair: 17.7 mV. Still
-short: the sampled row gate_peak_wake_mc reads 1.632 V (two attempts recorded in docs/attempts).
+width (ratios held), four replica instances at four times the current, a wider amplifier pair: 17.7 mV, still
+short (1.632 V); then the NG copies at L = 2 um (four times the area) and RA/RB 4.5 % shorter, which lowers K by
+about 18 mV: the sampled row gate_peak_wake_mc reads 1.594 V (three attempts in docs/attempts).
 
 **A steeper fall of VBQ with the supply moved VBQ too little.** Symptom: with k = RA/RB raised from 0.5 to 0.75
 and RA raised to hold VBQ at 1.08 V, VBQ at 1.32 V fell only 15 to 22 mV on slow silicon and the wake peak 5 to
@@ -367,9 +368,27 @@ never met exact equality, and ngspice has no sum(). Fix: the mean time over the 
 
 **The gate over the oxide limit while the supply ramps.** Symptom: with EN tied to VDD, IREF present and the LO
 running, a 0 to 1.32 V ramp in 200 ns on ss_cold lifted the gate to 1.769 V at the ramp's end (1.791 V on the
-design before these changes), settling to 1.546 V (bench supply_ramp); a 1 us ramp read 1.610 V (the same deck with the ramp stretched, a
-scratch run). Cause: the wake one-shot, counting from
-the ramping EN, ends the precharge at about VDD = 1.13 V; CLO's charge is set there, and INV2's high level keeps
-rising with the supply, lifting LOA/LOB until RB recentres them (12 ns), while VBQ lags its falling target by up
-to 80 mV. Not mended yet (signoff/pending, supply_ramp_gate_peak): the precharge must end after the supply has
-settled, or the gate's level must not depend on the supply at the precharge's end.
+design before the gate-drive work), settling to 1.546 V (bench supply_ramp). Cause, three parts, found on a
+waveform of the same deck: the TG from the IREF diode to the mirror gate NG is near threshold at VDD of 0.9 to
+1.1 V, so the copies' drains, rising with the supply, lifted NG 30 to 35 mV over the diode, and K and VG' with
+it; the VBQ amplifier, saturated at its ceiling while VDD is low, left it late (its output QG had fallen to the
+tail) and then lagged a target that falls while VDD rises; and CLO's charge, set when the precharge ends at
+about 1.1 V, lifted LOA/LOB by about 0.4 of the supply's further rise until RB recentred them. Fix: a wider TG
+(MTN 8u, MTP 16u) keeps NG on the diode (200 ns ramp 1.803 -> 1.750 V with the clamp below); an NMOS clamp MCL
+(gate VBQ, source QG) holds QG a threshold under VBQ at the ceiling, so the amplifier leaves it within a few ns
+(1.803 -> 1.729 V at 6u; it costs VBQ 17 mV at the 1.08 V ceiling on slow silicon); and, for what no loop can
+follow, a supply-slew detector (RSL, CSL, MPSL): a supply that rises by more than a PMOS threshold within
+about 400 ns lifts SWG as a missing reference does, so VBQ's pull-ups open and MNQB holds the switches off
+until the supply has held still, after which the bias wakes as when IREF arrives late. With RC = 200 ns the
+500 ns ramp still read 1.634 V; at 400 ns it reads 1.516 V, and the 200 ns ramp holds the gate at 0.72 V to
+its end (bench supply_ramp at those settings; the record is `make supply-ramp`).
+
+**A faster VBQ amplifier overshot at every wake.** Symptom: the amplifier's tail at three times its current
+(75 uA) shortened the ramp's overshoot by 54 mV but VBQ overshot its settled value by 80 mV at an ordinary wake
+(vbq bench, ss_cold at 1.32 V; 4 mV at 25 uA). Cause: at wake the faster first stage drives MO on before the
+feedback network has settled. Fix: tail kept at 25 uA; the clamp MCL and the slew detector carry the ramp.
+
+**M2's margin fell with a better VBP copy.** Symptom: after the NG copies moved to L = 2 um, m2_margin at ss_hot
+read 48 mV (51 before). Cause: MNBP's copy of the IREF diode is closer to its ratio at the longer length, so M7
+and M8 carry about 1 % more and M2's Vdsat rose. Fix: MVU1/MVU2 at 0.40 um and MVT1/MVT2 at 0.18 um lift VCS:
+50.3 mV at ss_hot; M2C's own margin fell to about 15 mV at tt and ff_hot (no row; gain runs of this work).
