@@ -149,8 +149,43 @@ side: 12.8 dB less at 2.4 GHz for 0.13 dB of gain at 100 MHz. A wider M1 would l
 20 samples (leak bench, tt; samples 9 and 16). Cause: M2's pair: 1 mV of threshold gives 0.055 mA, and its length
 one pair-sigma long 0.154 mA (the kit's 2 nm a device at L = 0.13 um); M8 gives 0.041 mA a mV (its pair sigma is
 0.15 mV), M2C 0.005 mA; the quad commutates M1's and M7's share away (offset runs as above). About 0.17 mA one
-sigma. Not fixed: a longer M2 lowers the length share only as 1/L and adds to C2, which the held-phase response
-already misses; the row stays on the open list with its figure.
+sigma. Split, from each sample's drawn values against its signed figure (20 samples, schematic core, 0.005 mA
+residual): M2's length 80 % of the variance, M2's threshold 15 %, M8's length 4 %, the rest under 1 %. At L =
+0.13 um a longer M2 carries more current (+0.77 %/nm): the kit's threshold falls with length faster than 1/L
+raises it; the two cancel near 0.2 to 0.24 um. An M2 of 170u/0.2u with M8 970u and M2C 400u read 0.154 mA worst,
+but at 0.2 um M2's threshold sits 70 mV under M1's, its gm per mA is about 0.75 of M1's, so the gain costs DC
+(supply 28.44 mA at tt against 28), and its DC ratio moves with temperature. Not kept (attempts 2 and 3 in
+docs/attempts); left to weigh: M1 at M2's length (C1 grows), or the supply budget found elsewhere.
+
+**A replica reading the wrong device.** Symptom: with M2 at L = 0.2 um, m2_margin read 0.091 V at ss_hot where
+it was 0.045 V. Cause: the gain deck's M2 replica is fixed at 5u/0.13u. Fix: in a trial of M2's length the
+replica follows M2's finger (the deck's replica is one finger of M2 as drawn).
+
+**Gain lost at the same DC ratio.** Symptom: M2 at L = 0.2 um lost 1.6 dB (tt) and 2.3 dB (ss_hot) of gain.
+Cause: the lower threshold gives less gm per mA, and the gain is gm2/gm1. Fix: M2's width for gm, not for the
+DC ratio (attempt 3), which costs supply current.
+
+**if_dc too high with M8 at 920u.** Symptom: 1.11 mA at tt and 1.00 mA at ss_cold. Cause: M2's DC ratio at
+0.2 um rises on cold silicon and falls on hot. Fix (in the trial): M8 at 970u, between the corners.
+
+**A scratch configuration cannot swap the core's netlist.** Symptom: a try.toml with a [[cell]] fusmir_core taken
+from its schematic either read the extracted figures or was refused for a second value of a key. Cause:
+included files add up and none can override another. Fix: `signoff sim ... --schematic` for schematic trials.
+
+**Schematic trials 1.4 dB optimistic in return loss.** Symptom: at 30 um switches, ss_hot, S11 read -9.93 dB on
+the schematic against -8.54 dB extracted with the plate. Cause: the core's own wiring (INP 144 fF, GP 68 fF).
+Fix: benches/core_wiring.inc lumps it in for trials (0.23 dB pessimistic against the extraction).
+
+**Gate peak rises with narrower switches.** Symptom: +25 mV steady and +15 mV at wake at ss_cold 1.32 V for 30 ->
+20 um switches (schematic). Cause: less gate capacitance against CLO, a larger swing. Fix (pending the redraw):
+CLO about 0.40 pF to hold the swing.
+
+**LO-to-IF leakage at the low end of the LO band.** Symptom: -28.6 dB worst of 20 samples at LO 0.4 GHz (16 over
+the stretch -40 dB), against -44.0 dB at 2.4 GHz, where the row ran (docs/records/leak_lo_sweep.csv). Cause: the
+input pair's offset, commutated by the quad, is attenuated by CIF's 0.57 GHz pole by only about 1.8 dB at 0.4
+GHz against 12.7 dB at 2.4 GHz; the same sample is worst at every LO. Fix: the bench now judges the worst LO;
+CIF cannot close the gap without its pole landing on the IF. Open: M1's and M7's offset (area, against C1) or a
+trim.
 
 **VBQ rose with supply; the clamp's MOS offsets carried it (bias block, VBQ).** Symptom: the clamp meant as
 VBQ = min(VDD, K - 0.4 VDD) gave 0.94 to 0.95 V at tt, ss_cold and ss_hot, 0.88 V at ff_hot and 1.02 V at
