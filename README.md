@@ -45,64 +45,62 @@ inside the model in Icarus. The datasheet is docs/datasheet.md (`make datasheet`
 
 ## Results
 
-Every figure below comes from CI's clean-clone run of `make test` on commit 8339488 (36.9 minutes on 8 cores; `signoff run
-signoff/core.toml`, then `signoff run signoff/fusmir.toml`); the commits after it change only documents. The
-core is its extraction (capacitance only, signoff's own extraction with each device's parallel fingers merged:
-layout/merge_fingers.py); the LO buffer, the RF precharge and the bias are schematics and the control logic its
-routed standard cells, so signoff labels the rows "on the schematic". signoff/core.toml: DRC no violation, LVS
-match, the layout fault caught, row core_gain_lf met (SIGNOFF PASS). signoff/fusmir.toml: SIGNOFF OPEN, every
-failed row on the open list, 4 of 4 faults caught. Corners as the locked limits define them; IREF is 50 uA at
-each.
+Every figure below comes from CI's clean-clone run of `make test` on commit 88f12fa (34.6 minutes on 8 cores, 237
+CPU-minutes; `signoff run signoff/core.toml`, then `signoff run signoff/fusmir.toml`); the commits after it change
+only documents. The core is its extraction (capacitance only, signoff's own extraction with each device's
+parallel fingers merged: layout/merge_fingers.py); the LO buffer, the RF precharge and the bias are schematics and
+the control logic its routed standard cells, so signoff labels the rows "on the schematic"; the top netlist
+carries CRF as the kit's cap_rfcmim with its bottom plate. signoff/core.toml: DRC no violation, LVS match, the
+layout fault caught, row core_gain_lf met (SIGNOFF PASS). signoff/fusmir.toml: SIGNOFF OPEN, 28 of 30 spec items,
+every failed row on the open list, 4 of 4 faults caught. Corners as the locked limits define them; IREF is 50 uA
+at each.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| conversion_gain, dB (>= 3, extracted) | 6.04 | 5.94 | **4.83** | 5.86 |
-| band_spread, dB (<= 3): gain at 0.5 / 2.5 / 4.0 GHz | 1.44: 5.04 / 6.04 / 6.48 | **1.92**: 4.57 / 5.94 / 6.49 | 1.47: 3.74 / 4.83 / 5.21 | 1.21: 4.98 / 5.86 / 6.19 |
-| iip3, dBm (>= -3) | 4.31 | **3.60** | 4.00 | 4.98 |
-| return_loss, dB (<= -8, extracted) | -9.64 | -9.64 | **-9.25** | -9.97 |
-| wake_time, ns (<= 300, extracted) | 130 | 140 | **150** | 110 |
-| supply_current, mA (<= 28, tt) | 24.93 (LO 3.9 GHz) | | | |
-| powerdown_current, uA (<= 5, ff_hot) | | | | 2.65 |
+| conversion_gain, dB (>= 3, extracted) | 6.00 | 5.93 | **4.80** | 5.81 |
+| band_spread, dB (<= 3) | 1.39 | **1.90** | 1.46 | 1.14 |
+| iip3, dBm (>= -3) | 4.24 | **3.54** | 3.99 | 4.88 |
+| return_loss, dB (<= -8, extracted, CRF's plate modelled) | -9.16 | -9.25 | **-8.79** | -9.40 |
+| wake_time, ns (<= 300, extracted) | 130 | **140** | **140** | 110 |
+| supply_current, mA (<= 28, tt) | 25.23 (LO 3.9 GHz) | | | |
+| powerdown_current, uA (<= 5, ff_hot) | | | | 2.71 |
 | model_gain_match, dB (+-1): the model's gain at 2.5 GHz less the transistors' | < 1e-4 | < 1e-4 | < 1e-4 | < 1e-4 |
-| vbq_stability, degrees (>= 45): phase margin of the VBQ loop | 77.2 (24.6 MHz) | 180: no crossover, the amplifier at its ceiling | 95.4 (5.4 MHz) | **71.8** (22.4 MHz) |
-| vbq_stability_ss_1v32, degrees (>= 45; project row): the same at 1.32 V | | 81.9 (28.6 MHz) | | |
+| vbq_stability, degrees (>= 45): phase margin of the VBQ loop | 76.8 | 180: no crossover, the amplifier at its ceiling | 128.1 | **71.1** |
+| vbq_stability_ss_1v32, degrees (>= 45; project row): the same at 1.32 V | | 81.6 | | |
 | logic_bench, logic_reset (Icarus, the RTL inside the model) | 0 failures, 0 unknown outputs | | | |
 | logic_slack, ns (>= 0), logic_violations (0): the stock OpenROAD flow, slow and fast corners, 5 % derate | **0.210**, 0 | | | |
-| model_known_answers (0; project row): the model's known-answer tests in Icarus | 0 failures of 4 | | | |
-| noise_figure, dB (<= 12, stretch; 290 K) | 13.6 | 13.2 | 14.5 | 14.8 |
-| lo_if_leakage, dB (<= -40, stretch; 20 mismatch samples at tt) | -43.9 worst | | | |
-| gate_peak, V (<= 1.6; project row) | 1.381 | 1.519 | 1.472 | 1.220 |
-| gate_peak at 1.32 V, V (<= 1.6; project rows) | | **1.544** | 1.483 | |
-| gate_peak_wake, V (<= 1.6; project row): highest LOA/LOB from EN on | 1.412 | 1.541 | 1.498 | 1.232 |
-| gate_peak_wake_1v32, V (<= 1.6; project row, short wake deck) | | **1.574** | 1.516 | |
-| gate_peak_wake_mc, V (<= 1.6; project row): mean + 3 sigma of 20 samples at 1.32 V | | **1.632 (missed)**, sigma 18.8 mV | | |
+| model_known_answers (0; project row): the model's known-answer tests in Icarus | 0 failures | | | |
+| noise_figure, dB (<= 12, stretch; 290 K) | 14.2 | 14.2 | 15.2 | 15.3 |
+| lo_if_leakage, dB (<= -40, stretch; 20 mismatch samples at tt, LO 0.4 GHz) | -28.6 worst (missed; 16 of 20 over) | | | |
+| gate_peak, V (<= 1.6; project row) | 1.367 | 1.499 | 1.450 | 1.203 |
+| gate_peak at 1.32 V, V (<= 1.6; project rows) | | **1.528** | 1.465 | |
+| gate_peak_wake, V (<= 1.6; project row): highest LOA/LOB from EN on | 1.391 | 1.523 | 1.471 | 1.215 |
+| gate_peak_wake_1v32, V (<= 1.6; project row, short wake deck) | | **1.551** | 1.490 | |
+| gate_peak_wake_mc, V (<= 1.6; project row): mean + 3 sigma of 20 samples at 1.32 V | | **1.593** | | |
 | gate_peak_iref_absent, V (<= 1.6; project row): EN high, LO running, IREF 0, 1.32 V | | 0.586 | | |
-| core_loss, dB (<= 2.0; project row; out of reach, three attempts: docs/attempts/) | 8.65 | **9.28** | 9.23 | 9.17 |
-| if_dc, mA (<= 1.0; project row): DC through an IF pin | 0.06 | **0.59** | 0.44 | 0.44 |
-| if_edge_current, mA (<= 1.0; project row): IF pin current's excursion at the EN edges | 0.72 | 0.66 | 0.51 | **0.78** |
-| m2_margin, V (>= 0.05; project row): M2's VDS - Vdsat | 0.100 | 0.054 | **0.051** | 0.088 |
-| m2_margin_ss_bcs, V (>= 0.05; project row): the same, ss silicon with bcs passives, 1.08 V, -40 C | | 0.054 | | |
-| conversion_gain_ss_bcs, dB (>= 3; project row): ss silicon with bcs passives, 1.08 V, -40 C | | 6.29 | | |
-| if_dc_diff, mA (<= 0.2; project row; 20 mismatch samples at tt) | **0.411 (missed)** worst; 3 of 20 over | | | |
+| core_loss, dB (<= 2.0; project row; out of reach, three attempts: docs/attempts/) | 9.45 | **10.53** | 10.19 | 9.98 |
+| if_dc, mA (<= 1.0; project row): DC through an IF pin | 0.10 | **0.60** | 0.46 | 0.51 |
+| if_edge_current, mA (<= 1.0; project row): IF pin current's excursion at the EN edges | 0.61 | **0.86** | 0.55 | 0.75 |
+| m2_margin, V (>= 0.05; project row): M2's VDS - Vdsat | 0.107 | 0.053 | **0.050** | 0.099 |
+| m2_margin_ss_bcs, V (>= 0.05; project row): the same, ss silicon with bcs passives, 1.08 V, -40 C | | 0.053 | | |
+| conversion_gain_ss_bcs, dB (>= 3; project row): ss silicon with bcs passives, 1.08 V, -40 C | | 6.22 | | |
+| if_dc_diff, mA (<= 0.2; project row; 20 mismatch samples at tt, LO 0.4 GHz) | **0.414 (missed)** worst; 3 of 20 over | | | |
 | core_gain_lf, dB (>= 9.0; signoff/core.toml, the core alone) | 9.55 | 9.51 | **9.15** | 9.44 |
 
-Worst corner in bold. Diagnostics printed beside the figures (same run; tt / ss_cold / ss_hot / ff_hot): VG 0.673
-/ 0.739 / 0.696 / 0.606 V; M7's VSD - Vdsat 0.227 / 0.085 / 0.056 / 0.382 V; M2C's VDS - Vdsat 0.027 / 0.102 /
-0.040 / 0.030 V (VCAS 1.048 / 1.022 / 1.014 / 0.996 V); output resistance per side 303 / 350 / 303 / 305 ohm
-(at 100 MHz, with CIF); switch Ron 110 / 109 / 110 / 130 ohm; the pairs never overlap, and both are off
-(underlap) for 8.7 / 11.9 / 6.8 / 8.2 % of the 2.4 GHz LO period during the gain run (13.6 / 19.2 / 11.0 /
-12.6 % at 3.9 GHz). The underlap is intended as break-before-make: VBQ keeps the LO crossing below the switch
-threshold at every corner, so the two pairs never short INP to INN; while both are off GP/GN hold their charge and
-the mixer partly samples (design-review table, F7). The precharge ends 39 / 51 / 50 / 30 ns after EN; the bias
-block then slews VBP down on its own sink, so the wake is 110 to 150 ns (30 to 70 ns with the earlier one-shot
-boost, which pushed 5.4 to 6.3 mA into the filter at the EN edges). Power-down: core 0.53, LO buffer 0.12,
-bias 1.91, control 0.08 uA (the bias block's share rose from 0.19 uA with its larger mirror devices).
+Worst corner in bold. Diagnostics printed beside the figures (same run; tt / ss_cold / ss_hot / ff_hot): VG 0.674
+/ 0.741 / 0.699 / 0.605 V; M7's VSD - Vdsat 0.225 / 0.080 / 0.050 / 0.382 V; M2C's VDS - Vdsat 0.015 / 0.100 /
+0.038 / 0.015 V (VCAS 1.060 / 1.026 / 1.017 / 1.010 V); output resistance per side 289 / 342 / 292 / 291 ohm
+(at 100 MHz, with CIF); both switch pairs off (underlap) for 9.6 / 13.9 / 8.9 / 8.8 % of the 2.4 GHz LO period
+during the gain run. The underlap is intended as break-before-make: VBQ keeps the LO crossing below the switch
+threshold at every corner, so the two pairs never short INP to INN (design-review table, F7). Power-down: core
+0.53, LO buffer 0.12, bias 1.97, control 0.08 uA. The supply ramp with EN high is recorded outside CI
+(docs/records/supply_ramp.csv, `make supply-ramp`): 1.530 V for ramps of 50 to 500 ns, which the bias's slew
+detector holds off until the supply settles, and 1.581 V for 1 us.
 
-Outside CI, on this design: a supply ramp with EN tied to VDD (bench supply_ramp, slow silicon at -40 C and 1.32
-V) lifts the gate to 1.769 V for a 200 ns ramp and 1.610 V for 1 us, an open item; IREF ramping in after EN
-and removed again kept the gate under 1.541 V (the bias block's first cut). IREF at 45 / 50 / 55 uA at tt gives
-5.92 / 6.04 / 6.06 dB and 22.80 / 24.93 / 27.00 mA (`make datasheet` on the same commit). The crossings, the band
-sweep and the model's records are runs of the previous design, named in docs/review.md, not repeated on this
+Outside CI: IREF ramping in after EN and removed again kept the gate under 1.541 V (the bias block's first cut,
+not repeated on this design). IREF at 45 / 50 / 55 uA at tt gives 5.90 / 6.00 / 6.01 dB and 23.04 / 25.23 /
+27.32 mA (`make datasheet` on the same commit). The crossings, the band
+sweep, the noise cross-check and the model's records are runs of earlier designs, named in docs/review.md, not repeated on this
 one. The open items, with their figures and reasons, are in signoff/pending, which
 CI prints.
 

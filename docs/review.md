@@ -130,23 +130,28 @@ binding row is at stake, medium for a project row or a check that cannot fail, l
 | id | failing case | severity | fix, or reason for none | test or run that covers it | result |
 |---|---|---|---|---|---|
 | F13 | IREF absent, EN high, LO running: gate 1.862 V at ss_cold 1.32 V | high (oxide) | VBQ's pull-ups (the RB leg's MSW, MOS in MO's source) switched by SWG, which only a copy of the reference pulls low; MNQB holds VBQ at VSS without bias (design notes) | project row gate_peak_iref_absent (gate_peak bench, ss_cold, 1.32 V, IREF 0) | met: 0.586 V (make test); 0.47 to 0.59 V at every corner and at 1.32 V (bias block's runs, first cut) |
-| F14 | VBQ's sigma 31 mV against the 37 mV wake margin (slow silicon, 1.32 V) | high (oxide) | the IREF diode and every NG copy at L = 2 um (four times the area of the first cut), four replica instances, a wider amplifier pair, RA/RB 4.5 % lower (K down about 18 mV): VBQ sigma 34.5 -> about 12 mV; a steeper supply coefficient tried and dropped | project row gate_peak_wake_mc (short deck gate_peak_mc, 20 samples, mean + 3 sigma, ss_cold 1.32 V); attempts in docs/attempts/gate_peak_wake_mc_1.md to _3.md | met: @@F14@@ |
-| F15 | CRF's bottom plate not modelled: S11 -7.94 dB at ss_hot once added | high (binding row) | CRF as the kit's cap_rfcmim with its plate to the substrate, bottom plate on the pad side, two 75 um plates a side (16.9 pF, a fifth less plate than 20 pF); the 1 dB of margin the input node's work asks needs narrower switches (20 um chosen from the sweep docs/records/input_sweep.csv), a redraw and a smaller CLO: not yet done | locked row return_loss (s11 bench, every corner) | met with the plate: @@F15@@; the -9 dB aim missed at ss_hot |
-| F16 | M2 9 to 20 mV from triode at 1.08 V, -10 mV with bcs resistors | medium | VCAS from MCR standing on a triode replica of M2 (MVT1/MVT2) with a VDD-gated pair (MVU1/MVU2) in place of RS | project rows m2_margin (gain bench, every corner) and m2_margin_ss_bcs (crossing bench) | met: 100 / 54 / 51 / 88 mV and 54 mV at ss_bcs (make test); gain +0.5 dB (ss_hot 4.83 dB); M2C's own margin fell to 27 to 40 mV at tt, ss_hot, ff_hot and -52 mV on fast silicon at 1.08 V (a gain run outside CI); not sampled under mismatch |
-| F17 | 4.96 mA out of each IF pin at wake on ss_cold; M8 conducting after M2 at power-down | medium | VBP held at VDD through the precharge and slewed on its own sink; fusmir_pre lifts INP/INN during PRE; MNPU (gate ENB) and a 32u MPUBP lift VBP at power-down in step with the core's MPD | project row if_edge_current (bench if_edges: both edges, every corner, 1.0 mA, reasoned beside the row) | met: 0.72 / 0.66 / 0.51 / 0.78 mA (make test; 5.4 to 6.3 mA before on the same deck); wake 110 to 150 ns (was 30 to 70) |
-| F18 | the leakage row runs at LO 2.4 GHz only | medium (stretch) | the leak bench reads its LO in one place and post.py takes the tone there over whole periods; a sweep of 0.4, 1.4, 2.4 and 3.9 GHz under the row's 20 samples (docs/records/leak_lo_sweep.csv, `make leak-sweep`) found 0.4 GHz worst, and the bench now runs there; the leakage itself is not mended: a CIF pole low enough to win 11 dB at 0.4 GHz would sit on the IF | stretch row lo_if_leakage (leak bench, LO 0.4 GHz); `make leak-sweep` | stretch missed: @@F18@@ |
+| F14 | VBQ's sigma 31 mV against the 37 mV wake margin (slow silicon, 1.32 V) | high (oxide) | the IREF diode and every NG copy at L = 2 um (four times the area of the first cut), four replica instances, a wider amplifier pair, RA/RB 4.5 % lower (K down about 18 mV): VBQ sigma 34.5 -> about 12 mV; a steeper supply coefficient tried and dropped | project row gate_peak_wake_mc (short deck gate_peak_mc, 20 samples, mean + 3 sigma, ss_cold 1.32 V); attempts in docs/attempts/gate_peak_wake_mc_1.md to _3.md | met: 1.593 V (make test; nominal 1.551 V; sigma about 12.5 mV, highest sample 1.586 V) |
+| F15 | CRF's bottom plate not modelled: S11 -7.94 dB at ss_hot once added | high (binding row) | CRF as the kit's cap_rfcmim with its plate to the substrate, bottom plate on the pad side, two 75 um plates a side (16.9 pF, a fifth less plate than 20 pF); the 1 dB of margin the input node's work asks needs narrower switches (20 um chosen from the sweep docs/records/input_sweep.csv), a redraw and a smaller CLO: not yet done | locked row return_loss (s11 bench, every corner) | met with the plate: -9.16 / -9.25 / -8.79 / -9.40 dB (make test; -9.64 / -9.64 / -9.25 / -9.97 before, without the plate); the -9 dB aim missed at ss_hot |
+| F16 | M2 9 to 20 mV from triode at 1.08 V, -10 mV with bcs resistors | medium | VCAS from MCR standing on a triode replica of M2 (MVT1/MVT2) with a VDD-gated pair (MVU1/MVU2) in place of RS | project rows m2_margin (gain bench, every corner) and m2_margin_ss_bcs (crossing bench) | met: 107 / 53 / 50 / 99 mV and 53 mV at ss_bcs (make test, after F14's change moved M7's current and VCS was retuned); gain +0.5 dB (ss_hot 4.83 dB); M2C's own margin fell to 27 to 40 mV at tt, ss_hot, ff_hot and -52 mV on fast silicon at 1.08 V (a gain run outside CI); not sampled under mismatch |
+| F17 | 4.96 mA out of each IF pin at wake on ss_cold; M8 conducting after M2 at power-down | medium | VBP held at VDD through the precharge and slewed on its own sink; fusmir_pre lifts INP/INN during PRE; MNPU (gate ENB) and a 32u MPUBP lift VBP at power-down in step with the core's MPD | project row if_edge_current (bench if_edges: both edges, every corner, 1.0 mA, reasoned beside the row) | met: 0.61 / 0.86 / 0.55 / 0.75 mA (make test; 5.4 to 6.3 mA before on the same deck); wake 110 to 150 ns (was 30 to 70) |
+| F18 | the leakage row runs at LO 2.4 GHz only | medium (stretch) | the leak bench reads its LO in one place and post.py takes the tone there over whole periods; a sweep of 0.4, 1.4, 2.4 and 3.9 GHz under the row's 20 samples (docs/records/leak_lo_sweep.csv, `make leak-sweep`) found 0.4 GHz worst, and the bench now runs there; the leakage itself is not mended: a CIF pole low enough to win 11 dB at 0.4 GHz would sit on the IF | stretch row lo_if_leakage (leak bench, LO 0.4 GHz); `make leak-sweep` | stretch missed: -28.6 dB worst of 20 samples at LO 0.4 GHz, 16 over (make test; -44.0 dB at 2.4 GHz, docs/records/leak_lo_sweep.csv) |
 | F19 | model_gain_match passes by construction | medium | not in this work: the model's work follows | - | open |
 | F20 | the row never judges the shipped table | medium | not in this work: the model's work follows | - | open |
 | F21 | no second circuit fault; model_slip reruns the model bench | medium | model_slip moved to the model's known-answer tests in Icarus (bench model_tests, row model_known_answers); a circuit fault top_crf_slip (RF- coupling capacitor tied to INP in the top netlist) | [[fault]] model_slip, [[fault]] top_crf_slip | both caught (make test): 3 failed tests; conversion_gain_typical -113 dB |
 | F22 | the model's division holds only for 50 ohm | medium | not in this work: the model's work follows | - | open |
-| F23 | CI 41 to 51 min | medium | model_slip on Icarus (seconds, was about 12 min); the 1.32 V wake peak from a 135 ns deck in place of two 550 ns runs | `.ci/run` on a clean clone | 36.9 min on 8 cores, 255 CPU-minutes (make test's run); the model bench is still the largest job |
+| F23 | CI 41 to 51 min | medium | model_slip on Icarus (seconds, was about 12 min); the 1.32 V wake peak from a 135 ns deck in place of two 550 ns runs | `.ci/run` on a clean clone | 34.6 min on 8 cores, 237 CPU-minutes (make test's run; the leak bench at LO 0.4 GHz is cheaper a sample); the model bench is still the largest job; on the open list |
 | F24 | code and documents against the style rule | low | not in this work: the documents' work follows | - | open |
 | F25 | the review table is not doc/design_review.rst | low | not in this work: the documents' work follows | - | open (this table) |
-| F26 | no row shows the VBQ loop's stability | high (locked row) | bench vbq_loop: Tian's method at VLP, a 0 V source inside the loop, every load in place; a project row at ss_cold 1.32 V, where the amplifier regulates | locked row vbq_stability, project row vbq_stability_ss_1v32 | met: 77.2 / no crossover (ceiling) / 95.4 / 71.8 degrees, 81.9 at ss_cold 1.32 V (make test) |
+| F26 | no row shows the VBQ loop's stability | high (locked row) | bench vbq_loop: Tian's method at VLP, a 0 V source inside the loop, every load in place; a project row at ss_cold 1.32 V, where the amplifier regulates | locked row vbq_stability, project row vbq_stability_ss_1v32 | met: 76.8 / no crossover (ceiling) / 128.1 / 71.1 degrees, 81.6 at ss_cold 1.32 V (make test) |
 
 Found while fixing these: with EN tied to VDD and the reference present, a supply ramp of 200 ns lifted the gate to
 1.769 V (bench supply_ramp). Causes and fixes are in the design notes: the mirror gate NG lifted over the IREF
 diode by its copies' drains (a wider TG), the VBQ amplifier saturated at its ceiling (a clamp, MCL, on its
 output) and CLO's charge set before the supply settled (a supply-slew detector that holds the quad off, as a
 missing reference does, until the supply holds still). Every ramp of docs/records/supply_ramp.csv (`make
-supply-ramp`: 50 ns to 1 us on slow silicon at -40 C and 1.32 V) stays under 1.6 V.
+supply-ramp`: 50 ns to 1 us on slow silicon at -40 C and 1.32 V) stays under 1.6 V: 1.530 V up to 500 ns, 1.581 V
+at 1 us. The cost of this work elsewhere (make test against the run of 8339488): the noise figure rose 0.5 to
+1.0 dB (stretch, 14.2 to 15.3 dB) and core_loss 0.8 to 1.3 dB (out of reach, 9.45 to 10.53 dB); a run of the
+noise and core_response benches at ss_cold with the top netlist before CRF's plate read 14.07 and 10.21 dB
+against 14.22 and 10.53 dB with it, so the plate carries 0.15 and 0.33 dB there and the bias changes the rest
+(K 18 mV lower for F14 and MCL at the 1.08 V ceiling leave the switches less overdrive; not split further).
