@@ -20,7 +20,7 @@ xm7rep d7 g7 s7 s7 sg13_lv_pmos w=260u l=0.5u ng=26
 * Quad switch replica (not part of the IP; the quad's size): its threshold with the source at VG, gate at 1 V.
 vrg rg 0 dc 1
 ers rs 0 xdut.inp 0 1
-xswrep rs rg rs 0 sg13_lv_nmos w=30u l=0.2u ng=6
+xswrep rs rg rs 0 sg13_lv_nmos w=20u l=0.2u ng=4
 * M2 and M2C replicas (not part of the IP): one 5 um finger of each, as drawn, on sources that stay at 0 V until
 * the transient has run; then each is set to the mean over the gain window of its own side's gate, drain and
 * source, and an op reads the kit's vdss. M2's drain (M2C's source) is xout_xp / xout_xn in the extracted core

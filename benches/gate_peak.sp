@@ -15,7 +15,7 @@
 vrg rg 0 dc 1
 ers rs 0 xdut.inp 0 1
 vrd rd rs dc 10m
-xswrep rd rg rs 0 sg13_lv_nmos w=30u l=0.2u ng=6
+xswrep rd rg rs 0 sg13_lv_nmos w=20u l=0.2u ng=4
 .options method=gear reltol=1e-4
 .save v(xdut.loa) v(xdut.lob) v(xdut.inp) i(vrd) @n.xswrep.nsg13_lv_nmos[vth]
 .control

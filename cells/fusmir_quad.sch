@@ -14,22 +14,22 @@ bandwidth (held-phase gain at 4 GHz +0.2 dB for 2 x W) and loads the LO buffer.}
 T {Keepers RKP/RKN: rppd 0.5u x 96u, about 50 kohm. Give GP/GN a DC path to VG while the quad is off
 (precharge, LO underlap): design review R7. 1000 x Ron, so they leak 0.1 % of the signal across phases.} -400 -280 0 0 0.2 0.2 {}
 T {Dummies MD1/MD2: same finger as the switches, all terminals at VSS, for the common-centroid array's ends.} -400 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MSA1 l=0.2u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MSA1 l=0.2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=LOA}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=INP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=GP}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MSA2 l=0.2u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MSA2 l=0.2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l5 lab=LOA}
 C {lab_pin.sym} 220 -30 0 1 {name=l6 lab=INN}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=GN}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MSB1 l=0.2u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MSB1 l=0.2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l9 lab=LOB}
 C {lab_pin.sym} 420 -30 0 1 {name=l10 lab=INP}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=GN}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MSB2 l=0.2u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MSB2 l=0.2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l13 lab=LOB}
 C {lab_pin.sym} 620 -30 0 1 {name=l14 lab=INN}
 C {lab_pin.sym} 620 30 0 1 {name=l15 lab=GP}

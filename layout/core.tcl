@@ -14,7 +14,7 @@
 # ---- Sizes (um), as in the schematics; the arrangement follows from them ----
 set WM1 50.0; set WM2 200.0; set L1 0.13  ;# M1 (diode) and M2 (= 4 x M1 by width), per side
 set WU 5.0;   set NFU 5                   ;# mirror unit: 5 fingers of 5u; M2C (200u) uses the same unit
-set WSW 30.0; set LS 0.2;   set NFS 3     ;# switch 30u/0.2u, drawn as halves of 3 fingers of 5u
+set WSW 20.0; set LS 0.2;   set NFS 2     ;# switch 20u/0.2u, drawn as halves of 2 fingers of 5u
 set WMD 5.0                               ;# quad end dummies MD1/MD2: 5u/0.2u, one finger
 set WP 10.0;  set LP 0.5                  ;# M7/M8 finger width and length
 set NF7 26;   set NF8 86                  ;# fingers per side: M7 260u, M8 860u
@@ -191,7 +191,8 @@ foreach k $qrow {
   } else {
     place Q[llength $xq] $cS $x $yQ; lassign $net($k) s d g
     unitstraps Q $x $NFS $LS $s $d
-    gstub $x [expr {$yQ - $WMD/2 - 0.12}] [expr {$yLB - 0.3}]; v2bus $x [set y[string map {LOA LA LOB LB} $g]]
+    set xg [expr {$x + ($NFS % 2 ? 0 : [pitch $LS]/2)}]             ;# stub on a gate contact, not a strip
+    gstub $xg [expr {$yQ - $WMD/2 - 0.12}] [expr {$yLB - 0.3}]; v2bus $xg [set y[string map {LOA LA LOB LB} $g]]
     m4 $x [bot Q $s] [expr {[set y$s] + 0.2}] 0.8; v3 Q $s $x 0.8; v3bus $x [set y$s] 0.8   ;# source up to its bus
   }
   set x [expr {$x + $w/2}]
