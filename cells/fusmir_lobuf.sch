@@ -61,8 +61,8 @@ C {lab_pin.sym} 720 570 0 1 {name=l33 lab=ZA}
 C {lab_pin.sym} 680 600 0 0 {name=l34 lab=ENB}
 C {lab_pin.sym} 720 630 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 720 600 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=CLOA model=cap_cmim w=1.63e-05 l=1.63e-05 m=1 spiceprefix=X}
-T {CLOA: 18x18 um, 0.49 pF: against the switch gates (60 fF off, 146 fF on), RB, RS and the 40 fF route estimate gives about 0.8 VDD pk-pk (A = 0.4 VDD); 0.29 pF lost 40 % of the overdrive at ss_cold to that route (Ron 246 -> 398 ohm); at 0.49 pF 80 fF of route costs half as much; bottom plate on INV2 side} 1460 530 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=CLOA model=cap_cmim w=1.5e-05 l=1.5e-05 m=1 spiceprefix=X}
+T {CLOA: 15x15 um, 0.34 pF: with the switch gates, RB, RS and the 40 fF route estimate, sets the gate swing near 0.8 VDD pk-pk (A = 0.4 VDD); each um of side more lifts the wake gate peak about 15 mV (the 1.6 V limit under mismatch), each um less raises Ron; bottom plate on INV2 side} 1460 530 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1400 570 0 1 {name=l37 lab=LOA}
 C {lab_pin.sym} 1400 630 0 1 {name=l38 lab=ZA}
 C {sg13g2_pr/rppd.sym} 2100 600 0 0 {name=RBA w=5e-07 l=3.9e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -135,8 +135,8 @@ C {lab_pin.sym} 2120 1470 0 1 {name=l79 lab=ZB}
 C {lab_pin.sym} 2080 1500 0 0 {name=l80 lab=ENB}
 C {lab_pin.sym} 2120 1530 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 2120 1500 0 1 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CLOB model=cap_cmim w=1.63e-05 l=1.63e-05 m=1 spiceprefix=X}
-T {CLOB: 18x18 um, 0.49 pF: against the switch gates (60 fF off, 146 fF on), RB, RS and the 40 fF route estimate gives about 0.8 VDD pk-pk (A = 0.4 VDD); 0.29 pF lost 40 % of the overdrive at ss_cold to that route (Ron 246 -> 398 ohm); at 0.49 pF 80 fF of route costs half as much; bottom plate on INV2 side} 60 1730 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CLOB model=cap_cmim w=1.5e-05 l=1.5e-05 m=1 spiceprefix=X}
+T {CLOB: 15x15 um, 0.34 pF: with the switch gates, RB, RS and the 40 fF route estimate, sets the gate swing near 0.8 VDD pk-pk (A = 0.4 VDD); each um of side more lifts the wake gate peak about 15 mV (the 1.6 V limit under mismatch), each um less raises Ron; bottom plate on INV2 side} 60 1730 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 1770 0 1 {name=l83 lab=LOB}
 C {lab_pin.sym} 0 1830 0 1 {name=l84 lab=ZB}
 C {sg13g2_pr/rppd.sym} 700 1800 0 0 {name=RBB w=5e-07 l=3.9e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}

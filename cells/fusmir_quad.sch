@@ -6,11 +6,12 @@ S {}
 E {}
 T {fusmir_quad: passive NMOS switching quad between the input diodes' node (INP/INN) and the output mirror gates (GP/GN).
 Phase A (LOA high): INP-GP, INN-GN. Phase B (LOB high): INP-GN, INN-GP. All four terminals sit at VG: no DC in the switches.} -400 -460 0 0 0.3 0.3 {}
-T {Switches: 30u/0.2u, 6 fingers of 5u. Ron 110 / 106 / 110 / 130 ohm at tt / ss_cold / ss_hot / ff_hot with the
-gate at VBQ + about 0.4 VDD, VBQ = 1.5 VG' - 0.5 VDD + RA IREF/2 (gate bench; the 50 ohm budget wants more gate
-than the 1.6 V peak limit leaves: design notes, VBQ). L = 0.2 um, not 0.13: the threshold falls with length, so
-at a given gate the slow corner's Ron grows less (device sweep, design review R4); a wider switch buys little
-bandwidth (held-phase gain at 4 GHz +0.2 dB for 2 x W) and loads the LO buffer.} -400 -370 0 0 0.2 0.2 {}
+T {Switches: 20u/0.2u, 4 fingers of 5u. Width: Ron (the larger part of the held-phase noise) against the gate and
+junction capacitance on INP and GP, which sets the return loss at 4 GHz; 20 um keeps 1 dB of return-loss margin
+at ss_hot with CRF's plate (width sweep: design notes, input node). Gate at VBQ + about 0.4 VDD, VBQ = 1.5 VG' -
+0.5 VDD + RA IREF/2; more gate would pass the 1.6 V peak limit (design notes, VBQ). L = 0.2 um, not 0.13: the
+threshold falls with length, so at a given gate Ron is lower and the slow corner's grows less (device sweep,
+design review R4).} -400 -390 0 0 0.2 0.2 {}
 T {Keepers RKP/RKN: rppd 0.5u x 96u, about 50 kohm. Give GP/GN a DC path to VG while the quad is off
 (precharge, LO underlap): design review R7. 1000 x Ron, so they leak 0.1 % of the signal across phases.} -400 -280 0 0 0.2 0.2 {}
 T {Dummies MD1/MD2: same finger as the switches, all terminals at VSS, for the common-centroid array's ends.} -400 -210 0 0 0.2 0.2 {}

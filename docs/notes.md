@@ -177,8 +177,15 @@ the schematic against -8.54 dB extracted with the plate. Cause: the core's own w
 Fix: benches/core_wiring.inc lumps it in for trials (0.23 dB pessimistic against the extraction).
 
 **Gate peak rises with narrower switches.** Symptom: +25 mV steady and +15 mV at wake at ss_cold 1.32 V for 30 ->
-20 um switches (schematic). Cause: less gate capacitance against CLO, a larger swing. Fix (pending the redraw):
-CLO about 0.40 pF to hold the swing.
+20 um switches (schematic). Cause: less gate capacitance against CLO, a larger swing. First fix: CLO 16.3 um
+(0.40 pF), the side that holds the steady swing; drawn and extracted, the wake peak still rose 21 mV (1.572 V)
+and gate_peak_wake_mc read 1.605 V against 1.6. Cause: the wake peak moves about 15 mV per um of CLO's side,
+more than the steady one. Fix: CLO 15 um (0.34 pF), which costs Ron (noise figure attempt 3).
+
+**Quad LO stubs on a strip.** Symptom: DRC M2.b (Metal2 space 0.21 um) at 16 places along the quad's gate
+straps once the switch halves went from 3 fingers to 2. Cause: the LO stub sat at the unit's middle, which for an
+even finger count is a source/drain strip, between two gate-contact tabs. Fix: the stub moves half a strip pitch,
+onto a gate contact, when the count is even (layout/core.tcl).
 
 **LO-to-IF leakage at the low end of the LO band.** Symptom: -28.6 dB worst of 20 samples at LO 0.4 GHz (16 over
 the stretch -40 dB), against -44.0 dB at 2.4 GHz, where the row ran (docs/records/leak_lo_sweep.csv). Cause: the
