@@ -32,12 +32,13 @@ forced by SG13G2's sg13_lv devices at 1.2 V, by the specification's corners, or 
   M1+ and M1-: a latch), and between M1's node and M2's gate the damping is at least sqrt(1 + N), about 2 for
   N = 3 (design review, R1): Ron there only adds loss. Where a quad commutates, the held-phase response is not
   what reaches the IF either: M2's gate takes the commutated voltage, whose IF part C2 does not filter. Ron is
-  therefore sized for least loss and spread with a swing the kit's oxide allows: switches 30 um / 0.2 um,
+  sized against the return loss (the switches' capacitance loads the input node) with a swing the kit's oxide
+  allows: switches 20 um / 0.2 um,
   Ron @@RON@@ ohm (tt / ss_cold / ss_hot / ff_hot, gate bench). The core's held-phase loss from 0.5 to 4 GHz
   (project row core_loss, 2.0 dB) is out of reach with this kit's gm / C (three recorded attempts); the
   conversion gain's own band spread meets its row.
 - **Device sizes.** M1 50 um / 0.13 um (10 fingers), M2 and M2C 200 um / 0.13 um (40 fingers), M7 260 um /
-  0.5 um, M8 860 um / 0.5 um, quad switches 30 um / 0.2 um; the drawn core holds both mirrors and the quad in
+  0.5 um, M8 860 um / 0.5 um, quad switches 20 um / 0.2 um; the drawn core holds both mirrors and the quad in
   common centroid with dummies (103 x 57 um).
 - **Bias.** The reference current is the specification's 50 uA into IREF at every corner, not a supply-derived
   bias; VBP comes from a cascoded PMOS diode at M7's length, VCAS from a replica of M2C standing on a triode
@@ -51,7 +52,7 @@ forced by SG13G2's sg13_lv devices at 1.2 V, by the specification's corners, or 
   keeps its overdrive; it also follows slow silicon whatever the resistor corner (the ss/bcs crossing).
 - **The LO buffer.** The published mixer takes its LO from an external matching network and balun at 2 dBm.
   Here an AC-coupled CMOS inverter pair per side (the first self-biased by a feedback rppd) squares the chip's
-  0.8 V peak-to-peak LO and drives the quad's gates around VBQ through CLO (0.49 pF, about 4 x the switch gates
+  0.8 V peak-to-peak LO and drives the quad's gates around VBQ through CLO (0.34 pF, about 3 x the switch gates
   and the route), with precharge switches and supply gating for the duty-cycled receiver.
 - **Supply current.** @@IDD@@ mA at tt (LO 3.9 GHz) against the published 8 mA: 2 x 2.5 mA in the input
   diodes and about 2 x 8 mA in the output mirror (N = 3.3), plus the LO buffer and bias. The input current is
