@@ -163,7 +163,7 @@ C {lab_pin.sym} 1420 2070 0 1 {name=l117 lab=DD}
 C {lab_pin.sym} 1380 2100 0 0 {name=l118 lab=VSS}
 C {lab_pin.sym} 1420 2130 0 1 {name=l119 lab=VBP}
 C {lab_pin.sym} 1420 2100 0 1 {name=l120 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2100 0 0 {name=MNPU l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2100 0 0 {name=MNPU l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MNPU: VBP pull-up gated by ENB itself, as the core's MPD that drops GP: M8 starts off in the same instant as M2 and tracks it over the corners; as a follower it stops short of VDD, and MPUBP finishes} 2160 2030 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 2070 0 1 {name=l121 lab=VDD}
 C {lab_pin.sym} 2080 2100 0 0 {name=l122 lab=ENB}
@@ -175,8 +175,8 @@ C {lab_pin.sym} 1420 2370 0 1 {name=l133 lab=VDD}
 C {lab_pin.sym} 1380 2400 0 0 {name=l134 lab=RUN}
 C {lab_pin.sym} 1420 2430 0 1 {name=l135 lab=VBP}
 C {lab_pin.sym} 1420 2400 0 1 {name=l136 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MPUBP l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPUBP: power-down: VBP to VDD (M7, M8 off) within about a nanosecond, with M2 (GP falls through MPD, VCAS through MNVC); 32u with MNPU balances the two over the corners: wider turns M8 off before M2, narrower after} 60 2930 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MPUBP l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPUBP: power-down: VBP to VDD (M7, M8 off) within about a nanosecond, with M2 (GP falls through MPD, VCAS through MNVC); 40u, as MNPU, balances the two over the corners against GP's fall through MPD (faster with the 20 um switches' smaller load): wider turns M8 off before M2, narrower after} 60 2930 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 2970 0 1 {name=l157 lab=VDD}
 C {lab_pin.sym} -20 3000 0 0 {name=l158 lab=PUG}
 C {lab_pin.sym} 20 3030 0 1 {name=l159 lab=VBP}
@@ -209,13 +209,13 @@ C {lab_pin.sym} -680 3270 0 1 {name=lv3 lab=VT}
 C {lab_pin.sym} -720 3300 0 0 {name=lv4 lab=VCAS}
 C {lab_pin.sym} -680 3330 0 1 {name=lv5 lab=VSS}
 C {lab_pin.sym} -680 3300 0 1 {name=lv6 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 3000 0 0 {name=MVU1 l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MVU1: with MVU2, a triode pair beside MVT, gate VDD: MPVC's current rises with VDD (little headroom at 1.08 V) and this pair's conductance with it, so VCS holds over the supply range; its share against MVT sets that balance} -640 2930 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 3000 0 0 {name=MVU1 l=0.13u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MVU1: with MVU2, a triode pair beside MVT, gate VDD: MPVC's current rises with VDD (little headroom at 1.08 V) and this pair's conductance with it, so VCS holds over the supply range; its share against MVT sets that balance, and 0.36u (narrower than MVT's pair would balance alone) lifts VCS for M2's margin on slow, hot silicon} -640 2930 0 0 0.15 0.15 {}
 C {lab_pin.sym} -680 2970 0 1 {name=lv7 lab=VCS}
 C {lab_pin.sym} -720 3000 0 0 {name=lv8 lab=VDD}
 C {lab_pin.sym} -680 3030 0 1 {name=lv9 lab=VU}
 C {lab_pin.sym} -680 3000 0 1 {name=lv10 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 2700 0 0 {name=MVU2 l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 2700 0 0 {name=MVU2 l=0.13u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MVU2: lower half of the VDD-gated triode pair; in power-down MCR is off (VCAS at VSS), so the pair carries nothing} -640 2630 0 0 0.15 0.15 {}
 C {lab_pin.sym} -680 2670 0 1 {name=lv11 lab=VU}
 C {lab_pin.sym} -720 2700 0 0 {name=lv12 lab=VDD}
