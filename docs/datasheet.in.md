@@ -126,11 +126,12 @@ specification's locked limits define them:
 
 @@NOISE@@
 
-One seed's transient is good to about 1.1 dB (1 sigma). A second seed at tt (`python3 benches/nf_transient.py
---seed 7`, run build/nftran/tt_seed7, not in the record) read 12.42 dB, 1.32 dB under the .noise estimate; the
-two seeds together read 13.55 +- 0.77 dB at tt, 0.2 dB under it. The transient therefore agrees with the
-held-phase estimate within its own accuracy and shows no added noise from folding or underlap that it could
-resolve; the on switches (about half the held-phase noise) and the IF side do not fold.
+One seed's transient is good to about 1.1 dB (1 sigma). On this design the record's seed reads 1.5 dB (tt) and
+1.6 dB (ss_cold) under the held-phase estimate; the two corners share the seed, so they are not independent
+draws, and no second seed was run on this design (on the design before the input node's work the same seed read
+0.55 dB over the estimate at tt and a second seed 1.3 dB under). The transient shows no added noise from folding
+or underlap that it could resolve; the held-phase estimate, which the stretch row judges, is if anything the
+higher of the two.
 
 ## The model
 

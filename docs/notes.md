@@ -187,6 +187,16 @@ straps once the switch halves went from 3 fingers to 2. Cause: the LO stub sat a
 even finger count is a source/drain strip, between two gate-contact tabs. Fix: the stub moves half a strip pitch,
 onto a gate contact, when the count is even (layout/core.tcl).
 
+**IF current at power-down after the quad's change.** Symptom: with the 20 um switches if_edge_current read 1.006
+mA at ss_cold (0.86 before), on the power-down edge. Cause: GP carries less switch capacitance and falls faster
+through MPD, so M2 stops before M8 does and M8's current leaves the IF pin. Fix: MNPU and MPUBP 32u to 40u, VBP
+lifted sooner (MNPU 36u alone: 0.991 mA; 40u/40u: 0.827 mA at ss_cold, runs outside CI).
+
+**M2's margin 0.2 mV short after the quad's change.** Symptom: m2_margin 0.0498 V at ss_hot (0.0502 before).
+Cause: not split (the quad's change moved it by under 1 mV); MVT at 0.17 to 0.20 um moved it by under 0.3 mV.
+Fix: MVU1/MVU2 0.40u to 0.36u, which lifts VCS (0.053 V at ss_hot, gain bench outside CI); the IF wake edge at
+ff_hot rose with it (0.77 to 0.89 mA, within 1.0).
+
 **LO-to-IF leakage at the low end of the LO band.** Symptom: -28.6 dB worst of 20 samples at LO 0.4 GHz (16 over
 the stretch -40 dB), against -44.0 dB at 2.4 GHz, where the row ran (docs/records/leak_lo_sweep.csv). Cause: the
 input pair's offset, commutated by the quad, is attenuated by CIF's 0.57 GHz pole by only about 1.8 dB at 0.4

@@ -119,7 +119,7 @@ caught); later commits change documents only. Other runs are named.
 | 2.4 logic fault | [[fault]] ctrl_pre_no_en (tests/faults/ctrl_pre_no_en.patch: PRE loses its EN term) | caught by logic_bench (make test); on a copy: 10212 failures, PRE high in power-down |
 | 3 band sweep | `make band` (signoff/band.toml outside CI: 15 points, 0.50 to 4.00 GHz, every corner, extracted core; rows for each point and the spread, the locked limits); docs/band.md, docs/band.png, docs/records/band.csv | every point over 3 dB (3.17 dB worst, ss_hot at 0.5 GHz), spread 1.45 / 1.90 / 1.48 / 1.21 dB; the gain rises monotonically with RF at every corner; no run failed |
 | 4 datasheet | `make datasheet` (benches/datasheet.py, prose docs/datasheet.in.md): port note, block diagram, ports, conditions, every row at every corner with its run, curves (band, IIP3, S11, wake, layout), IREF 45 / 55 uA, NF estimate and its transient cross-check, the model, the logic, the open items | docs/datasheet.md, generated from the make test run (its header names the run and commit) |
-| 4, NF cross-check | `make nf-check` (benches/nf_transient.py, outside CI): seeded noise sources sized from .noise, transient with the LO running, tt and ss_cold | .noise estimate / transient: 13.74 / 14.29 dB (tt), 13.19 / 13.85 dB (ss_cold) with seed 2024 (the record), each +-1.1 dB (1 sigma; 37 bins of 80 to 120 MHz, 900 ns); a second seed at tt (build/nftran/tt_seed7) read 12.42 dB; both seeds at tt 13.55 +- 0.77 dB, 0.2 dB under .noise: agreement within the transient's accuracy; the on switches hold about half the held-phase noise (docs/records/nf_transient.csv) |
+| 4, NF cross-check | `make nf-check` (benches/nf_transient.py, outside CI): seeded noise sources sized from .noise, transient with the LO running, tt and ss_cold | on the 20 um switches and CLO 15 um (the commands of `make nf-check`, the two corners side by side, at 4f9af28): .noise estimate / transient 15.83 / 14.30 dB (tt), 15.84 / 14.23 dB (ss_cold), seed 2024 at both, each +-1.1 dB (1 sigma); the transient 1.5 dB under the estimate, no second seed on this design; on the design before, the same seed read 0.55 dB over at tt and a second seed 1.3 dB under; the on switches 56 % of the held-phase noise at tt, the IF side 36 % (docs/records/nf_transient.csv) |
 | crossing ss/bcs (open item of the last review) | project row conversion_gain_ss_bcs (benches/crossing.py: the gain deck with the ss_cold header's passive libraries turned to bcs), in CI | met: 5.44 dB (scratch run of the bench at ss_cold; make test) |
 
 ## Review of the specification as built (F13 to F26)
