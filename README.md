@@ -45,7 +45,7 @@ inside the model in Icarus. The datasheet is docs/datasheet.md (`make datasheet`
 
 ## Results
 
-Every figure below comes from CI's clean-clone run of `make test` on commit 88f12fa (34.6 minutes on 8 cores, 237
+Every figure below comes from CI's clean-clone run of `make test` on commit e148798 (36.4 minutes on 8 cores, 247
 CPU-minutes; `signoff run signoff/core.toml`, then `signoff run signoff/fusmir.toml`); the commits after it change
 only documents. The core is its extraction (capacitance only, signoff's own extraction with each device's
 parallel fingers merged: layout/merge_fingers.py); the LO buffer, the RF precharge and the bias are schematics and
@@ -57,44 +57,44 @@ at each.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| conversion_gain, dB (>= 3, extracted) | 6.00 | 5.93 | **4.80** | 5.81 |
-| band_spread, dB (<= 3) | 1.39 | **1.90** | 1.46 | 1.14 |
-| iip3, dBm (>= -3) | 4.24 | **3.54** | 3.99 | 4.88 |
-| return_loss, dB (<= -8, extracted, CRF's plate modelled) | -9.16 | -9.25 | **-8.79** | -9.40 |
+| conversion_gain, dB (>= 3, extracted) | 6.02 | 5.88 | **4.79** | 5.90 |
+| band_spread, dB (<= 3) | 1.26 | **1.78** | 1.39 | 1.01 |
+| iip3, dBm (>= -3) | 4.12 | **3.51** | 4.06 | 4.66 |
+| return_loss, dB (<= -8, extracted, CRF's plate modelled) | -10.11 | -10.01 | **-9.56** | -10.33 |
 | wake_time, ns (<= 300, extracted) | 130 | **140** | **140** | 110 |
-| supply_current, mA (<= 28, tt) | 25.23 (LO 3.9 GHz) | | | |
-| powerdown_current, uA (<= 5, ff_hot) | | | | 2.71 |
+| supply_current, mA (<= 28, tt) | 25.16 (LO 3.9 GHz) | | |  |
+| powerdown_current, uA (<= 5, ff_hot) |  | | | 2.71 |
 | model_gain_match, dB (+-1): the model's gain at 2.5 GHz less the transistors' | < 1e-4 | < 1e-4 | < 1e-4 | < 1e-4 |
-| vbq_stability, degrees (>= 45): phase margin of the VBQ loop | 76.8 | 180: no crossover, the amplifier at its ceiling | 128.1 | **71.1** |
-| vbq_stability_ss_1v32, degrees (>= 45; project row): the same at 1.32 V | | 81.6 | | |
+| vbq_stability, degrees (>= 45): phase margin of the VBQ loop | 75.8 | 180: no crossover, the amplifier at its ceiling | 127.4 | **69.8** |
+| vbq_stability_ss_1v32, degrees (>= 45; project row): the same at 1.32 V |  | 80.8 | |  |
 | logic_bench, logic_reset (Icarus, the RTL inside the model) | 0 failures, 0 unknown outputs | | | |
-| logic_slack, ns (>= 0), logic_violations (0): the stock OpenROAD flow, slow and fast corners, 5 % derate | **0.210**, 0 | | | |
+| logic_slack, ns (>= 0), logic_violations (0): the stock OpenROAD flow, slow and fast corners, 5 % derate | **0.210**, 0 | | |  |
 | model_known_answers (0; project row): the model's known-answer tests in Icarus | 0 failures | | | |
-| noise_figure, dB (<= 12, stretch; 290 K) | 14.2 | 14.2 | 15.2 | 15.3 |
-| lo_if_leakage, dB (<= -40, stretch; 20 mismatch samples at tt, LO 0.4 GHz) | -28.6 worst (missed; 16 of 20 over) | | | |
-| gate_peak, V (<= 1.6; project row) | 1.367 | 1.499 | 1.450 | 1.203 |
-| gate_peak at 1.32 V, V (<= 1.6; project rows) | | **1.528** | 1.465 | |
-| gate_peak_wake, V (<= 1.6; project row): highest LOA/LOB from EN on | 1.391 | 1.523 | 1.471 | 1.215 |
-| gate_peak_wake_1v32, V (<= 1.6; project row, short wake deck) | | **1.551** | 1.490 | |
-| gate_peak_wake_mc, V (<= 1.6; project row): mean + 3 sigma of 20 samples at 1.32 V | | **1.593** | | |
-| gate_peak_iref_absent, V (<= 1.6; project row): EN high, LO running, IREF 0, 1.32 V | | 0.586 | | |
-| core_loss, dB (<= 2.0; project row; out of reach, three attempts: docs/attempts/) | 9.45 | **10.53** | 10.19 | 9.98 |
-| if_dc, mA (<= 1.0; project row): DC through an IF pin | 0.10 | **0.60** | 0.46 | 0.51 |
-| if_edge_current, mA (<= 1.0; project row): IF pin current's excursion at the EN edges | 0.61 | **0.86** | 0.55 | 0.75 |
-| m2_margin, V (>= 0.05; project row): M2's VDS - Vdsat | 0.107 | 0.053 | **0.050** | 0.099 |
-| m2_margin_ss_bcs, V (>= 0.05; project row): the same, ss silicon with bcs passives, 1.08 V, -40 C | | 0.053 | | |
-| conversion_gain_ss_bcs, dB (>= 3; project row): ss silicon with bcs passives, 1.08 V, -40 C | | 6.22 | | |
-| if_dc_diff, mA (<= 0.2; project row; 20 mismatch samples at tt, LO 0.4 GHz) | **0.414 (missed)** worst; 3 of 20 over | | | |
-| core_gain_lf, dB (>= 9.0; signoff/core.toml, the core alone) | 9.55 | 9.51 | **9.15** | 9.44 |
+| noise_figure, dB (<= 12, stretch; 290 K) | 15.8 | 15.8 | 16.8 | 17.1 |
+| lo_if_leakage, dB (<= -40, stretch; 20 mismatch samples at tt, LO 0.4 GHz) | -28.0 worst (missed; 12 of 20 over) | | | |
+| gate_peak, V (<= 1.6; project row) | 1.360 | 1.492 | 1.441 | 1.192 |
+| gate_peak at 1.32 V, V (<= 1.6; project rows) |  | **1.521** | 1.459 |  |
+| gate_peak_wake, V (<= 1.6; project row): highest LOA/LOB from EN on | 1.382 | 1.523 | 1.469 | 1.202 |
+| gate_peak_wake_1v32, V (<= 1.6; project row, short wake deck) |  | **1.543** | 1.481 |  |
+| gate_peak_wake_mc, V (<= 1.6; project row): mean + 3 sigma of 20 samples at 1.32 V |  | **1.585** | |  |
+| gate_peak_iref_absent, V (<= 1.6; project row): EN high, LO running, IREF 0, 1.32 V |  | 0.574 | |  |
+| core_loss, dB (<= 2.0; project row; out of reach, three attempts: docs/attempts/) | 11.25 | **12.22** | 11.75 | 11.93 |
+| if_dc, mA (<= 1.0; project row): DC through an IF pin | 0.18 | 0.56 | 0.42 | **0.67** |
+| if_edge_current, mA (<= 1.0; project row): IF pin current's excursion at the EN edges | 0.69 | 0.81 | 0.58 | **0.89** |
+| m2_margin, V (>= 0.05; project row): M2's VDS - Vdsat | 0.118 | 0.056 | **0.053** | 0.122 |
+| m2_margin_ss_bcs, V (>= 0.05; project row): the same, ss silicon with bcs passives, 1.08 V, -40 C |  | 0.056 | |  |
+| conversion_gain_ss_bcs, dB (>= 3; project row): ss silicon with bcs passives, 1.08 V, -40 C |  | 6.08 | |  |
+| if_dc_diff, mA (<= 0.2; project row; 20 mismatch samples at tt, LO 0.4 GHz) | **0.420 (missed)** worst; 4 of 20 over | | | |
+| core_gain_lf, dB (>= 9.0; signoff/core.toml, the core alone) | 9.54 | 9.47 | **9.14** | 9.44 |
 
 Worst corner in bold. Diagnostics printed beside the figures (same run; tt / ss_cold / ss_hot / ff_hot): VG 0.674
-/ 0.741 / 0.699 / 0.605 V; M7's VSD - Vdsat 0.225 / 0.080 / 0.050 / 0.382 V; M2C's VDS - Vdsat 0.015 / 0.100 /
-0.038 / 0.015 V (VCAS 1.060 / 1.026 / 1.017 / 1.010 V); output resistance per side 289 / 342 / 292 / 291 ohm
-(at 100 MHz, with CIF); both switch pairs off (underlap) for 9.6 / 13.9 / 8.9 / 8.8 % of the 2.4 GHz LO period
+/ 0.741 / 0.699 / 0.605 V; M7's VSD - Vdsat 0.225 / 0.080 / 0.050 / 0.382 V; M2C's VDS - Vdsat -0.003 / 0.095 /
+0.032 / -0.021 V (VCAS 1.076 / 1.030 / 1.022 / 1.044 V; no row); output resistance per side 268 / 338 / 286 / 249 ohm
+(at 100 MHz, with CIF); both switch pairs off (underlap) for 9.2 / 13.2 / 8.6 / 8.5 % of the 2.4 GHz LO period
 during the gain run. The underlap is intended as break-before-make: VBQ keeps the LO crossing below the switch
 threshold at every corner, so the two pairs never short INP to INN (design-review table, F7). Power-down: core
-0.53, LO buffer 0.12, bias 1.97, control 0.08 uA. The supply ramp with EN high is recorded outside CI
-(docs/records/supply_ramp.csv, `make supply-ramp`): 1.530 V for ramps of 50 to 500 ns, which the bias's slew
+0.53, LO buffer 0.12, bias 1.97, control 0.08 uA. The supply ramp with EN high is recorded outside CI on the design before the
+input node's change (30 um switches, CLO 0.49 pF; docs/records/supply_ramp.csv, `make supply-ramp`), not repeated: 1.530 V for ramps of 50 to 500 ns, which the bias's slew
 detector holds off until the supply settles, and 1.581 V for 1 us.
 
 Outside CI: IREF ramping in after EN and removed again kept the gate under 1.541 V (the bias block's first cut,

@@ -195,7 +195,8 @@ lifted sooner (MNPU 36u alone: 0.991 mA; 40u/40u: 0.827 mA at ss_cold, runs outs
 **M2's margin 0.2 mV short after the quad's change.** Symptom: m2_margin 0.0498 V at ss_hot (0.0502 before).
 Cause: not split (the quad's change moved it by under 1 mV); MVT at 0.17 to 0.20 um moved it by under 0.3 mV.
 Fix: MVU1/MVU2 0.40u to 0.36u, which lifts VCS (0.053 V at ss_hot, gain bench outside CI); the IF wake edge at
-ff_hot rose with it (0.77 to 0.89 mA, within 1.0).
+ff_hot rose with it (0.77 to 0.89 mA, within 1.0), and M2C's own margin (no row) fell to -3 / -21 mV at tt / ff_hot
+(make test).
 
 **LO-to-IF leakage at the low end of the LO band.** Symptom: -28.6 dB worst of 20 samples at LO 0.4 GHz (16 over
 the stretch -40 dB), against -44.0 dB at 2.4 GHz, where the row ran (docs/records/leak_lo_sweep.csv). Cause: the

@@ -15,7 +15,7 @@ Corners are given in the order tt / ss_cold / ss_hot / ff_hot.
 |---|---|---|---|
 | R1 | Ron between M1's node and M2's gate cannot peak; it only costs bandwidth | project row core_loss (benches/core_response.sp: held-phase current gain at 0.1, 0.5, 2.5, 4 GHz and its -1 dB frequency, every corner); the core alone in signoff/core.toml (benches/core_alone.sp) | core_loss missed, out of reach after three attempts (records docs/attempts/core_loss_1.md to _3.md, which the row's out_of_reach names): 8.72 / 9.16 / 9.29 / 9.13 dB extracted, limit 2.0; -1 dB at 0.81 / 0.77 / 0.77 / 0.77 GHz (make test). As R1 says, Ron only costs bandwidth; even with Ron = 0 the schematic core loses 2.53 dB at tt. The conversion gain is far flatter: band_spread 1.90 dB worst |
 | R2 | gain budget short at ss_hot: cascode M2, long-L M8, N 3 to 3.5 | conversion_gain (benches/gain.sp, every corner), which also prints rout_ohm | met, extracted: 5.58 / 5.43 / 4.26 / 5.41 dB (worst ss_hot, 1.26 dB margin); rout 359 / 372 / 337 / 356 ohm per side at 100 MHz with CIF, short of the 2 kohm budget (M8 at L = 0.5 um) |
-| R3 | a static hold cannot turn the quad on: held-phase decks force the running LO levels | s11.sp and noise.sp print the forced levels (now read over 80 to 100 ns, F5) and s11.sp the held-phase gain | forced high / low 1.296 / 0.475, 1.416 / 0.692, 1.364 / 0.660, 1.149 / 0.249 V; held-phase gain at 0.5 GHz (phase A) 5.07 / 4.14 / 3.83 / 5.35 dB; return_loss met: -9.69 / -9.63 / -9.30 / -9.98 dB (make test) |
+| R3 | a static hold cannot turn the quad on: held-phase decks force the running LO levels | s11.sp and noise.sp print the forced levels (now read over 80 to 100 ns, F5) and s11.sp the held-phase gain | forced high / low 1.281 / 0.468, 1.398 / 0.672, 1.351 / 0.643, 1.123 / 0.237 V; held-phase gain at 0.5 GHz (phase A) 5.09 / 3.93 / 3.84 / 5.36 dB; return_loss met: -10.11 / -10.01 / -9.56 / -10.33 dB (make test) |
 | R4 | VBQ = VDD overdrives the gates at ff_hot and overlaps the pairs; ss_cold starves them | project rows gate_peak, gate_peak_ss_1v32, gate_peak_ss_hot_1v32, gate_peak_wake, gate_peak_wake_1v32 (gate_peak.sp: peak, trough, crossing, Ron, overlap, underlap; wake.sp: the peak at wake) | all met (make test): steady 1.378 / 1.519 / 1.467 / 1.221 V, 1.539 V at ss_cold 1.32 V (61 mV margin); at wake 1.401 / 1.534 / 1.485 / 1.240 V, 1.563 V at ss_cold 1.32 V (37 mV). Ron 110 / 106 / 110 / 130 ohm; never overlap; underlap 13.7 / 18.6 / 11.1 / 12.5 % of a 3.9 GHz period; off-margin at ff_hot: trough 0.17 V against VG + Vth 0.95 V |
 | R5 | longer L for headroom breaks the capacitance budget; VG 0.68 to 0.75 V at ss_cold | gain.sp prints vg_v and m7_margin_v | VG 0.671 / 0.735 / 0.692 / 0.606 V; M7 VSD - Vdsat 0.231 / 0.093 / 0.064 / 0.381 V: positive everywhere, least at ss_hot |
 | R6 | power-down: M7 and M8 each stand alone across a supply | powerdown_current (ipd.sp at ff_hot, each block's share) | met: 0.93 uA (limit 5): core 0.53, LO buffer 0.12, bias 0.19, control (routed standard cells) 0.08 uA |
@@ -130,8 +130,8 @@ binding row is at stake, medium for a project row or a check that cannot fail, l
 | id | failing case | severity | fix, or reason for none | test or run that covers it | result |
 |---|---|---|---|---|---|
 | F13 | IREF absent, EN high, LO running: gate 1.862 V at ss_cold 1.32 V | high (oxide) | VBQ's pull-ups (the RB leg's MSW, MOS in MO's source) switched by SWG, which only a copy of the reference pulls low; MNQB holds VBQ at VSS without bias (design notes) | project row gate_peak_iref_absent (gate_peak bench, ss_cold, 1.32 V, IREF 0) | met: 0.586 V (make test); 0.47 to 0.59 V at every corner and at 1.32 V (bias block's runs, first cut) |
-| F14 | VBQ's sigma 31 mV against the 37 mV wake margin (slow silicon, 1.32 V) | high (oxide) | the IREF diode and every NG copy at L = 2 um (four times the area of the first cut), four replica instances, a wider amplifier pair, RA/RB 4.5 % lower (K down about 18 mV): VBQ sigma 34.5 -> about 12 mV; a steeper supply coefficient tried and dropped | project row gate_peak_wake_mc (short deck gate_peak_mc, 20 samples, mean + 3 sigma, ss_cold 1.32 V); attempts in docs/attempts/gate_peak_wake_mc_1.md to _3.md | met: 1.593 V (make test; nominal 1.551 V; sigma about 12.5 mV, highest sample 1.586 V) |
-| F15 | CRF's bottom plate not modelled: S11 -7.94 dB at ss_hot once added | high (binding row) | CRF as the kit's cap_rfcmim with its plate to the substrate, bottom plate on the pad side, two 75 um plates a side (16.9 pF, a fifth less plate than 20 pF); the 1 dB of margin the input node's work asks needs narrower switches (20 um chosen from the sweep docs/records/input_sweep.csv), a redraw and a smaller CLO: not yet done | locked row return_loss (s11 bench, every corner) | met with the plate: -9.16 / -9.25 / -8.79 / -9.40 dB (make test; -9.64 / -9.64 / -9.25 / -9.97 before, without the plate); the -9 dB aim missed at ss_hot |
+| F14 | VBQ's sigma 31 mV against the 37 mV wake margin (slow silicon, 1.32 V) | high (oxide) | the IREF diode and every NG copy at L = 2 um (four times the area of the first cut), four replica instances, a wider amplifier pair, RA/RB 4.5 % lower (K down about 18 mV): VBQ sigma 34.5 -> about 12 mV; a steeper supply coefficient tried and dropped | project row gate_peak_wake_mc (short deck gate_peak_mc, 20 samples, mean + 3 sigma, ss_cold 1.32 V); attempts in docs/attempts/gate_peak_wake_mc_1.md to _3.md | met: 1.585 V (make test, with the 20 um switches and CLO 0.34 pF; 1.593 V with 30 um and 0.49 pF) |
+| F15 | CRF's bottom plate not modelled: S11 -7.94 dB at ss_hot once added | high (binding row) | CRF as the kit's cap_rfcmim with its plate to the substrate, bottom plate on the pad side, two 75 um plates a side (16.9 pF, a fifth less plate than 20 pF); for 1 dB of margin the switches went from 30 to 20 um (the width sweep with the core's wiring, docs/records/input_sweep.csv), the quad redrawn and extracted, CLO from 0.49 to 0.34 pF to hold the gate's peak; the cost is in the noise figure (attempts 1 to 3, docs/attempts/noise_figure_*.md) and core_loss | locked row return_loss (s11 bench, every corner) | met with 1 dB of margin: -10.11 / -10.01 / -9.56 / -10.33 dB (make test; -9.16 / -9.25 / -8.79 / -9.40 with the plate and 30 um switches; -9.64 / -9.64 / -9.25 / -9.97 before the plate) |
 | F16 | M2 9 to 20 mV from triode at 1.08 V, -10 mV with bcs resistors | medium | VCAS from MCR standing on a triode replica of M2 (MVT1/MVT2) with a VDD-gated pair (MVU1/MVU2) in place of RS | project rows m2_margin (gain bench, every corner) and m2_margin_ss_bcs (crossing bench) | met: 107 / 53 / 50 / 99 mV and 53 mV at ss_bcs (make test, after F14's change moved M7's current and VCS was retuned); gain +0.5 dB (ss_hot 4.83 dB); M2C's own margin fell to 27 to 40 mV at tt, ss_hot, ff_hot and -52 mV on fast silicon at 1.08 V (a gain run outside CI); not sampled under mismatch |
 | F17 | 4.96 mA out of each IF pin at wake on ss_cold; M8 conducting after M2 at power-down | medium | VBP held at VDD through the precharge and slewed on its own sink; fusmir_pre lifts INP/INN during PRE; MNPU (gate ENB) and a 32u MPUBP lift VBP at power-down in step with the core's MPD | project row if_edge_current (bench if_edges: both edges, every corner, 1.0 mA, reasoned beside the row) | met: 0.61 / 0.86 / 0.55 / 0.75 mA (make test; 5.4 to 6.3 mA before on the same deck); wake 110 to 150 ns (was 30 to 70) |
 | F18 | the leakage row runs at LO 2.4 GHz only | medium (stretch) | the leak bench reads its LO in one place and post.py takes the tone there over whole periods; a sweep of 0.4, 1.4, 2.4 and 3.9 GHz under the row's 20 samples (docs/records/leak_lo_sweep.csv, `make leak-sweep`) found 0.4 GHz worst, and the bench now runs there; the leakage itself is not mended: a CIF pole low enough to win 11 dB at 0.4 GHz would sit on the IF | stretch row lo_if_leakage (leak bench, LO 0.4 GHz); `make leak-sweep` | stretch missed: -28.6 dB worst of 20 samples at LO 0.4 GHz, 16 over (make test; -44.0 dB at 2.4 GHz, docs/records/leak_lo_sweep.csv) |
@@ -139,7 +139,7 @@ binding row is at stake, medium for a project row or a check that cannot fail, l
 | F20 | the row never judges the shipped table | medium | not in this work: the model's work follows | - | open |
 | F21 | no second circuit fault; model_slip reruns the model bench | medium | model_slip moved to the model's known-answer tests in Icarus (bench model_tests, row model_known_answers); a circuit fault top_crf_slip (RF- coupling capacitor tied to INP in the top netlist) | [[fault]] model_slip, [[fault]] top_crf_slip | both caught (make test): 3 failed tests; conversion_gain_typical -113 dB |
 | F22 | the model's division holds only for 50 ohm | medium | not in this work: the model's work follows | - | open |
-| F23 | CI 41 to 51 min | medium | model_slip on Icarus (seconds, was about 12 min); the 1.32 V wake peak from a 135 ns deck in place of two 550 ns runs | `.ci/run` on a clean clone | 34.6 min on 8 cores, 237 CPU-minutes (make test's run; the leak bench at LO 0.4 GHz is cheaper a sample); the model bench is still the largest job; on the open list |
+| F23 | CI 41 to 51 min | medium | model_slip on Icarus (seconds, was about 12 min); the 1.32 V wake peak from a 135 ns deck in place of two 550 ns runs | `.ci/run` on a clean clone | 36.4 min on 8 cores, 247 CPU-minutes (make test's run; 34.6 min and 237 before the input node's change, whose quad slows the transients about 7 %); the model bench is still the largest job; on the open list |
 | F24 | code and documents against the style rule | low | not in this work: the documents' work follows | - | open |
 | F25 | the review table is not doc/design_review.rst | low | not in this work: the documents' work follows | - | open (this table) |
 | F26 | no row shows the VBQ loop's stability | high (locked row) | bench vbq_loop: Tian's method at VLP, a 0 V source inside the loop, every load in place; a project row at ss_cold 1.32 V, where the amplifier regulates | locked row vbq_stability, project row vbq_stability_ss_1v32 | met: 76.8 / no crossover (ceiling) / 128.1 / 71.1 degrees, 81.6 at ss_cold 1.32 V (make test) |
@@ -155,3 +155,13 @@ at 1 us. The cost of this work elsewhere (make test against the run of 8339488):
 noise and core_response benches at ss_cold with the top netlist before CRF's plate read 14.07 and 10.21 dB
 against 14.22 and 10.53 dB with it, so the plate carries 0.15 and 0.33 dB there and the bias changes the rest
 (K 18 mV lower for F14 and MCL at the 1.08 V ceiling leave the switches less overdrive; not split further).
+The input node's work (F15 with the noise figure and the IF offset; make test against the run of 88f12fa): the
+switches at 20 um and CLO at 0.34 pF won back 1 dB of return-loss margin at every corner (-10.11 / -10.01 / -9.56 / -10.33 dB) and gave
+gate_peak_wake_mc 15 mV of margin (1.585 V). They cost the noise figure 1.6 to 1.9 dB (stretch, 15.8 / 15.8 / 16.8 / 17.1 dB; three
+attempts recorded in docs/attempts/noise_figure_1.md to _3.md, the row out of reach in this topology) and
+core_loss about 1.7 to 2.0 dB (out of reach, 11.25 / 12.22 / 11.75 / 11.93 dB): the held phase's Ron rose. Two project rows fell just short
+with the change and were mended at their causes (design notes): if_edge_current at ss_cold (1.006 mA: GP falls
+faster at power-down; MNPU and MPUBP 40u) and m2_margin at ss_hot (0.0498 V; MVU 0.36u). if_dc_diff keeps its
+three attempts (0.414 mA on 88f12fa, 0.420 mA on this run; the fixed-seed samples' values moved with the
+circuit). The supply-ramp record (docs/records/supply_ramp.csv) and the LO sweep of the leakage are runs of the
+design before this change, not repeated on this one.
