@@ -98,8 +98,8 @@ input node's change (30 um switches, CLO 0.49 pF; docs/records/supply_ramp.csv, 
 detector holds off until the supply settles, and 1.581 V for 1 us.
 
 Outside CI: IREF ramping in after EN and removed again kept the gate under 1.541 V (the bias block's first cut,
-not repeated on this design). IREF at 45 / 50 / 55 uA at tt gives 5.90 / 6.00 / 6.01 dB and 23.04 / 25.23 /
-27.32 mA (`make datasheet` on the same commit). The crossings, the band
+not repeated on this design). IREF at 45 / 50 / 55 uA at tt gives 5.90 / 6.02 / 6.05 dB and 23.03 / 25.16 /
+27.23 mA (`make datasheet` on the same commit). The crossings, the band
 sweep, the noise cross-check and the model's records are runs of earlier designs, named in docs/review.md, not repeated on this
 one. The open items, with their figures and reasons, are in signoff/pending, which
 CI prints.
