@@ -210,7 +210,7 @@ C {lab_pin.sym} -720 3300 0 0 {name=lv4 lab=VCAS}
 C {lab_pin.sym} -680 3330 0 1 {name=lv5 lab=VSS}
 C {lab_pin.sym} -680 3300 0 1 {name=lv6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 3000 0 0 {name=MVU1 l=0.13u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MVU1: with MVU2, a triode pair beside MVT, gate VDD: MPVC's current rises with VDD (little headroom at 1.08 V) and this pair's conductance with it, so VCS holds over the supply range; its share against MVT sets that balance, and 0.36u (narrower than MVT's pair would balance alone) lifts VCS for M2's margin on slow, hot silicon} -640 2930 0 0 0.15 0.15 {}
+T {MVU1: with MVU2, a triode pair beside MVT, gate VDD: MPVC's current rises with VDD (little headroom at 1.08 V) and this pair's conductance with it, so VCS holds over the supply range; its share against MVT sets that balance; 0.36u, narrower, lifts VCS for M2's margin on slow, hot silicon} -640 2930 0 0 0.15 0.15 {}
 C {lab_pin.sym} -680 2970 0 1 {name=lv7 lab=VCS}
 C {lab_pin.sym} -720 3000 0 0 {name=lv8 lab=VDD}
 C {lab_pin.sym} -680 3030 0 1 {name=lv9 lab=VU}

@@ -23,9 +23,9 @@ Run: the sweep in docs/records/input_sweep.csv (its first line gives the command
 | 30 | -8.31 | 14.93 |
 | 40 | -7.91 | 14.38 |
 
-What it showed: each doubling of the width wins about 1.2 dB of noise figure and costs about 0.5 dB of return loss
-at ss_hot. The trend (about 4 Ron / Rs with Ron near 110 ohm at 30 um) puts 12 dB near Ron of 30 ohm, a switch of
-about 100 um, where the return loss would read near -6.5 dB against the binding row's -8 dB. The row is out of
+What it showed: each doubling of the width wins 1.6 to 2.0 dB of noise figure and costs 0.8 to 0.9 dB of return
+loss at ss_hot (15 to 30 um and 20 to 40 um in the table). The trend (about 4 Ron / Rs with Ron near 110 ohm at 30 um) puts 12 dB near Ron of 30 ohm, a switch of
+about 100 um, where the return loss would read near -7 dB against the binding row's -8 dB. The row is out of
 reach by the width. Design review F15 asks the other way (1 dB of return-loss margin at every corner with CRF's
 plate modelled), so the switches went to 20 um: on the extracted core the noise figure at tt reads 15.41 dB
-against 14.2 dB at 30 um (signoff sim signoff/fusmir.toml noise --corner tt, commit of the 20 um redraw).
+against 14.2 dB at 30 um (signoff sim signoff/fusmir.toml noise --corner tt at c4bd52d, CLO 16.3 um).
