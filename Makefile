@@ -17,7 +17,7 @@ tools:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set (the IHP SG13G2 kit is needed)"; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "error: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	@for t in xschem ngspice magic netgen klayout iverilog vvp openroad yosys signoff python3; do command -v $$t >/dev/null || { echo "error: $$t is not on PATH"; exit 1; }; done
-	@python3 -c 'import numpy' || { echo "error: python3 has no numpy (benches/post.py needs it)"; exit 1; }
+	@python3 -c 'import numpy' || { echo "error: python3 has no numpy (tools/post.py needs it)"; exit 1; }
 
 # xschem writes each leaf as a .subckt with its children; a stale or partial netlist is never kept.
 netlist: tools
@@ -64,7 +64,7 @@ flow: $(FLOW_SPICE)
 
 # The model (model/fusmir.sv): its signoff bench fits and checks it at each corner (the gain, iip3, s11 and wake
 # decks on the extracted core, then the model in Icarus; row model_gain_match), then model/params.svh is
-# regenerated from the four runs' fits (benches/model.py --table refuses a missing corner or a missed check).
+# regenerated from the four runs' fits (tools/model.py --table refuses a missing corner or a missed check).
 MODEL_CORNERS := tt ss_cold ss_hot ff_hot
 MODEL_RUNS := $(MODEL_CORNERS:%=model-%)
 .PHONY: $(MODEL_RUNS)
@@ -73,17 +73,17 @@ $(MODEL_RUNS): model-%: tools netlist $(MERGED) $(FLOW_SPICE)
 	signoff sim $(CONFIG) model --corner $* --out build/model/$*
 
 model: $(MODEL_RUNS)
-	python3 benches/model.py --table -o model/params.svh $(addprefix build/model/,$(MODEL_CORNERS))
-	@echo "make model: ran the model bench (signoff sim $(CONFIG) model) at $(MODEL_CORNERS) in build/model/CORNER, then benches/model.py --table: model/params.svh"
+	python3 tools/model.py --table -o model/params.svh $(addprefix build/model/,$(MODEL_CORNERS))
+	@echo "make model: ran the model bench (signoff sim $(CONFIG) model) at $(MODEL_CORNERS) in build/model/CORNER, then tools/model.py --table: model/params.svh"
 
 # Records outside CI (for the datasheet): the model over the band, IIP3 against level and wake against EN's timing
 # at the four corners, from model/params.svh, beside the transistor points of `make model`'s runs.
 model-records:
-	python3 benches/model.py --records docs/records/model $(addprefix build/model/,$(MODEL_CORNERS))
+	python3 tools/model.py --records doc/records/model $(addprefix build/model/,$(MODEL_CORNERS))
 
-# The datasheet, docs/datasheet.md with its curves (docs/ds_*.png), written by benches/datasheet.py from: the
+# The datasheet, doc/datasheet.md with its curves (doc/ds_*.png), written by tools/datasheet.py from: the
 # sign-off run of `make test` (build/signoff/fusmir and build/signoff/core; made here first when missing), the IREF
-# runs at 45 and 55 uA at tt (made here), and the recorded sweeps in docs/records (`make band`, `make
+# runs at 45 and 55 uA at tt (made here), and the recorded sweeps in doc/records (`make band`, `make
 # model-records`, `make nf-check`). It needs matplotlib.
 datasheet: tools $(FLOW_SPICE)
 	@python3 -c 'import matplotlib' || { echo "error: python3 has no matplotlib (the datasheet's curves need it)"; exit 1; }
@@ -91,19 +91,19 @@ datasheet: tools $(FLOW_SPICE)
 	  echo "make datasheet: no sign-off run in build/signoff: running make test first"; $(MAKE) test || exit 1; fi
 	rm -rf build/datasheet/iref
 	signoff sim $(CONFIG) gain idd --corner tt --at iref=45e-6,55e-6 --out build/datasheet/iref
-	python3 benches/datasheet.py --run build/signoff/fusmir --core build/signoff/core --iref build/datasheet/iref --records docs/records --out docs
-	@echo "make datasheet: wrote docs/datasheet.md from build/signoff (make test), build/datasheet/iref (signoff sim gain idd at IREF 45 and 55 uA) and docs/records"
+	python3 tools/datasheet.py --run build/signoff/fusmir --core build/signoff/core --iref build/datasheet/iref --records doc/records --out doc
+	@echo "make datasheet: wrote doc/datasheet.md from build/signoff (make test), build/datasheet/iref (signoff sim gain idd at IREF 45 and 55 uA) and doc/records"
 
-# The noise figure's transient cross-check, outside CI (benches/nf_transient.py): seeded noise sources sized from
+# The noise figure's transient cross-check, outside CI (tools/nf_transient.py): seeded noise sources sized from
 # .noise, the LO running, at tt and ss_cold on the extracted core (about 25 minutes a corner), then the record
-# docs/records/nf_transient.csv, which the datasheet states beside the .noise estimate.
+# doc/records/nf_transient.csv, which the datasheet states beside the .noise estimate.
 nf-check: tools netlist $(MERGED) $(FLOW_SPICE)
-	python3 benches/nf_transient.py --config build/nftran/try.toml
+	python3 tools/nf_transient.py --config build/nftran/try.toml
 	for c in tt ss_cold; do rm -rf build/nftran/$$c; signoff sim build/nftran/try.toml nf_transient --corner $$c -j 1 --out build/nftran/$$c || exit 1; done
-	python3 benches/nf_transient.py --record docs/records/nf_transient.csv build/nftran/tt/spec/nf_transient/tt build/nftran/ss_cold/spec/nf_transient/ss_cold
-	@echo "make nf-check: ran benches/nf_transient.py's bench at tt and ss_cold (build/nftran/CORNER), then wrote docs/records/nf_transient.csv"
+	python3 tools/nf_transient.py --record doc/records/nf_transient.csv build/nftran/tt/spec/nf_transient/tt build/nftran/ss_cold/spec/nf_transient/ss_cold
+	@echo "make nf-check: ran tools/nf_transient.py's bench at tt and ss_cold (build/nftran/CORNER), then wrote doc/records/nf_transient.csv"
 
-# Known-answer tests of the measurement code (benches/post.py), inputs in tests/cases/: seconds.
+# Known-answer tests of the measurement code (tools/post.py), inputs in tests/cases/: seconds.
 unit:
 	python3 -m unittest discover -s tests -v
 
@@ -126,7 +126,7 @@ build/layout/fusmir_core.gds: layout/core.tcl
 layout: tools netlist build/layout/fusmir_core.gds
 	signoff run signoff/core.toml
 
-# docs/core.png: the drawn core in the kit's layer colours.
+# doc/core.png: the drawn core in the kit's layer colours.
 layout-png: build/layout/fusmir_core.gds
 	klayout -zz -r layout/core_png.py
 
@@ -147,13 +147,13 @@ extract: tools netlist $(MERGED)
 # The long band sweep, outside CI (`make band`; signoff/band.toml: the bench band_sweep, 15 RF points from 0.50 to
 # 4.00 GHz with LO = RF - 100 MHz, and rows that carry each point and the spread into values.csv): one signoff run
 # a corner on the extracted core, about 30 min each (`make -j2 band` runs two at once), then the record,
-# docs/band.md and docs/band.png (benches/band_report.py, which needs matplotlib). A run that fails or misses a row
+# doc/band.md and doc/band.png (tools/band_report.py, which needs matplotlib). A run that fails or misses a row
 # still goes into the record, named; the generator exits non-zero when a run gave no figures.
 BAND_CORNERS := tt ss_cold ss_hot ff_hot
 BAND_RUNS := $(BAND_CORNERS:%=band-%)
 .PHONY: band-tools $(BAND_RUNS)
 band-tools: tools
-	@python3 -c 'import matplotlib' || { echo "error: python3 has no matplotlib (make band plots docs/band.png with it)"; exit 1; }
+	@python3 -c 'import matplotlib' || { echo "error: python3 has no matplotlib (make band plots doc/band.png with it)"; exit 1; }
 
 $(BAND_RUNS): band-%: band-tools netlist $(MERGED) $(FLOW_SPICE)
 	@rm -rf build/band/$*; mkdir -p build/band
@@ -162,28 +162,28 @@ $(BAND_RUNS): band-%: band-tools netlist $(MERGED) $(FLOW_SPICE)
 
 # The supply ramp with EN tied to VDD, outside CI (`make supply-ramp`; signoff/ramp.toml): benches/supply_ramp.sp
 # on slow, cold silicon at 1.32 V at three rise times, three runs at once (the 1 us ramp takes about a quarter of an
-# hour), then docs/records/supply_ramp.csv, a copy of the runs' values.csv under a line naming its source.
+# hour), then doc/records/supply_ramp.csv, a copy of the runs' values.csv under a line naming its source.
 RAMP_TIMES := 50e-9,200e-9,500e-9,1e-6
 supply-ramp: tools netlist $(MERGED) $(FLOW_SPICE)
 	rm -rf build/ramp
 	signoff sim signoff/ramp.toml supply_ramp --corner ss_cold --at vdd=1.32 --at tramp=$(RAMP_TIMES) -j 3 --out build/ramp
-	{ echo "# generated by make supply-ramp (signoff sim signoff/ramp.toml supply_ramp, ss_cold, vdd 1.32 V, tramp $(RAMP_TIMES)) at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells netlist benches || echo ' (not clean)'); do not edit"; cat build/ramp/spec/values.csv; } > docs/records/supply_ramp.csv
-	@echo "make supply-ramp: ran benches/supply_ramp.sp (build/ramp), then wrote docs/records/supply_ramp.csv"
+	{ echo "# generated by make supply-ramp (signoff sim signoff/ramp.toml supply_ramp, ss_cold, vdd 1.32 V, tramp $(RAMP_TIMES)) at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells netlist benches || echo ' (not clean)'); do not edit"; cat build/ramp/spec/values.csv; } > doc/records/supply_ramp.csv
+	@echo "make supply-ramp: ran benches/supply_ramp.sp (build/ramp), then wrote doc/records/supply_ramp.csv"
 
 band: $(BAND_RUNS)
-	python3 benches/band_report.py $(BAND_CORNERS:%=build/band/%/spec/values.csv)
-	@echo "make band: ran signoff sim signoff/band.toml band_sweep at $(BAND_CORNERS) (build/band/CORNER), then benches/band_report.py: docs/band.md, docs/band.png"
+	python3 tools/band_report.py $(BAND_CORNERS:%=build/band/%/spec/values.csv)
+	@echo "make band: ran signoff sim signoff/band.toml band_sweep at $(BAND_CORNERS) (build/band/CORNER), then tools/band_report.py: doc/band.md, doc/band.png"
 
 # LO-to-IF leakage against LO frequency, outside CI (design review F18): the leak bench at tt, extracted core, at
 # LEAK_LOS (each a multiple of 20 MHz: leak.sp's window holds whole LO periods), nominal (--samples 0) and under
 # the 20 fixed-seed mismatch samples of the rows lo_if_leakage and if_dc_diff; about 90 runs of a minute or two.
-# Then the record docs/records/leak_lo_sweep.csv (benches/post.py leak_sweep): per LO frequency the nominal and
+# Then the record doc/records/leak_lo_sweep.csv (tools/post.py leak_sweep): per LO frequency the nominal and
 # the worst sample of lo_if_db and if_dc_diff_ma. signoff exits 1 when if_dc_diff misses, so its exit is only
 # printed; the record refuses a run that left no figure.
 LEAK_LOS := 0.4e9,1.4e9,2.4e9,3.9e9
 LEAK_OUT ?= build/leak_sweep
 LEAK_JOBS ?= 3
-LEAK_RECORD := docs/records/leak_lo_sweep.csv
+LEAK_RECORD := doc/records/leak_lo_sweep.csv
 leak-sweep-runs: tools netlist $(MERGED) $(FLOW_SPICE)
 	@rm -rf $(LEAK_OUT); mkdir -p $(LEAK_OUT)
 	signoff sim $(CONFIG) leak --corner tt --samples 0 --at flo=$(LEAK_LOS) -j $(LEAK_JOBS) --out $(LEAK_OUT)/nominal \
@@ -192,7 +192,7 @@ leak-sweep-runs: tools netlist $(MERGED) $(FLOW_SPICE)
 	  >$(LEAK_OUT)/samples.log 2>&1; echo "make leak-sweep: 20 samples, signoff exit $$?, log $(LEAK_OUT)/samples.log"
 
 leak-sweep: leak-sweep-runs
-	python3 benches/post.py leak_sweep $(LEAK_RECORD) $(LEAK_OUT)/nominal $(LEAK_OUT)/samples \
+	python3 tools/post.py leak_sweep $(LEAK_RECORD) $(LEAK_OUT)/nominal $(LEAK_OUT)/samples \
 	  "made by make leak-sweep (signoff sim $(CONFIG) leak --corner tt --at flo=$(LEAK_LOS), --samples 0 and 20) at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches netlist cells signoff || echo ' (not clean)'); do not edit"
 
 clean:

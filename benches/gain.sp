@@ -1,6 +1,6 @@
 * fusmir conversion gain: 2.5 GHz RF, 2.4 GHz LO, 100 MHz IF, -30 dBm available, 100 ohm source and load
 * Figures: pcg_db (P(IF into 100 ohm) over available RF power, single-bin DFT over 100 ns of whole periods,
-* computed by benches/post.py from gain_if.txt), vg_v and m7_margin_v (design review R5: M7's VSD - Vdsat,
+* computed by tools/post.py from gain_if.txt), vg_v and m7_margin_v (design review R5: M7's VSD - Vdsat,
 * from a replica of M7 at the same VBP and VSD), rout_ohm (R2: output node resistance per side at 100 MHz, differential),
 * if_dc_ma (second review, case 2: the larger DC through either IF pin between the mixer and the filter's common
 * mode, either way, over the gain window; the loads are meant to supply M2's DC, the filter only the imbalance),

@@ -1,7 +1,7 @@
 * fusmir LO-to-IF leakage under mismatch (signoff's fixed-seed samples): the LO running at flo, no RF; the IF
 * differential tone at flo over 100..150 ns, as power into the 100 ohm load, over the LO's available power
 * (fundamental of the 0.8 V p-p open-circuit square per side, 4/pi x 0.4 V, 100 ohm differential). Figure
-* (benches/post.py leak, which reads flo from leak_lo.txt): lo_if_db.
+* (tools/post.py leak, which reads flo from leak_lo.txt): lo_if_db.
 * The LO sits at 0.4 GHz, the low end of the LO band and its worst frequency for this leakage: the IF capacitor
 * CIF attenuates least there (the LO sweep record, make leak-sweep, has each LO frequency).
 * The same run gives the differential DC that mismatch pushes into the filter (project row if_dc_diff): the mean

@@ -3,7 +3,7 @@
 * figure at 2.5 GHz against the 100 ohm differential source stands for the DSB figure of the mixer (both
 * sidebands fold to the IF alike), which the datasheet states. inoise is the output noise referred to the source
 * vrfp (the two 50 ohm source resistors add equal noise by symmetry), which holds the sources' own noise at the
-* corner's temperature Tc; benches/post.py noise takes Tc from SIGNOFF_TEMP and gives
+* corner's temperature Tc; tools/post.py noise takes Tc from SIGNOFF_TEMP and gives
 * F = 1 + (inoise^2 - 4 k Tc x 100 ohm) / (4 k x 290 K x 100 ohm) (design review F4). The LO levels are read over
 * 80 to 100 ns (F5). Figure: nf_dsb_db.
 .param flo=2.4e9 frf=2.5e9 vrf=0 frf2=1e9 vrf2=0 ten=-1 loamp=0.8

@@ -1,5 +1,5 @@
 * fusmir wake-up: EN rises at 50 ns with the LO (2.4 GHz) and RF (2.5 GHz, -30 dBm) running; run to 550 ns.
-* benches/post.py wake takes the IF gain in 10 ns windows (1 IF, 24 LO, 25 RF periods: design review R8);
+* tools/post.py wake takes the IF gain in 10 ns windows (1 IF, 24 LO, 25 RF periods: design review R8);
 * final = mean of the last 100 ns; t_wake_ns = from EN to the end of the last window more than 1 dB from final.
 * Also printed: v(GP) at the end of precharge (R7) and when PRE falls, the window and the final drift, and the
 * highest LOA/LOB value from EN on (the gate's transient peak at wake, design review R4).

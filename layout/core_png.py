@@ -1,4 +1,4 @@
-# docs/core.png: the drawn core in the kit's layer colours. Run from the project root: klayout -zz -r layout/core_png.py
+# doc/core.png: the drawn core in the kit's layer colours. Run from the project root: klayout -zz -r layout/core_png.py
 import os
 import pya
 
@@ -10,4 +10,4 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(os.environ.get("PNG", "docs/core.png"), 1200, 660)
+view.save_image(os.environ.get("PNG", "doc/core.png"), 1200, 660)

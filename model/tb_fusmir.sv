@@ -1,4 +1,4 @@
-// tb_fusmir: the model's bench (model bench and records; benches/model.py runs it). The sources of the transistor
+// tb_fusmir: the model's bench (model bench and records; tools/model.py runs it). The sources of the transistor
 // benches' fixture (architecture, section 3), as the model takes them:
 //   RF   two antiphase 50 ohm sides, open-circuit vrf sin(2 pi frf t) + vrf2 sin(2 pi frf2 t) per side, given to
 //        the model as their Norton currents, that over RS_OHM per pin (RFN = -RFP);

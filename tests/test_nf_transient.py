@@ -1,4 +1,4 @@
-"""Known-answer tests of the transient-noise cross-check's measurement code (benches/nf_transient.py).
+"""Known-answer tests of the transient-noise cross-check's measurement code (tools/nf_transient.py).
 
 Every input is made here: seeded Gaussian noise of known density, PWL noise as the bench writes it, small
 ngspice-like logs and netlists in the extracted core's form. Run by `python3 -m unittest discover -s tests`.
@@ -12,7 +12,7 @@ import unittest
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
 import nf_transient as nt  # noqa: E402
 import post  # noqa: E402
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Known-answer tests of benches/post.py (`make unit`; `make test` runs them before signoff).
+"""Known-answer tests of tools/post.py (`make unit`; `make test` runs them before signoff).
 
 The inputs are in tests/cases/, written by tests/make_cases.py from tones of known amplitude; each test states
 the figure that post.py must give and a tolerance tight enough to catch a factor of 2 in amplitude (6 dB),
@@ -17,7 +17,7 @@ import unittest
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 CASES = os.path.join(HERE, "cases")
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
 import post  # noqa: E402
 
 
@@ -62,7 +62,7 @@ class BandSweep(unittest.TestCase):
 
     def run_post(self, folder):
         env = dict(os.environ, SIGNOFF_DIR=folder)
-        return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), "band_sweep"], env=env,
+        return subprocess.run([sys.executable, os.path.join(ROOT, "tools", "post.py"), "band_sweep"], env=env,
                               capture_output=True, text=True)
 
     def broken_copy(self, tmp, name, how):
@@ -227,7 +227,7 @@ class Broken(unittest.TestCase):
 
     def run_post(self, name, what="gain"):
         env = dict(os.environ, SIGNOFF_DIR=case(name))
-        return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), what], env=env,
+        return subprocess.run([sys.executable, os.path.join(ROOT, "tools", "post.py"), what], env=env,
                               capture_output=True, text=True)
 
     def check_fails(self, name):

@@ -8,7 +8,7 @@ conversion_gain_ss_bcs guards it (design notes, corners; `make crossings` runs i
 signoff runs this command at the corners its row names (ss_cold), from the project's root, with
 SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. It copies the header with its three passive corner libraries
 (res_wcs, cap_wcs, hbt_wcs) turned to bcs, writes the gain deck on that header and the blocks' netlist (as the
-model bench does: benches/model.py, bench_deck), runs ngspice in $SIGNOFF_DIR/gain and prints every figure of
+model bench does: tools/model.py, bench_deck), runs ngspice in $SIGNOFF_DIR/gain and prints every figure of
 the gain bench (the deck's and post.py gain's) as 'name = number'. It exits non-zero on a header that is not a
 slow-silicon corner with wcs passives, on any ngspice error, or on a missing output.
 """
@@ -18,7 +18,7 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
 import model  # noqa: E402  (the deck writer and the ngspice checks of the model bench)
 import post   # noqa: E402
 
@@ -34,7 +34,7 @@ def crossed_header(text):
         if len(pat.findall(text)) != 1:
             raise model.BenchError(f"the header has no single '.lib ... {old}' line to cross")
         text = pat.sub(rf"\g<1>{new}", text)
-    return "* crossed by benches/crossing.py: slow silicon, bcs passives\n" + text
+    return "* crossed by tools/crossing.py: slow silicon, bcs passives\n" + text
 
 
 def main():

@@ -6,8 +6,8 @@ Each deck writes its waveforms with ngspice's wrdata (time, value pairs after li
 missing, garbled, too short for its window, or not on a uniform time grid, so a failed simulation is never a
 figure. tests/test_post.py holds its known-answer tests (`make unit`).
 
-    python3 benches/post.py gain|band|iip3|wake|leak|noise|band_sweep
-    python3 benches/post.py leak_sweep RECORD NOMINAL_OUT SAMPLES_OUT COMMENT   (make leak-sweep)
+    python3 tools/post.py gain|band|iip3|wake|leak|noise|band_sweep
+    python3 tools/post.py leak_sweep RECORD NOMINAL_OUT SAMPLES_OUT COMMENT   (make leak-sweep)
 """
 import math
 import os

@@ -33,15 +33,15 @@ capacitor CIF and the estimated wire loads of the routes between blocks). The co
 layout/core.tcl, from the kit's device generators (M1/M2 and the cascodes in one common-centroid row with dummies,
 the quad in common centroid, M7/M8 interdigitated in two PMOS rows): 103 x 57 um.
 
-![the drawn core](docs/core.png)
+![the drawn core](doc/core.png)
 
 Benches are plain ngspice decks in benches/, sharing benches/fixture.spice (the sources and the load of the
-architecture's bench conditions); benches/post.py computes the transient figures and tests/ holds its known-answer
+architecture's bench conditions); tools/post.py computes the transient figures and tests/ holds its known-answer
 tests. model/fusmir.sv is a real-number SystemVerilog model of the mixer for the receiver's simulations
 (conversion gain, a third-order term, input resistance, wake delay, with the control logic's RTL inside), fitted
-per corner by its bench (benches/model.py: block runs of the extracted transistors, then the model in Icarus);
+per corner by its bench (tools/model.py: block runs of the extracted transistors, then the model in Icarus);
 model/params.svh holds the fits (`make model`). benches/logic_tb.sv and reset_tb.sv test the control logic
-inside the model in Icarus. The datasheet is docs/datasheet.md (`make datasheet`).
+inside the model in Icarus. The datasheet is doc/datasheet.md (`make datasheet`).
 
 ## Results
 
@@ -78,7 +78,7 @@ at each.
 | gate_peak_wake_1v32, V (<= 1.6; project row, short wake deck) |  | **1.543** | 1.481 |  |
 | gate_peak_wake_mc, V (<= 1.6; project row): mean + 3 sigma of 20 samples at 1.32 V |  | **1.585** | |  |
 | gate_peak_iref_absent, V (<= 1.6; project row): EN high, LO running, IREF 0, 1.32 V |  | 0.574 | |  |
-| core_loss, dB (<= 2.0; project row; out of reach, three attempts: docs/attempts/) | 11.25 | **12.22** | 11.75 | 11.93 |
+| core_loss, dB (<= 2.0; project row; out of reach, three attempts: doc/attempts/) | 11.25 | **12.22** | 11.75 | 11.93 |
 | if_dc, mA (<= 1.0; project row): DC through an IF pin | 0.18 | 0.56 | 0.42 | **0.67** |
 | if_edge_current, mA (<= 1.0; project row): IF pin current's excursion at the EN edges | 0.69 | 0.81 | 0.58 | **0.89** |
 | m2_margin, V (>= 0.05; project row): M2's VDS - Vdsat | 0.118 | 0.056 | **0.053** | 0.122 |
@@ -94,13 +94,13 @@ Worst corner in bold. Diagnostics printed beside the figures (same run; tt / ss_
 during the gain run. The underlap is intended as break-before-make: VBQ keeps the LO crossing below the switch
 threshold at every corner, so the two pairs never short INP to INN (design-review table, F7). Power-down: core
 0.53, LO buffer 0.12, bias 1.97, control 0.08 uA. The supply ramp with EN high is recorded outside CI on the design before the
-input node's change (30 um switches, CLO 0.49 pF; docs/records/supply_ramp.csv, `make supply-ramp`), not repeated: 1.530 V for ramps of 50 to 500 ns, which the bias's slew
+input node's change (30 um switches, CLO 0.49 pF; doc/records/supply_ramp.csv, `make supply-ramp`), not repeated: 1.530 V for ramps of 50 to 500 ns, which the bias's slew
 detector holds off until the supply settles, and 1.581 V for 1 us.
 
 Outside CI: IREF ramping in after EN and removed again kept the gate under 1.541 V (the bias block's first cut,
 not repeated on this design). IREF at 45 / 50 / 55 uA at tt gives 5.90 / 6.02 / 6.05 dB and 23.03 / 25.16 /
 27.23 mA (`make datasheet` on the same commit). The crossings, the band
-sweep, the noise cross-check and the model's records are runs of earlier designs, named in docs/review.md, not repeated on this
+sweep, the noise cross-check and the model's records are runs of earlier designs, named in doc/review.md, not repeated on this
 one. The open items, with their figures and reasons, are in signoff/pending, which
 CI prints.
 
@@ -115,17 +115,17 @@ On a machine with the tools below, two commands do all:
 (Magic) and runs signoff/core.toml (DRC, LVS, extraction, the core's own row, the layout fault); `make extract`
 puts the extracted core back into the gain, s11 and wake benches at tt; `make corners` runs the mixer's sign-off
 without the lock check; `make crossings` runs each block's shortest bench at the crossed corners; `make
-layout-png` redraws docs/core.png; `make netlist` writes build/netlist from the schematics; `make flow` takes the
+layout-png` redraws doc/core.png; `make netlist` writes build/netlist from the schematics; `make flow` takes the
 control logic through the kit's stock OpenROAD flow (about a minute) and writes its routed netlist,
 build/flow/fusmir_ctrl.spice, which every simulation needs (`make typ` and `make test` make it first).
 
 Outside CI: `make model` runs the model's bench at every corner (about 10 minutes a corner) and rewrites
 model/params.svh; `make model-records` runs the model over the band, IIP3 against level and wake against EN's
-timing (docs/records/model/); `make band` runs the long 0.5 to 4.0 GHz sweep at every corner on the extracted
-core (signoff/band.toml, about 30 minutes a corner; `make -j4 band` runs the four at once) and writes docs/band.md,
-docs/band.png and docs/records/band.csv; `make nf-check` cross-checks the held-phase noise figure with a
-transient run of seeded noise sources at tt and ss_cold (docs/records/nf_transient.csv); `make datasheet` writes
-docs/datasheet.md and its curves from the sign-off run of `make test` (run first when missing), IREF runs at 45
+timing (doc/records/model/); `make band` runs the long 0.5 to 4.0 GHz sweep at every corner on the extracted
+core (signoff/band.toml, about 30 minutes a corner; `make -j4 band` runs the four at once) and writes doc/band.md,
+doc/band.png and doc/records/band.csv; `make nf-check` cross-checks the held-phase noise figure with a
+transient run of seeded noise sources at tt and ss_cold (doc/records/nf_transient.csv); `make datasheet` writes
+doc/datasheet.md and its curves from the sign-off run of `make test` (run first when missing), IREF runs at 45
 and 55 uA, and those records. The plots need matplotlib.
 
 Tools: ngspice (45), xschem, Magic, Netgen, KLayout, Icarus Verilog (13), OpenROAD with Yosys and
@@ -135,5 +135,5 @@ of the locked limits (signoff/fusmir.limits.toml, an exact copy of the specifica
 by signoff/fusmir.toml) and the drawn core (signoff/core.toml). Only a last line of SIGNOFF PASS from signoff is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Design notes (each failure met: symptom, cause, fix) are in docs/notes.md; the design review's findings with the
-run that covers each are in docs/review.md.
+Design notes (each failure met: symptom, cause, fix) are in doc/notes.md; the design review's findings with the
+run that covers each are in doc/review.md.

@@ -155,7 +155,7 @@ residual): M2's length 80 % of the variance, M2's threshold 15 %, M8's length 4 
 raises it; the two cancel near 0.2 to 0.24 um. An M2 of 170u/0.2u with M8 970u and M2C 400u read 0.154 mA worst,
 but at 0.2 um M2's threshold sits 70 mV under M1's, its gm per mA is about 0.75 of M1's, so the gain costs DC
 (supply 28.44 mA at tt against 28), and its DC ratio moves with temperature. Not kept (attempts 2 and 3 in
-docs/attempts); left to weigh: M1 at M2's length (C1 grows), or the supply budget found elsewhere.
+doc/attempts); left to weigh: M1 at M2's length (C1 grows), or the supply budget found elsewhere.
 
 **A replica reading the wrong device.** Symptom: with M2 at L = 0.2 um, m2_margin read 0.091 V at ss_hot where
 it was 0.045 V. Cause: the gain deck's M2 replica is fixed at 5u/0.13u. Fix: in a trial of M2's length the
@@ -199,7 +199,7 @@ ff_hot rose with it (0.77 to 0.89 mA, within 1.0), and M2C's own margin (no row)
 (make test).
 
 **LO-to-IF leakage at the low end of the LO band.** Symptom: -28.6 dB worst of 20 samples at LO 0.4 GHz (16 over
-the stretch -40 dB), against -44.0 dB at 2.4 GHz, where the row ran (docs/records/leak_lo_sweep.csv). Cause: the
+the stretch -40 dB), against -44.0 dB at 2.4 GHz, where the row ran (doc/records/leak_lo_sweep.csv). Cause: the
 input pair's offset, commutated by the quad, is attenuated by CIF's 0.57 GHz pole by only about 1.8 dB at 0.4
 GHz against 12.7 dB at 2.4 GHz; the same sample is worst at every LO. Fix: the bench now judges the worst LO;
 CIF cannot close the gap without its pole landing on the IF. Open: M1's and M7's offset (area, against C1) or a
@@ -267,13 +267,13 @@ worst corner down from 12.3 dB. Attempt 3 (the drawn core with INP's and GP's wi
 note): 8.72 / 9.16 / 9.29 / 9.13 dB extracted (`make test`). With the on pair shorted by 0.01 ohm (its
 capacitance kept) the schematic core still loses 2.53 dB at tt (core_response, one run): C1 and C2 alone put
 gm1 / (C1 + C2) near 4 GHz. Out of reach with the mirror ratio and current the conversion-gain and supply rows
-need; recorded in docs/attempts/core_loss_1.md to _3.md, which the row's out_of_reach names.
+need; recorded in doc/attempts/core_loss_1.md to _3.md, which the row's out_of_reach names.
 
 **core_loss's records read as file names.** Symptom: the clean-clone CI run of 5590bfc printed "error core_loss:
 out_of_reach of core_loss: there is no file attempt 1, ..." in signoff/fusmir.toml's spec check; the run still
 ended SIGNOFF OPEN, because core_loss is on the open list, so the error went unseen. Cause: signoff takes each
 entry of out_of_reach as the path of an attempt's record, and the row held the records' text inline. Fix: each
-attempt's record is a file (docs/attempts/core_loss_1.md to _3.md: what was changed, the run, its figures; the
+attempt's record is a file (doc/attempts/core_loss_1.md to _3.md: what was changed, the run, its figures; the
 third holds the analysis), and out_of_reach names the three; a one-corner run of the row on a scratch
 configuration then printed "core_loss is unmet and recorded as out of reach".
 
@@ -298,7 +298,7 @@ real edges, are unchanged (wake, ipd, idd within one 10 ns window, 0.034 uA and 
 **The routed control missing from a command bench's netlist.** Symptom: the model bench stopped at every corner
 with "cells.spice holds no .subckt fusmir_ctrl" once fusmir_ctrl took the flow's netlist (make model). Cause:
 signoff brings a block given by its `netlist` key into $SIGNOFF_NETLIST as an .include line, not as text; the
-bench searched the file's own text. Fix: benches/model.py reads the files $SIGNOFF_NETLIST includes before it
+bench searched the file's own text. Fix: tools/model.py reads the files $SIGNOFF_NETLIST includes before it
 checks for each block.
 
 **make typ without a control schematic.** Symptom: `signoff sim ... --schematic` stopped with "there is no file
@@ -404,7 +404,7 @@ inverter) PG to VDD, each only without bias.
 at L = 0.5 um, and the replica MRG is one 1 um device. Fix: MN0 and every NG copy at L = 1 um and twice the
 width (ratios held), four replica instances at four times the current, a wider amplifier pair: 17.7 mV, still
 short (1.632 V); then the NG copies at L = 2 um (four times the area) and RA/RB 4.5 % shorter, which lowers K by
-about 18 mV: the sampled row gate_peak_wake_mc reads 1.594 V (three attempts in docs/attempts).
+about 18 mV: the sampled row gate_peak_wake_mc reads 1.594 V (three attempts in doc/attempts).
 
 **A steeper fall of VBQ with the supply moved VBQ too little.** Symptom: with k = RA/RB raised from 0.5 to 0.75
 and RA raised to hold VBQ at 1.08 V, VBQ at 1.32 V fell only 15 to 22 mV on slow silicon and the wake peak 5 to

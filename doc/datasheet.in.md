@@ -119,7 +119,7 @@ specification's locked limits define them:
   400 ns holds the quad off (the bias block's slew detector acts as a missing reference does) until the supply
   has held still for a few hundred ns; the mixer then wakes as from EN. Slower ramps leave the bias in
   regulation throughout. The gate's peak on slow silicon at -40 C for a 0 to 1.32 V ramp of 50 ns, 200 ns,
-  500 ns and 1 us is recorded in docs/records/supply_ramp.csv (`make supply-ramp`, outside CI); every ramp
+  500 ns and 1 us is recorded in doc/records/supply_ramp.csv (`make supply-ramp`, outside CI); every ramp
   there stays under the project's 1.6 V.
 
 ## Noise figure

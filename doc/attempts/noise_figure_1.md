@@ -13,7 +13,7 @@ lever on it is Ron, which at a given gate drive falls as 1 / W while the capacit
 What was changed: the switches' width, 15 to 40 um (MSA1 to MSB2, fingers of 5u), on the schematic core with the
 drawn core's wiring lumped on INP and GP (benches/core_wiring.inc), at ss_hot, where the return loss is worst.
 
-Run: the sweep in docs/records/input_sweep.csv (its first line gives the commands and the commit).
+Run: the sweep in doc/records/input_sweep.csv (its first line gives the commands and the commit).
 
 | W (um) | S11 worst (dB) | NF DSB (dB) |
 |---|---|---|

@@ -13,7 +13,7 @@ Corners are given in the order tt / ss_cold / ss_hot / ff_hot.
 
 | id | finding (short) | run that covers it | result |
 |---|---|---|---|
-| R1 | Ron between M1's node and M2's gate cannot peak; it only costs bandwidth | project row core_loss (benches/core_response.sp: held-phase current gain at 0.1, 0.5, 2.5, 4 GHz and its -1 dB frequency, every corner); the core alone in signoff/core.toml (benches/core_alone.sp) | core_loss missed, out of reach after three attempts (records docs/attempts/core_loss_1.md to _3.md, which the row's out_of_reach names): 8.72 / 9.16 / 9.29 / 9.13 dB extracted, limit 2.0; -1 dB at 0.81 / 0.77 / 0.77 / 0.77 GHz (make test). As R1 says, Ron only costs bandwidth; even with Ron = 0 the schematic core loses 2.53 dB at tt. The conversion gain is far flatter: band_spread 1.90 dB worst |
+| R1 | Ron between M1's node and M2's gate cannot peak; it only costs bandwidth | project row core_loss (benches/core_response.sp: held-phase current gain at 0.1, 0.5, 2.5, 4 GHz and its -1 dB frequency, every corner); the core alone in signoff/core.toml (benches/core_alone.sp) | core_loss missed, out of reach after three attempts (records doc/attempts/core_loss_1.md to _3.md, which the row's out_of_reach names): 8.72 / 9.16 / 9.29 / 9.13 dB extracted, limit 2.0; -1 dB at 0.81 / 0.77 / 0.77 / 0.77 GHz (make test). As R1 says, Ron only costs bandwidth; even with Ron = 0 the schematic core loses 2.53 dB at tt. The conversion gain is far flatter: band_spread 1.90 dB worst |
 | R2 | gain budget short at ss_hot: cascode M2, long-L M8, N 3 to 3.5 | conversion_gain (benches/gain.sp, every corner), which also prints rout_ohm | met, extracted: 5.58 / 5.43 / 4.26 / 5.41 dB (worst ss_hot, 1.26 dB margin); rout 359 / 372 / 337 / 356 ohm per side at 100 MHz with CIF, short of the 2 kohm budget (M8 at L = 0.5 um) |
 | R3 | a static hold cannot turn the quad on: held-phase decks force the running LO levels | s11.sp and noise.sp print the forced levels (now read over 80 to 100 ns, F5) and s11.sp the held-phase gain | forced high / low 1.281 / 0.468, 1.398 / 0.672, 1.351 / 0.643, 1.123 / 0.237 V; held-phase gain at 0.5 GHz (phase A) 5.09 / 3.93 / 3.84 / 5.36 dB; return_loss met: -10.11 / -10.01 / -9.56 / -10.33 dB (make test) |
 | R4 | VBQ = VDD overdrives the gates at ff_hot and overlaps the pairs; ss_cold starves them | project rows gate_peak, gate_peak_ss_1v32, gate_peak_ss_hot_1v32, gate_peak_wake, gate_peak_wake_1v32 (gate_peak.sp: peak, trough, crossing, Ron, overlap, underlap; wake.sp: the peak at wake) | all met (make test): steady 1.378 / 1.519 / 1.467 / 1.221 V, 1.539 V at ss_cold 1.32 V (61 mV margin); at wake 1.401 / 1.534 / 1.485 / 1.240 V, 1.563 V at ss_cold 1.32 V (37 mV). Ron 110 / 106 / 110 / 130 ohm; never overlap; underlap 13.7 / 18.6 / 11.1 / 12.5 % of a 3.9 GHz period; off-margin at ff_hot: trough 0.17 V against VG + Vth 0.95 V |
@@ -41,7 +41,7 @@ Corners are given in the order tt / ss_cold / ss_hot / ff_hot.
 | F5 | held levels read at 40 to 60 ns | s11.sp, noise.sp and core_response.sp read 80 to 100 ns, as gate_peak.sp | done (make test uses them) |
 | F6 | a fixed VBQ clamp under a swing of 0.4 VDD | bias block: VBQ = 1.5 VG' - 0.5 VDD + RA IREF/2 from an amplifier; vbq bench (diagnostic); the gate rows | met with at least 37 mV on every gate_peak row (R4); Ron at ss_cold 106 ohm (was 246) |
 | F7 | the quad underlaps at the slow corners and the mixer partly samples | gain.sp prints underlap_pct beside the gain, every corner | 8.8 / 11.5 / 6.9 / 8.2 % of the 2.4 GHz period; intended as break-before-make (README, Results); the gain rises with it (F2 run). The transient-noise cross-check of the held-phase NF is not run (datasheet, open list) |
-| F8 | core_loss misses at every corner | attempts 2 and 3 on Ron, C1 and C2; an analysis | out of reach; the attempts' records are docs/attempts/core_loss_1.md to _3.md, named in the row's out_of_reach (R1) |
+| F8 | core_loss misses at every corner | attempts 2 and 3 on Ron, C1 and C2; an analysis | out of reach; the attempts' records are doc/attempts/core_loss_1.md to _3.md, named in the row's out_of_reach (R1) |
 | F9 | LO-to-IF leakage -29 dB worst | leak.sp, 20 samples; pairs matched in reruns and 1 mV gate offsets on the nominal deck (design notes); CIF across the IF pins | set by the input pair's offset (M1, M7) commutated by the quad; with CIF (3.1 pF): -45.1 dB worst, -53.6 median (make test), for an estimated 0.13 dB of gain (a pole at 0.57 GHz with 45 ohm a side) |
 | F10 | no planted fault; unbuilt faults and project words | [[fault]] lobuf_header_on (fusmir.toml, caught by powerdown_current) and layout_gate_swap (core.toml, caught by lvs); the unbuilt ones listed; project files speak of the specification and its limits only | both caught (make test); fault-model and fault-logic listed |
 | F11 | the locked limits lacked a typical-corner row and the logic rows | lock copied again; signoff lock passes | conversion_gain_typical met (5.58 dB); the four logic rows listed as not built |
@@ -69,7 +69,7 @@ Corners are given in the order tt / ss_cold / ss_hot / ff_hot.
 | 4.2 `make layout`, signoff/core.toml | make test runs signoff/core.toml | SIGNOFF PASS: drc no violation, lvs match (20 devices, 11 ports), core_gain_lf 9.55 / 9.51 / 9.15 / 9.44 dB (limit 9.0) |
 | 4.3 `make extract` | fusmir.toml gives fusmir_core its layout and the merged extraction; make test judges every row on it; the same design with the schematic core (`signoff sim signoff/fusmir.toml gain s11 wake --schematic`, every corner; core_response --schematic) | extracted, all met: conversion_gain 5.58 / 5.43 / 4.26 / 5.41 dB, return_loss -9.69 / -9.63 / -9.30 / -9.98 dB, wake_time 50 / 70 / 60 / 30 (80 at ss_cold with the earlier schematic control) ns. Change against the schematic core: gain +0.01 / +0.04 / +0.02 / -0.02 dB (the commutated gain does not see the held-phase pole), return loss 1.52 to 1.66 dB worse (schematic -11.25 / -11.15 / -10.95 / -11.64 dB), wake +10 ns at ss_cold (70 on the schematic), core_loss 1.9 to 2.0 dB worse |
 | 4.4 faults | as F10 | both caught |
-| 4.5 picture of the core | docs/core.png by `make layout-png` | committed |
+| 4.5 picture of the core | doc/core.png by `make layout-png` | committed |
 
 ## The drawn core alone (signoff/core.toml)
 
@@ -109,18 +109,18 @@ caught); later commits change documents only. Other runs are named.
 | item | test or run that covers it | result |
 |---|---|---|
 | 1.1 real-number model | model/fusmir.sv: ports as the IP's less the supplies (real RF, LO, IF and IREF, logic EN), equations 1 to 6 in its header, parameters per corner in model/params.svh (`make model`), the control logic's RTL inside | Icarus 13 runs it; Verilator lints the model clean (`verilator --lint-only --timing -Wall`, run by the model's first cut); tests/test_model.py: 29 known-answer tests (make unit) |
-| 1.2 fit bench, row model_gain_match | bench `model` (benches/model.py): gain, iip3, s11 and wake decks on $SIGNOFF_HEADER / $SIGNOFF_NETLIST at the corner, the fit, the model in Icarus at 2.5 / 2.4 GHz | met at every corner, error under 1e-4 dB (make test; also `make model`); the fit and the check share the 2.5 GHz point, so the row checks the model's equations and fit chain, not its band shape (next row) |
-| 1.3 records too long for CI | `make model-records` (docs/records/model/): gain over the band, IIP3 from -40 to -5 dBm a tone, wake with EN toggled during the one-shot | the model is flat over the band: against the long sweep (docs/band.md) it reads 0.9 to 1.4 dB high at 0.5 GHz and 0.3 to 0.6 dB low at 4.0 GHz (datasheet, The model); IIP3 within 0.002 dB of the transistors at -20 dBm; wake equal to the transistors' single-edge wake at every corner, and a whole new one-shot at each EN rise |
+| 1.2 fit bench, row model_gain_match | bench `model` (tools/model.py): gain, iip3, s11 and wake decks on $SIGNOFF_HEADER / $SIGNOFF_NETLIST at the corner, the fit, the model in Icarus at 2.5 / 2.4 GHz | met at every corner, error under 1e-4 dB (make test; also `make model`); the fit and the check share the 2.5 GHz point, so the row checks the model's equations and fit chain, not its band shape (next row) |
+| 1.3 records too long for CI | `make model-records` (doc/records/model/): gain over the band, IIP3 from -40 to -5 dBm a tone, wake with EN toggled during the one-shot | the model is flat over the band: against the long sweep (doc/band.md) it reads 0.9 to 1.4 dB high at 0.5 GHz and 0.3 to 0.6 dB low at 4.0 GHz (datasheet, The model); IIP3 within 0.002 dB of the transistors at -20 dBm; wake equal to the transistors' single-edge wake at every corner, and a whole new one-shot at each EN rise |
 | 1.4 the second circuit fault | [[fault]] model_slip (tests/faults/model_slip.patch: the source's division taken against one side's 50 ohm) | caught by model_gain_match (make test); 2.92 dB at ss_hot on a copy (the model's first cut) |
 | 2.1 RTL | rtl/fusmir_ctrl.sv: ENB = not EN, PRE = EN and not ENDLY (combinational: the IP has no clock; the one-shot's time is the bias block's RC) | synthesised and routed by the flow (2.3) |
 | 2.2 logic bench and reset test | bench `logic` (benches/logic.sh: benches/logic_tb.sv and reset_tb.sv around the model, Icarus, no_corners); rows logic_bench, logic_reset | 0 failures, 0 unknown outputs (make test) |
 | 2.3 stock OpenROAD flow | bench `flow` (flow/run.sh: ORFS on ihp-sg13g2, CORNERS slow fast, timing per corner with 5 % derate, router DRC, antennas, slew/cap/fanout); rows logic_slack, logic_violations; the routed netlist is fusmir_ctrl in every bench (signoff/fusmir.toml [[cell]]) and the bench fails if its netlist differs from the simulated one | worst slack 0.210 ns (setup, slow corner), 0 violations (make test); routed control against the schematic one, same benches (flow's first cut): wake at ss_cold 70 / 80 ns, PRE end 50.46 / 50.42 ns, gate peak at wake 1.5346 / 1.5341 V, power-down 0.926 / 0.892 uA, supply 24.254 / 24.254 mA |
 | 2.3, loads | the flow's SDC loads ENB with 2.045 pF and PRE with 0.523 pF (the hand-drawn control's design loads); the netlists' gate area gives about 1.3 to 1.5 pF on ENB and about 31 fF on PRE (flow's first cut, by reading) | kept: higher loads only make the drivers larger; the transistor benches see the real loads |
 | 2.4 logic fault | [[fault]] ctrl_pre_no_en (tests/faults/ctrl_pre_no_en.patch: PRE loses its EN term) | caught by logic_bench (make test); on a copy: 10212 failures, PRE high in power-down |
-| 3 band sweep | `make band` (signoff/band.toml outside CI: 15 points, 0.50 to 4.00 GHz, every corner, extracted core; rows for each point and the spread, the locked limits); docs/band.md, docs/band.png, docs/records/band.csv | every point over 3 dB (3.17 dB worst, ss_hot at 0.5 GHz), spread 1.45 / 1.90 / 1.48 / 1.21 dB; the gain rises monotonically with RF at every corner; no run failed |
-| 4 datasheet | `make datasheet` (benches/datasheet.py, prose docs/datasheet.in.md): port note, block diagram, ports, conditions, every row at every corner with its run, curves (band, IIP3, S11, wake, layout), IREF 45 / 55 uA, NF estimate and its transient cross-check, the model, the logic, the open items | docs/datasheet.md, generated from the make test run (its header names the run and commit) |
-| 4, NF cross-check | `make nf-check` (benches/nf_transient.py, outside CI): seeded noise sources sized from .noise, transient with the LO running, tt and ss_cold | on the 20 um switches and CLO 15 um (the commands of `make nf-check`, the two corners side by side, at 4f9af28): .noise estimate / transient 15.83 / 14.30 dB (tt), 15.84 / 14.23 dB (ss_cold), seed 2024 at both, each +-1.1 dB (1 sigma); the transient 1.5 dB under the estimate, no second seed on this design; on the design before, the same seed read 0.55 dB over at tt and a second seed 1.3 dB under; the on switches 56 % of the held-phase noise at tt, the IF side 36 % (docs/records/nf_transient.csv) |
-| crossing ss/bcs (open item of the last review) | project row conversion_gain_ss_bcs (benches/crossing.py: the gain deck with the ss_cold header's passive libraries turned to bcs), in CI | met: 5.44 dB (scratch run of the bench at ss_cold; make test) |
+| 3 band sweep | `make band` (signoff/band.toml outside CI: 15 points, 0.50 to 4.00 GHz, every corner, extracted core; rows for each point and the spread, the locked limits); doc/band.md, doc/band.png, doc/records/band.csv | every point over 3 dB (3.17 dB worst, ss_hot at 0.5 GHz), spread 1.45 / 1.90 / 1.48 / 1.21 dB; the gain rises monotonically with RF at every corner; no run failed |
+| 4 datasheet | `make datasheet` (tools/datasheet.py, prose doc/datasheet.in.md): port note, block diagram, ports, conditions, every row at every corner with its run, curves (band, IIP3, S11, wake, layout), IREF 45 / 55 uA, NF estimate and its transient cross-check, the model, the logic, the open items | doc/datasheet.md, generated from the make test run (its header names the run and commit) |
+| 4, NF cross-check | `make nf-check` (tools/nf_transient.py, outside CI): seeded noise sources sized from .noise, transient with the LO running, tt and ss_cold | on the 20 um switches and CLO 15 um (the commands of `make nf-check`, the two corners side by side, at 4f9af28): .noise estimate / transient 15.83 / 14.30 dB (tt), 15.84 / 14.23 dB (ss_cold), seed 2024 at both, each +-1.1 dB (1 sigma); the transient 1.5 dB under the estimate, no second seed on this design; on the design before, the same seed read 0.55 dB over at tt and a second seed 1.3 dB under; the on switches 56 % of the held-phase noise at tt, the IF side 36 % (doc/records/nf_transient.csv) |
+| crossing ss/bcs (open item of the last review) | project row conversion_gain_ss_bcs (tools/crossing.py: the gain deck with the ss_cold header's passive libraries turned to bcs), in CI | met: 5.44 dB (scratch run of the bench at ss_cold; make test) |
 
 ## Review of the specification as built (F13 to F26)
 
@@ -130,11 +130,11 @@ binding row is at stake, medium for a project row or a check that cannot fail, l
 | id | failing case | severity | fix, or reason for none | test or run that covers it | result |
 |---|---|---|---|---|---|
 | F13 | IREF absent, EN high, LO running: gate 1.862 V at ss_cold 1.32 V | high (oxide) | VBQ's pull-ups (the RB leg's MSW, MOS in MO's source) switched by SWG, which only a copy of the reference pulls low; MNQB holds VBQ at VSS without bias (design notes) | project row gate_peak_iref_absent (gate_peak bench, ss_cold, 1.32 V, IREF 0) | met: 0.586 V (make test); 0.47 to 0.59 V at every corner and at 1.32 V (bias block's runs, first cut) |
-| F14 | VBQ's sigma 31 mV against the 37 mV wake margin (slow silicon, 1.32 V) | high (oxide) | the IREF diode and every NG copy at L = 2 um (four times the area of the first cut), four replica instances, a wider amplifier pair, RA/RB 4.5 % lower (K down about 18 mV): VBQ sigma 34.5 -> about 12 mV; a steeper supply coefficient tried and dropped | project row gate_peak_wake_mc (short deck gate_peak_mc, 20 samples, mean + 3 sigma, ss_cold 1.32 V); attempts in docs/attempts/gate_peak_wake_mc_1.md to _3.md | met: 1.585 V (make test, with the 20 um switches and CLO 0.34 pF; 1.593 V with 30 um and 0.49 pF) |
-| F15 | CRF's bottom plate not modelled: S11 -7.94 dB at ss_hot once added | high (binding row) | CRF as the kit's cap_rfcmim with its plate to the substrate, bottom plate on the pad side, two 75 um plates a side (16.9 pF, a fifth less plate than 20 pF); for 1 dB of margin the switches went from 30 to 20 um (the width sweep with the core's wiring, docs/records/input_sweep.csv), the quad redrawn and extracted, CLO from 0.49 to 0.34 pF to hold the gate's peak; the cost is in the noise figure (attempts 1 to 3, docs/attempts/noise_figure_*.md) and core_loss | locked row return_loss (s11 bench, every corner) | met with 1 dB of margin: -10.11 / -10.01 / -9.56 / -10.33 dB (make test; -9.16 / -9.25 / -8.79 / -9.40 with the plate and 30 um switches; -9.64 / -9.64 / -9.25 / -9.97 before the plate) |
+| F14 | VBQ's sigma 31 mV against the 37 mV wake margin (slow silicon, 1.32 V) | high (oxide) | the IREF diode and every NG copy at L = 2 um (four times the area of the first cut), four replica instances, a wider amplifier pair, RA/RB 4.5 % lower (K down about 18 mV): VBQ sigma 34.5 -> about 12 mV; a steeper supply coefficient tried and dropped | project row gate_peak_wake_mc (short deck gate_peak_mc, 20 samples, mean + 3 sigma, ss_cold 1.32 V); attempts in doc/attempts/gate_peak_wake_mc_1.md to _3.md | met: 1.585 V (make test, with the 20 um switches and CLO 0.34 pF; 1.593 V with 30 um and 0.49 pF) |
+| F15 | CRF's bottom plate not modelled: S11 -7.94 dB at ss_hot once added | high (binding row) | CRF as the kit's cap_rfcmim with its plate to the substrate, bottom plate on the pad side, two 75 um plates a side (16.9 pF, a fifth less plate than 20 pF); for 1 dB of margin the switches went from 30 to 20 um (the width sweep with the core's wiring, doc/records/input_sweep.csv), the quad redrawn and extracted, CLO from 0.49 to 0.34 pF to hold the gate's peak; the cost is in the noise figure (attempts 1 to 3, doc/attempts/noise_figure_*.md) and core_loss | locked row return_loss (s11 bench, every corner) | met with 1 dB of margin: -10.11 / -10.01 / -9.56 / -10.33 dB (make test; -9.16 / -9.25 / -8.79 / -9.40 with the plate and 30 um switches; -9.64 / -9.64 / -9.25 / -9.97 before the plate) |
 | F16 | M2 9 to 20 mV from triode at 1.08 V, -10 mV with bcs resistors | medium | VCAS from MCR standing on a triode replica of M2 (MVT1/MVT2) with a VDD-gated pair (MVU1/MVU2) in place of RS | project rows m2_margin (gain bench, every corner) and m2_margin_ss_bcs (crossing bench) | met: 107 / 53 / 50 / 99 mV and 53 mV at ss_bcs (make test, after F14's change moved M7's current and VCS was retuned); gain +0.5 dB (ss_hot 4.83 dB); M2C's own margin fell to 27 to 40 mV at tt, ss_hot, ff_hot and -52 mV on fast silicon at 1.08 V (a gain run outside CI); not sampled under mismatch |
 | F17 | 4.96 mA out of each IF pin at wake on ss_cold; M8 conducting after M2 at power-down | medium | VBP held at VDD through the precharge and slewed on its own sink; fusmir_pre lifts INP/INN during PRE; MNPU (gate ENB) and a 32u MPUBP lift VBP at power-down in step with the core's MPD | project row if_edge_current (bench if_edges: both edges, every corner, 1.0 mA, reasoned beside the row) | met: 0.61 / 0.86 / 0.55 / 0.75 mA (make test; 5.4 to 6.3 mA before on the same deck); wake 110 to 150 ns (was 30 to 70) |
-| F18 | the leakage row runs at LO 2.4 GHz only | medium (stretch) | the leak bench reads its LO in one place and post.py takes the tone there over whole periods; a sweep of 0.4, 1.4, 2.4 and 3.9 GHz under the row's 20 samples (docs/records/leak_lo_sweep.csv, `make leak-sweep`) found 0.4 GHz worst, and the bench now runs there; the leakage itself is not mended: a CIF pole low enough to win 11 dB at 0.4 GHz would sit on the IF | stretch row lo_if_leakage (leak bench, LO 0.4 GHz); `make leak-sweep` | stretch missed: -28.6 dB worst of 20 samples at LO 0.4 GHz, 16 over (make test; -44.0 dB at 2.4 GHz, docs/records/leak_lo_sweep.csv) |
+| F18 | the leakage row runs at LO 2.4 GHz only | medium (stretch) | the leak bench reads its LO in one place and post.py takes the tone there over whole periods; a sweep of 0.4, 1.4, 2.4 and 3.9 GHz under the row's 20 samples (doc/records/leak_lo_sweep.csv, `make leak-sweep`) found 0.4 GHz worst, and the bench now runs there; the leakage itself is not mended: a CIF pole low enough to win 11 dB at 0.4 GHz would sit on the IF | stretch row lo_if_leakage (leak bench, LO 0.4 GHz); `make leak-sweep` | stretch missed: -28.6 dB worst of 20 samples at LO 0.4 GHz, 16 over (make test; -44.0 dB at 2.4 GHz, doc/records/leak_lo_sweep.csv) |
 | F19 | model_gain_match passes by construction | medium | not in this work: the model's work follows | - | open |
 | F20 | the row never judges the shipped table | medium | not in this work: the model's work follows | - | open |
 | F21 | no second circuit fault; model_slip reruns the model bench | medium | model_slip moved to the model's known-answer tests in Icarus (bench model_tests, row model_known_answers); a circuit fault top_crf_slip (RF- coupling capacitor tied to INP in the top netlist) | [[fault]] model_slip, [[fault]] top_crf_slip | both caught (make test): 3 failed tests; conversion_gain_typical -113 dB |
@@ -148,7 +148,7 @@ Found while fixing these: with EN tied to VDD and the reference present, a suppl
 1.769 V (bench supply_ramp). Causes and fixes are in the design notes: the mirror gate NG lifted over the IREF
 diode by its copies' drains (a wider TG), the VBQ amplifier saturated at its ceiling (a clamp, MCL, on its
 output) and CLO's charge set before the supply settled (a supply-slew detector that holds the quad off, as a
-missing reference does, until the supply holds still). Every ramp of docs/records/supply_ramp.csv (`make
+missing reference does, until the supply holds still). Every ramp of doc/records/supply_ramp.csv (`make
 supply-ramp`: 50 ns to 1 us on slow silicon at -40 C and 1.32 V) stays under 1.6 V: 1.530 V up to 500 ns, 1.581 V
 at 1 us. The cost of this work elsewhere (make test against the run of 8339488): the noise figure rose 0.5 to
 1.0 dB (stretch, 14.2 to 15.3 dB) and core_loss 0.8 to 1.3 dB (out of reach, 9.45 to 10.53 dB); a run of the
@@ -158,10 +158,10 @@ against 14.22 and 10.53 dB with it, so the plate carries 0.15 and 0.33 dB there 
 The input node's work (F15 with the noise figure and the IF offset; make test against the run of 88f12fa): the
 switches at 20 um and CLO at 0.34 pF won back 1 dB of return-loss margin at every corner (-10.11 / -10.01 / -9.56 / -10.33 dB) and gave
 gate_peak_wake_mc 15 mV of margin (1.585 V). They cost the noise figure 1.6 to 1.9 dB (stretch, 15.8 / 15.8 / 16.8 / 17.1 dB; three
-attempts recorded in docs/attempts/noise_figure_1.md to _3.md, the row out of reach in this topology) and
+attempts recorded in doc/attempts/noise_figure_1.md to _3.md, the row out of reach in this topology) and
 core_loss about 1.7 to 2.0 dB (out of reach, 11.25 / 12.22 / 11.75 / 11.93 dB): the held phase's Ron rose. Two project rows fell just short
 with the change and were mended at their causes (design notes): if_edge_current at ss_cold (1.006 mA: GP falls
 faster at power-down; MNPU and MPUBP 40u) and m2_margin at ss_hot (0.0498 V; MVU 0.36u). if_dc_diff keeps its
 three attempts (0.414 mA on 88f12fa, 0.420 mA on this run; the fixed-seed samples' values moved with the
-circuit). The supply-ramp record (docs/records/supply_ramp.csv) and the LO sweep of the leakage are runs of the
+circuit). The supply-ramp record (doc/records/supply_ramp.csv) and the LO sweep of the leakage are runs of the
 design before this change, not repeated on this one.
