@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {fusmir_core: the drawn block. Input diodes and sources, the quad, the output mirror with cascodes and loads.
-No wire loads are added here: once drawn, extraction supplies them.} -400 -300 0 0 0.3 0.3 {}
+T {fusmir_core: the drawn block: input diodes and sources, quad, output mirror with cascodes and loads
+no wire loads here: the extraction supplies them} -400 -300 0 0 0.3 0.3 {}
 C {fusmir_input.sym} 0 0 0 0 {name=xin}
 C {lab_pin.sym} -120 20 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -120 40 0 0 {name=l2 lab=VSS}

@@ -4,15 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {fusmir_input: differential NMOS diode input stage with PMOS current-source bias.
-RF current enters the diodes M1P/M1N; their gate voltage VG is what the quad passes to the output mirror.} -400 -420 0 0 0.3 0.3 {}
-T {M1: 50u/0.13u, 10 fingers of 5u. 2.5 mA per side gives gm about 18 mS (Rin about 50 ohm per side with M7's ro)
-and VG 0.67 V at tt, 0.72 V at ss_cold. Minimum L: C scales with L^2 (design review R5).} -400 -330 0 0 0.2 0.2 {}
-T {M7: 260u/0.5u, 26 fingers of 10u. Sources 2.5 mA per side from VBP, which the bias makes with a PMOS diode of the
-same L (ratio 33), so M7 and the loads M8 (also L = 0.5 um) track each other over corners: with L = 0.13 um here
-and 0.5 um in M8 the loads gave 1.5 x M2's current at ss_cold (design notes). The longer L costs about 0.15 dB
-of held-phase gain at 4 GHz (drain capacitance at INP) and gains ro. |Vdsat| about 0.25 V at ss_cold leaves
-90 mV of the 0.35 V there, 64 mV at ss_hot (R5; gain bench). In power-down VBP is at VDD and M7 is off.} -400 -270 0 0 0.2 0.2 {}
+T {fusmir_input: NMOS diode input pair M1 with PMOS current sources M7
+RF current into the diodes; the quad passes their gate voltage VG to the output mirror} -400 -420 0 0 0.3 0.3 {}
+T {M1: input diode, 50u/0.13u, 10 fingers of 5u; 2.5 mA a side: gm about 18 mS, Rin about 50 ohm a side with
+M7's ro; minimum L: at a given gm and current the capacitance grows as L^2} -400 -330 0 0 0.2 0.2 {}
+T {M7: current source, 260u/0.5u, 26 fingers of 10u: 2.5 mA a side from VBP, which the bias makes with a PMOS
+diode of the same L (ratio 33), so M7 and the loads M8 (also L = 0.5u) track over corners; the long L gains ro
+for a little held-phase gain at 4 GHz (drain capacitance at INP); |Vdsat| about 0.25 V, inside the 0.35 V
+of headroom on slow silicon; off in power-down (VBP at VDD)} -400 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M7P l=0.5u w=260u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l1 lab=VBP}
 C {lab_pin.sym} 20 -130 0 1 {name=l2 lab=VDD}
@@ -33,7 +32,7 @@ C {lab_pin.sym} 280 100 0 0 {name=l13 lab=INN}
 C {lab_pin.sym} 320 70 0 1 {name=l14 lab=INN}
 C {lab_pin.sym} 320 100 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 320 130 0 1 {name=l16 lab=VSS}
-T {ENB: power-down is carried by VBP (pulled to VDD by the bias block); the port is kept for a header later.} -400 200 0 0 0.2 0.2 {}
+T {ENB: unused here: power-down comes through VBP (to VDD in the bias block); port kept for a later header} -400 200 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -80 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -600 -60 0 0 {name=p3 lab=INP}

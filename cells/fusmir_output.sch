@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {fusmir_output: scaled NMOS output mirror M2 (gate GP/GN from the quad), cascodes M2C, PMOS current-source loads M8.
-IF current leaves through IFP/IFN into the filter's 100 ohm differential input, whose common mode (VDD/2) sets the node.} -400 -520 0 0 0.3 0.3 {}
-T {M2: 200u/0.13u, 40 fingers of 5u = 4 x M1 by width. M2's VDS (about 0.3 V under the cascode) is below M1's 0.67 V, and
-DIBL at L = 0.13 um makes the current ratio about 3.3 at tt: the mirror ratio the gain budget asks (N = 3 to 3.5).} -400 -430 0 0 0.2 0.2 {}
-T {M2C: 200u/0.13u, gate VCAS (about VG + 0.33 V). Lifts the output resistance from M2's 290 ohm to M8's (R2) and
-keeps C2 free of Miller multiplication; same fingers as M2 so they share diffusion in the array.} -400 -360 0 0 0.2 0.2 {}
-T {M8: 860u/0.5u, 86 fingers of 10u, gate VBP (shared with M7, same L so the two track). 3.3 x M7 by width: it
-supplies M2's DC (about 8.1 mA at tt) within about 10 % at every corner; the filter carries the rest. L = 0.5 um
-for ro about 0.6 kohm at 8 mA (R2 asks 2 kohm: a longer L needs a longer M7 too; design notes).} -400 -290 0 0 0.2 0.2 {}
-T {MPD: 1u/0.13u, gate ENB: hold GP/GN at VSS in power-down so M2 is off and no gate floats.} -400 -220 0 0 0.2 0.2 {}
+T {fusmir_output: output mirror M2 (gates GP/GN from the quad), cascodes M2C, PMOS loads M8
+IF current out of IFP/IFN into the filter's 100 ohm differential input, whose common mode (VDD/2) sets the node} -400 -520 0 0 0.3 0.3 {}
+T {M2: mirror output, 200u/0.13u, 40 fingers of 5u, 4 x M1 by width: its VDS (about 0.3 V under the cascode)
+is below M1's, and with DIBL at minimum L the current ratio is about 3.3, inside the gain budget's N = 3 to 3.5} -400 -430 0 0 0.2 0.2 {}
+T {M2C: cascode, 200u/0.13u, gate VCAS (about VG + 0.33 V): lifts the output resistance from M2's ro to M8's
+(R2) and keeps C2 free of Miller multiplication; M2's fingers, so the two share the array's unit} -400 -360 0 0 0.2 0.2 {}
+T {M8: load, 860u/0.5u, 86 fingers of 10u, gate VBP (as M7, same L so the two track); 3.3 x M7 by width, as
+M2 is about 3.3 x M1: it supplies M2's DC, the filter carries the rest; L = 0.5u for ro about 0.6 kohm
+at 8 mA (R2 asks 2 kohm: a longer L needs a longer M7 too)} -400 -290 0 0 0.2 0.2 {}
+T {MPD: power-down pull-downs, 1u/0.13u, gate ENB: GP/GN to VSS, M2 off, no gate floating} -400 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M8P l=0.5u w=860u ng=86 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l1 lab=VBP}
 C {lab_pin.sym} 20 -130 0 1 {name=l2 lab=VDD}

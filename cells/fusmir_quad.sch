@@ -4,17 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {fusmir_quad: passive NMOS switching quad between the input diodes' node (INP/INN) and the output mirror gates (GP/GN).
-Phase A (LOA high): INP-GP, INN-GN. Phase B (LOB high): INP-GN, INN-GP. All four terminals sit at VG: no DC in the switches.} -400 -460 0 0 0.3 0.3 {}
-T {Switches: 20u/0.2u, 4 fingers of 5u. Width: Ron (the larger part of the held-phase noise) against the gate and
-junction capacitance on INP and GP, which sets the return loss at 4 GHz; 20 um keeps 1 dB of return-loss margin
-at ss_hot with CRF's plate (width sweep: design notes, input node). Gate at VBQ + about 0.4 VDD, VBQ = 1.5 VG' -
-0.5 VDD + RA IREF/2; more gate would pass the 1.6 V peak limit (design notes, VBQ). L = 0.2 um, not 0.13: the
-threshold falls with length, so at a given gate Ron is lower and the slow corner's grows less (device sweep,
-design review R4).} -400 -390 0 0 0.2 0.2 {}
-T {Keepers RKP/RKN: rppd 0.5u x 96u, about 50 kohm. Give GP/GN a DC path to VG while the quad is off
-(precharge, LO underlap): design review R7. 1000 x Ron, so they leak 0.1 % of the signal across phases.} -400 -280 0 0 0.2 0.2 {}
-T {Dummies MD1/MD2: same finger as the switches, all terminals at VSS, for the common-centroid array's ends.} -400 -210 0 0 0.2 0.2 {}
+T {fusmir_quad: passive NMOS switching quad, input diodes' node (INP/INN) to the output mirror's gates (GP/GN)
+phase A (LOA high): INP-GP, INN-GN; phase B (LOB high): INP-GN, INN-GP; all four terminals at VG, no DC in the switches} -400 -460 0 0 0.3 0.3 {}
+T {switches: 20u/0.2u, 4 fingers of 5u; width trades Ron (most of the held-phase noise) against the gate and
+junction capacitance on INP and GP, which sets the return loss at 4 GHz, with CRF's plate beside it;
+gate at VBQ + about 0.4 VDD, VBQ = 1.5 VG' - 0.5 VDD + RA IREF/2: more would pass the 1.6 V gate peak;
+L = 0.2u, not 0.13u: the threshold falls with length, so at a given gate Ron is lower and grows less
+on slow silicon} -400 -390 0 0 0.2 0.2 {}
+T {keepers RKP/RKN: rppd 0.5u x 96u, about 50 kohm: hold GP/GN at VG while the quad is off
+(precharge, LO underlap); about 1000 x Ron, so they leak 0.1 % of the signal across phases} -400 -280 0 0 0.2 0.2 {}
+T {dummies MD1/MD2: the switches' finger, all terminals at VSS, at the ends of the common-centroid array} -400 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MSA1 l=0.2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=LOA}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=INP}

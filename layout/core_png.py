@@ -1,4 +1,4 @@
-# doc/core.png: the drawn core in the kit's layer colours. Run from the project root: klayout -zz -r layout/core_png.py
+# doc/core.png: the drawn core in the kit's layer colours; from the project root: klayout -zz -r layout/core_png.py
 import os
 import pya
 

@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
-"""Merges the parallel fingers of signoff's extraction of the drawn core into multi-finger devices, for the
-benches (signoff/fusmir.toml names the result as fusmir_core's `extracted` netlist).
+"""merge_fingers.py IN OUT: the parallel fingers of signoff's extraction of the drawn core merged into devices
+of m fingers, for the benches (signoff/fusmir.toml names OUT as fusmir_core's `extracted` netlist).
 
-Magic extracts every finger of a generated device as a device of its own (474 in fusmir_core), which made a
-transient about five times slower than the schematic's 30 multi-finger devices. Fingers with the same model,
-width, length, gate, bulk and pair of diffusion nets are one device: this writes them as one finger with m = the
-number of fingers (ngspice multiplies such a device exactly) and, on each net, the mean of the fingers' junction
-areas and perimeters, so the totals are Magic's. Merging into one device of ng fingers instead changed the
-junctions' gate-edge share and read 7 % more output resistance at 100 MHz (gain bench, tt). Devices with every
-terminal on one net (the array's dummies) are dropped, as LVS drops them. Every other line (the wiring
-capacitors, resistors, the subcircuit's ports) is kept as it is. Run: python3 layout/merge_fingers.py IN OUT
+Magic extracts each finger of a generated device as a device of its own, which slows a transient several times
+against the schematic's multi-finger devices. Fingers with the same model, width, length, gate, bulk and pair of
+diffusion nets are one device: written as one finger with m = the number of fingers (ngspice multiplies such a
+device exactly) and, on each net, the mean of the fingers' junction areas and perimeters, so the totals are Magic's;
+one device of ng fingers instead would change the junctions' gate-edge share. Devices with every terminal on one
+net (the array's dummies) are dropped, as LVS drops them; every other line (wiring capacitors, resistors, the
+subcircuit's ports) is kept as it is.
 """
 import re
 import sys
@@ -17,7 +16,7 @@ from collections import OrderedDict
 
 
 def value(text):
-    """A SPICE number with an optional scale suffix."""
+    """a SPICE number with an optional scale suffix"""
     m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
     if not m:
         raise ValueError(f"not a number: {text}")
