@@ -62,24 +62,26 @@ $(FLOW_SPICE): rtl/fusmir_ctrl.sv $(wildcard flow/*)
 
 flow: $(FLOW_SPICE)
 
-# The model (model/fusmir.sv): its signoff bench fits and checks it at each corner (the gain, iip3, s11 and wake
-# decks on the extracted core, then the model in Icarus; row model_gain_match), then model/params.svh is
-# regenerated from the four runs' fits (tools/model.py --table refuses a missing corner or a missed check).
+# the model's table (model/params.svh), outside CI: tools/model.py --fit at each corner (signoff/model.toml, bench
+# model_fit: six decks a corner, about 15 minutes; its rows judge the fitted model's wake and the 500 ohm check,
+# and a missed one is printed, not fatal), then the table from the four runs' fit.json (--table refuses a corner
+# with no fit, a fit that did not settle or a wake time that misses). CI's bench model runs the table that ships.
 MODEL_CORNERS := tt ss_cold ss_hot ff_hot
 MODEL_RUNS := $(MODEL_CORNERS:%=model-%)
 .PHONY: $(MODEL_RUNS)
 $(MODEL_RUNS): model-%: tools netlist $(MERGED) $(FLOW_SPICE)
-	@rm -rf build/model/$*
-	signoff sim $(CONFIG) model --corner $* --out build/model/$*
+	@rm -rf build/model/$*; mkdir -p build/model
+	signoff sim signoff/model.toml model_fit --corner $* --out build/model/$* 2>&1 | tee build/model/$*.log; \
+	  echo "make model: model_fit at $* in build/model/$*, signoff exit $${PIPESTATUS[0]} (1 also for a missed row), log build/model/$*.log"
 
 model: $(MODEL_RUNS)
 	python3 tools/model.py --table -o model/params.svh $(addprefix build/model/,$(MODEL_CORNERS))
-	@echo "make model: ran the model bench (signoff sim $(CONFIG) model) at $(MODEL_CORNERS) in build/model/CORNER, then tools/model.py --table: model/params.svh"
+	@echo "make model: ran tools/model.py --fit (signoff sim signoff/model.toml model_fit) at $(MODEL_CORNERS) in build/model/CORNER, then tools/model.py --table: model/params.svh"
 
-# Records outside CI (for the datasheet): the model over the band, IIP3 against level and wake against EN's timing
-# at the four corners, from model/params.svh, beside the transistor points of `make model`'s runs.
-model-records:
-	python3 tools/model.py --records doc/records/model $(addprefix build/model/,$(MODEL_CORNERS))
+# records outside CI (for the datasheet): the table that ships over make band's 15 points (doc/records/band.csv),
+# against the level and against EN's timing, at the four corners, and the fit runs' 500 ohm checks
+model-records: tools
+	python3 tools/model.py --records doc/records/model --jobs 8 $(addprefix build/model/,$(MODEL_CORNERS))
 
 # The datasheet, doc/datasheet.md with its curves (doc/ds_*.png), written by tools/datasheet.py from: the
 # sign-off run of `make test` (build/signoff/fusmir and build/signoff/core; made here first when missing), the IREF

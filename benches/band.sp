@@ -1,5 +1,5 @@
-* fusmir band: conversion gain at 0.5, 2.5 and 4.0 GHz RF (LO 0.4, 2.4, 3.9 GHz), 100 MHz IF, -30 dBm.
-* Figures (tools/post.py band): g0g5_db, g2g5_db, g4g0_db and spread_db (largest less smallest).
+* fusmir band: 0.5, 2.5 and 4.0 GHz RF (LO 0.4, 2.4, 3.9 GHz), 100 MHz IF, -30 dBm
+* figures (tools/post.py band): g0g5_db, g2g5_db, g4g0_db, spread_db (largest less smallest)
 .param flo=0.4e9 frf=0.5e9 vrf=14.142e-3 frf2=1e9 vrf2=0 ten=-1 loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice

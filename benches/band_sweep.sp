@@ -1,9 +1,9 @@
-* fusmir band sweep (make band, outside CI): conversion gain at 15 RF points, 0.50 to 4.00 GHz, 0.25 GHz apart.
-* Same conditions as the band bench (band.sp): LO = RF - 100 MHz, 100 MHz IF, -30 dBm available, 200 ns transient,
-* the IF tone from a single-bin DFT over 100..200 ns (whole periods of the IF, every RF and every LO of the sweep).
-* One wrdata file a point, band_sweep_MMMM.txt (RF in MHz); tools/post.py band_sweep prints g_MMMM_db at each
-* point, spread_db (largest less smallest) and the RF frequencies of the lowest and highest gain.
-* Each point is its own run of the circuit: alterparam and reset, as band.sp between its points.
+* fusmir band sweep: 15 RF points, 0.50 to 4.00 GHz, 0.25 GHz apart (make band, outside CI)
+* conditions as band.sp: LO = RF - 100 MHz, 100 MHz IF, -30 dBm available, 200 ns transient, IF tone from a
+* single-bin DFT over 100..200 ns (whole periods of the IF, every RF and every LO of the sweep)
+* writes: band_sweep_MMMM.txt, one a point (RF in MHz); each point its own run (alterparam and reset, as band.sp)
+* figures (tools/post.py band_sweep): g_MMMM_db at each point, spread_db (largest less smallest), the RF of the
+* lowest and of the highest gain
 .param flo=0.4e9 frf=0.5e9 vrf=14.142e-3 frf2=1e9 vrf2=0 ten=-1 loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice

@@ -1,11 +1,11 @@
-* fusmir_core alone: held-phase current gain of the drawn core, with no other block of the mixer.
-* Bias from bench devices: VBP from a PMOS diode of M7's length (7.8u/0.5u, 1/33.3 of M7) fed 1.5 x IREF = 75 uA,
-* which gives M7 about 2.5 mA, as the bias block does; VCAS fixed at VG + 0.33 V, VG from the operating point;
-* ENB low. The quad held in phase A: LOA at 1.35 V (the gate's running high level), LOB at 0.5 V (off).
-* RF current differential into INP/INN from 50 ohm per side through 1 uF; IF pins held at VDD/2 (AC ground)
-* through 0 V sources that measure their currents.
-* Prints the current gain (IF differential current over RF differential current) at 0.1, 0.5, 2.5 and 4 GHz,
-* and f1db_ghz where it falls 1 dB below its 0.1 GHz value.
+* fusmir_core alone: held-phase current gain of the drawn core, no other block
+* bias from bench devices: VBP from a PMOS diode of M7's length (7.8u/0.5u, 1/33.3 of M7) fed 1.5 x IREF = 75 uA,
+* M7 about 2.5 mA, as the bias block gives; VCAS at VG + 0.33 V, VG from the operating point; ENB low
+* quad held in phase A: LOA at 1.35 V (the gate's running high level), LOB at 0.5 V (off)
+* RF: differential current into INP/INN from 50 ohm per side through 1 uF; IF pins at VDD/2 (AC ground) through
+* 0 V sources that measure their currents
+* figures: current gain (IF differential current over RF differential current) at 0.1, 0.5, 2.5 and 4 GHz;
+* f1db_ghz, where it falls 1 dB below its 0.1 GHz value
 vdd VDD 0 {vdd}
 xdut VDD 0 INP INN IFP IFN LOA LOB VBP VCAS ENB fusmir_core
 XMB VBP VBP VDD VDD sg13_lv_pmos w=7.8u l=0.5u ng=1 m=1

@@ -1,8 +1,9 @@
-* fusmir core held-phase current gain (design review R1): the quad held in phase A at the running LO levels read
-* over 80 to 100 ns (as in s11.sp), RF driven differentially from the 50 ohm sources, the IF pins held at AC ground by 1 nF to the
-* filter's common mode (so the output node's own pole, which only the IF sees in the mixer, is out of the way).
-* Current gain: IF current (difference) over RF input current, at 0.1, 0.5, 2.5 and 4 GHz; f1db_ghz where it
-* falls 1 dB below its 0.1 GHz value; loss4_db = gain at 0.5 GHz less gain at 4 GHz.
+* fusmir core held-phase current gain
+* quad held in phase A at the running LO levels read over 80..100 ns (as s11.sp); RF driven differentially from
+* the 50 ohm sources; IF pins at AC ground by 1 nF to the filter's common mode, so the output node's own pole
+* (which only the IF sees in the mixer) is out of the way
+* figures: current gain (IF current difference over RF input current) at 0.1, 0.5, 2.5 and 4 GHz; f1db_ghz,
+* where it falls 1 dB below its 0.1 GHz value; loss4_db, gain at 0.5 GHz less gain at 4 GHz
 .param flo=2.4e9 frf=2.5e9 vrf=0 frf2=1e9 vrf2=0 ten=-1 loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice

@@ -20,13 +20,15 @@ blop lop_s 0 v = {vdd/2} + {loamp/2}*tanh({2.197/(2*pi*flo*30e-12)}*sin({2*pi*fl
 blon lon_s 0 v = {vdd/2} - {loamp/2}*tanh({2.197/(2*pi*flo*30e-12)}*sin({2*pi*flo}*time))
 rlop lop_s LOP 50
 rlon lon_s LON 50
-* RF: sine from 50 ohm per side, antiphase; the pins are AC-coupled inside the IP.
+* RF: sine from rsrc per side (50 ohm; the model's high-impedance check sets it after this file, the last .param
+* wins), antiphase; the pins are AC-coupled inside the IP.
+.param rsrc=50
 vrfp rfp_s rfp_2 dc 0 ac 0 sin(0 {vrf} {frf})
 vrfn rfn_s rfn_2 dc 0 ac 0 sin(0 {-vrf} {frf})
 vrfp2 rfp_2 0 dc 0 sin(0 {vrf2} {frf2})
 vrfn2 rfn_2 0 dc 0 sin(0 {-vrf2} {frf2})
-rrfp rfp_s RFP 50
-rrfn rfn_s RFN 50
+rrfp rfp_s RFP {rsrc}
+rrfn rfn_s RFN {rsrc}
 * IF load: the filter's 100 ohm differential current-mode input, 50 ohm per side to its common mode VDD/2.
 * Each side through its own 0 V source so the DC that enters the IF pins from the filter can be measured.
 vcm cm 0 {vdd/2}

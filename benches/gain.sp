@@ -1,31 +1,32 @@
-* fusmir conversion gain: 2.5 GHz RF, 2.4 GHz LO, 100 MHz IF, -30 dBm available, 100 ohm source and load
-* Figures: pcg_db (P(IF into 100 ohm) over available RF power, single-bin DFT over 100 ns of whole periods,
-* computed by tools/post.py from gain_if.txt), vg_v and m7_margin_v (design review R5: M7's VSD - Vdsat,
-* from a replica of M7 at the same VBP and VSD), rout_ohm (R2: output node resistance per side at 100 MHz, differential),
-* if_dc_ma (second review, case 2: the larger DC through either IF pin between the mixer and the filter's common
-* mode, either way, over the gain window; the loads are meant to supply M2's DC, the filter only the imbalance),
-* underlap_pct (design review F7: the share of the 2.4 GHz LO period, over the gain window, in which LOA and LOB
-* both stand below VG + Vth of a switch, so that neither pair conducts and M2's gates hold their charge: the
-* mixer then partly samples; gate_peak.sp gives the same at 3.9 GHz), vcas_v, m2_margin_v and m2c_margin_v (design
-* review F16: the worse side's VDS - Vdsat of M2 and of its cascode M2C, from one-finger replicas held at the mean
-* levels of that side's gate, drain and source over the gain window; vcas_v is VCAS's mean there).
+* fusmir gain: 2.5 GHz RF, 2.4 GHz LO, 100 MHz IF, -30 dBm, 100 ohm source and load
+* pcg_db: P(IF into 100 ohm) over available RF power; tools/post.py gain, single-bin DFT of gain_if.txt over 100 ns
+* of whole periods
+* vg_v, m7_margin_v: VG; M7's VSD - Vdsat, from a replica of M7 at the same VBP and VSD
+* rout_ohm: output node resistance per side at 100 MHz, differential
+* if_dc_ma: the larger DC through either IF pin between the mixer and the filter's common mode, either way, over
+* the gain window (the loads are meant to supply M2's DC, the filter only the imbalance)
+* underlap_pct: share of the 2.4 GHz LO period, over the gain window, in which LOA and LOB both stand below VG + Vth
+* of a switch: neither pair conducts, M2's gates hold their charge and the mixer partly samples (gate_peak.sp: the
+* same at 3.9 GHz)
+* vcas_v, m2_margin_v, m2c_margin_v: VCAS's mean over the gain window; the worse side's VDS - Vdsat of M2 and of
+* its cascode M2C, from one-finger replicas held at the mean levels of that side's gate, drain and source there
 .param flo=2.4e9 frf=2.5e9 vrf=14.142e-3 frf2=1e9 vrf2=0 ten=-1 loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice
-* M7 replica (not part of the IP; same size as M7 in fusmir_input): reads M7's Vdsat at the circuit's own VBP and VG.
+* replica of M7 (not part of the IP; M7's size in fusmir_input): M7's Vdsat at the circuit's own VBP and VG
 e7g g7 0 xdut.vbp 0 1
 e7d d7 0 xdut.inp 0 1
 e7s s7 0 VDD 0 1
 xm7rep d7 g7 s7 s7 sg13_lv_pmos w=260u l=0.5u ng=26
-* Quad switch replica (not part of the IP; the quad's size): its threshold with the source at VG, gate at 1 V.
+* replica of a quad switch (not part of the IP; the quad's size): its threshold, source at VG, gate at 1 V
 vrg rg 0 dc 1
 ers rs 0 xdut.inp 0 1
 xswrep rs rg rs 0 sg13_lv_nmos w=20u l=0.2u ng=4
-* M2 and M2C replicas (not part of the IP): one 5 um finger of each, as drawn, on sources that stay at 0 V until
-* the transient has run; then each is set to the mean over the gain window of its own side's gate, drain and
-* source, and an op reads the kit's vdss. M2's drain (M2C's source) is xout_xp / xout_xn in the extracted core
-* and xout.xp / xout.xn in the schematic: each name is tied to ground through 1 Tohm, so the one that does not
-* exist reads 0 V and the sum of the two is the drain in either view.
+* replicas of M2 and M2C (not part of the IP): one 5 um finger of each, as drawn, on sources at 0 V until the
+* transient has run, then each at the mean over the gain window of its own side's gate, drain and source; an op
+* reads the kit's vdss
+* M2's drain (M2C's source): xout_xp / xout_xn in the extracted core, xout.xp / xout.xn in the schematic; each name
+* is tied to ground through 1 Tohm, so the absent one reads 0 V and the sum of the two is the drain in either view
 rxpe xdut.xcore.xout_xp 0 1e12
 rxps xdut.xcore.xout.xp 0 1e12
 rxne xdut.xcore.xout_xn 0 1e12
@@ -42,7 +43,7 @@ xm2prep r2pd r2pg 0 0 sg13_lv_nmos w=5u l=0.13u ng=1
 xm2nrep r2nd r2ng 0 0 sg13_lv_nmos w=5u l=0.13u ng=1
 xmcprep rcpd rcpg r2pd 0 sg13_lv_nmos w=5u l=0.13u ng=1
 xmcnrep rcnd rcng r2nd 0 sg13_lv_nmos w=5u l=0.13u ng=1
-* Output resistance probe, differential (the IF signal is): 1 A AC into IFP and out of IFN in the ac analysis only.
+* output resistance probe, differential as the IF signal: 1 A AC into IFP and out of IFN, in the ac analysis only
 iprobe 0 IFP dc 0 ac 0
 iprobn IFN 0 dc 0 ac 0
 .options method=gear reltol=1e-4

@@ -1,13 +1,12 @@
-* fusmir LO gate drive (design review R4; second review, case 1): LOA/LOB peak and trough, the crossing of LOA
-* and LOB, and the switch on-resistance, at LO 0.4 GHz and 3.9 GHz, over 80..100 ns once the coupling capacitors
-* have settled (the transient peak at wake is printed by wake.sp).
-* Figures: peak_v (the highest LOA/LOB value of both runs, the project row gate_peak, at most 1.6 V: every oxide
-* touching these nets stays under the kit's 1.65 V), trough_v, cross_vgs_v (LOA = LOB crossing less VG: below
-* the switch threshold the pairs underlap, above it they overlap), ron_ohm (a replica of one quad switch with its
-* gate at the running high level and its source at VG, 10 mV across it), vth_sw_v (that replica's threshold with
-* its source at VG and bulk at VSS, gate at 1 V) and overlap_pct (the share of a 3.9 GHz LO period in which both LOA and LOB
-* stand above VG + vth_sw_v, so that both switch pairs conduct: design review R4), and underlap_pct (both below:
-* neither pair conducts and M2's gates hold their charge, the keepers aside).
+* fusmir LO gate drive: LO 0.4 and 3.9 GHz, over 80..100 ns once the coupling capacitors have settled
+* peak_v: the highest LOA/LOB value of both runs (project row gate_peak, at most 1.6 V: every oxide touching these
+* nets stays under the kit's 1.65 V); the transient peak at wake is wake.sp's
+* trough_v: the lowest
+* cross_vgs_v: LOA = LOB crossing less VG (below the switch threshold the pairs underlap, above it they overlap)
+* ron_ohm: a replica of one quad switch, gate at the running high level, source at VG, 10 mV across it
+* vth_sw_v: that replica's threshold, source at VG, bulk at VSS, gate at 1 V
+* overlap_pct: share of a 3.9 GHz LO period in which LOA and LOB both stand above VG + vth_sw_v (both pairs conduct)
+* underlap_pct: both below (neither pair conducts and M2's gates hold their charge, the keepers aside)
 .param flo=0.4e9 frf=0.5e9 vrf=0 frf2=1e9 vrf2=0 ten=-1 loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice

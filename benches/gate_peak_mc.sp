@@ -1,7 +1,7 @@
-* fusmir gate peak at wake, short deck for mismatch samples (row gate_peak_wake_mc). EN rises at 2 ns with the LO
-* (2.4 GHz, as wake.sp) running and no RF; the run stops 133 ns after EN, past the precharge release and the LO
-* buffer's settling, where the wake peak falls. Figure: wake_gate_peak_v (highest LOA/LOB value from EN on, as in
-* wake.sp) and its time from EN, t_peak_ns.
+* fusmir gate peak at wake, short deck for mismatch samples (row gate_peak_wake_mc)
+* EN rises at 2 ns with the LO (2.4 GHz, as wake.sp) running, no RF; the run stops 133 ns after EN, past the
+* precharge release and the LO buffer's settling, where the wake peak falls
+* figures: wake_gate_peak_v (highest LOA/LOB value from EN on, as wake.sp), t_peak_ns (its time from EN)
 .param flo=2.4e9 frf=2.5e9 vrf=0 frf2=1e9 vrf2=0 ten=2n loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice

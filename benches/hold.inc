@@ -1,6 +1,6 @@
-* Held-phase forcing network (design review R3): a transient in the same deck measures the running high and low
-* levels of LOA and LOB; the deck then closes these switches onto the top's nets xdut.loa and xdut.lob with
-* sources set to those levels. Open (1e12 ohm) during the transient.
+* held-phase forcing network: a transient in the same deck measures the running high and low levels of LOA and
+* LOB; the deck then closes these switches onto the top's nets xdut.loa and xdut.lob, with sources set to those
+* levels; open (1e12 ohm) during the transient
 vfa fa 0 dc 0
 vfb fb 0 dc 0
 vca ca 0 dc 0

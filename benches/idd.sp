@@ -1,7 +1,8 @@
-* fusmir supply current with the LO buffer running, at LO 0.4, 2.4 and 3.9 GHz (RF -30 dBm at LO + 100 MHz).
-* Mean over whole LO periods after settling (20 ns from 80 ns). The DC that the filter feeds into IFP and IFN
-* (when the output mirror sinks more than its loads supply) is drawn by the mixer too, so it is added
-* (second review, case 2): idd = I(VDD) + max(0, I into IFP + IFN). Figure: idd_ma, the highest of the three.
+* fusmir supply current, LO buffer running: LO 0.4, 2.4 and 3.9 GHz, RF -30 dBm at LO + 100 MHz
+* mean over whole LO periods after settling (20 ns from 80 ns); the DC that the filter feeds into IFP and IFN (when
+* the output mirror sinks more than its loads supply) is drawn by the mixer too: idd = I(VDD) + max(0, I into
+* IFP + IFN)
+* figure: idd_ma, the highest of the three
 .param flo=0.4e9 frf=0.5e9 vrf=14.142e-3 frf2=1e9 vrf2=0 ten=-1 loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice

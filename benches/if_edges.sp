@@ -1,9 +1,9 @@
-* fusmir IF pin current at the EN edges (design review F17): EN rises at 10 ns and falls at 250 ns, LO 2.4 GHz
-* running, no RF. Each pin's current is taken as its mean over one LO period (80 points of the linearized run; the
-* LO ripple is the leakage rows' concern) and compared with its settled value: while on, the mean over the 30 ns
-* before EN falls; in power-down, the mean over the last 10 ns of the run.
-* Figures (mA): if_wake_ma from EN rising to EN falling, if_off_ma from EN falling to the end, if_edge_ma the larger;
-* if_on_ifp_ma and if_on_ifn_ma, the settled values while on (negative: out of the pin into the filter).
+* fusmir IF pin current at the EN edges: EN rises at 10 ns, falls at 250 ns; LO 2.4 GHz running, no RF
+* each pin's current as its mean over one LO period (80 points of the linearized run; the LO ripple is the leakage
+* rows' concern), against its settled value: while on, the mean over the 30 ns before EN falls; in power-down, the
+* mean over the run's last 10 ns
+* figures (mA): if_wake_ma from EN rising to EN falling, if_off_ma from EN falling to the end, if_edge_ma the
+* larger; if_on_ifp_ma, if_on_ifn_ma, the settled values while on (negative: out of the pin into the filter)
 .param flo=2.4e9 frf=2.5e9 vrf=0 frf2=1e9 vrf2=0 ten=10n loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice

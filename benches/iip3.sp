@@ -1,6 +1,6 @@
-* fusmir IIP3: two tones 10 MHz apart at 2.5 GHz (2.50 and 2.51 GHz), LO 2.4 GHz, each tone -20 dBm available.
-* IF tones at 100 and 110 MHz, IM3 at 90 and 120 MHz: a 100 ns window holds whole periods of all of them.
-* Figures (tools/post.py iip3): pin_dbm, im3_dbc, iip3_dbm = Pin + (P1 - P3)/2.
+* fusmir iip3: two tones at 2.50 and 2.51 GHz, LO 2.4 GHz, each -20 dBm available
+* IF tones at 100 and 110 MHz, IM3 at 90 and 120 MHz: a 100 ns window holds whole periods of all of them
+* figures (tools/post.py iip3): pin_dbm, im3_dbc, iip3_dbm = Pin + (P1 - P3)/2
 .param flo=2.4e9 frf=2.5e9 vrf=44.721e-3 frf2=2.51e9 vrf2=44.721e-3 ten=-1 loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice

@@ -1,9 +1,9 @@
-* fusmir power-down current: EN low, LO held static (LOP and LON at VDD/2), RF source present, 300 ns transient;
-* mean over the last 50 ns (a failed operating point silently becomes a transient one, so no .op is trusted).
-* As in idd.sp, DC fed into IFP/IFN by the filter counts (second review, case 2).
-* Each block's share (design review R6) comes from a copy of that block alone with its inputs at their
-* power-down levels (ENB = VDD, VBP = VDD, VCAS = VBQ = LOA = LOB = PRE = EN = ENDLY = 0), on its own supply.
-* Figure: ipd_ua (the whole mixer); ipd_core_ua, ipd_lobuf_ua, ipd_bias_ua, ipd_ctrl_ua.
+* fusmir power-down current: EN low, LO static (LOP and LON at VDD/2), RF source present, 300 ns transient
+* mean over the last 50 ns (a failed operating point silently becomes a transient one, so no .op is trusted);
+* DC fed into IFP/IFN by the filter counts, as in idd.sp
+* each block's share: a copy of that block alone, inputs at their power-down levels (ENB = VDD, VBP = VDD,
+* VCAS = VBQ = LOA = LOB = PRE = EN = ENDLY = 0), on its own supply
+* figures: ipd_ua (the whole mixer); ipd_core_ua, ipd_lobuf_ua, ipd_bias_ua, ipd_ctrl_ua
 .param flo=2.4e9 frf=2.5e9 vrf=0 frf2=1e9 vrf2=0 ten=1 loamp=0
 .include netlist/fusmir.spice
 .include benches/fixture.spice

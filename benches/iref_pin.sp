@@ -1,6 +1,6 @@
-* fusmir IREF pin in power-down (diagnostic, no row; the datasheet's note on the reference): EN low throughout,
-* the LO static. Figures: iref_pin_pd_v, the pin's voltage with the bench's reference (IREF, 50 uA) flowing in,
-* and iref_pin_open_v with no reference, each the mean over the last 50 ns of a 200 ns run.
+* fusmir IREF pin in power-down (diagnostic, no row; the datasheet's note on the reference): EN low, LO static
+* figures: iref_pin_pd_v (the pin's voltage with the bench's 50 uA reference flowing in), iref_pin_open_v (no
+* reference), each the mean over the last 50 ns of a 200 ns run
 .param flo=2.4e9 frf=2.5e9 vrf=0 frf2=1e9 vrf2=0 ten=1 loamp=0
 .include netlist/fusmir.spice
 .include benches/fixture.spice

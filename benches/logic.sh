@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
-# The control logic's benches in Icarus (command of the signoff bench `logic`): the self-checking bench around the
-# mixer's model (benches/logic_tb.sv) and the reset test (benches/reset_tb.sv), both with rtl/fusmir_ctrl.sv inside
-# model/fusmir.sv at the typical corner's parameters (model/params.svh). Prints "failures = N" and
-# "unknown_outputs = N"; exits non-zero if a compile or a run fails or a count is not printed.
-#     bash benches/logic.sh [OUTDIR]      (default $SIGNOFF_DIR)
+# fusmir control logic benches in Icarus (signoff's command bench logic; rows logic_bench and logic_reset)
+# benches: benches/logic_tb.sv (self-checking, around the mixer's model) and benches/reset_tb.sv, both with
+#     rtl/fusmir_ctrl.sv inside model/fusmir.sv at the typical corner's parameters (model/params.svh)
+# use:    bash benches/logic.sh [OUTDIR]      (default $SIGNOFF_DIR)
+# prints: "failures = N", "unknown_outputs = N"
+# exits:  non-zero if a compile or a run fails or a count is not printed
 set -euo pipefail
 out="${1:-${SIGNOFF_DIR:?give OUTDIR or set SIGNOFF_DIR}}"
 mkdir -p "$out"

@@ -1,9 +1,8 @@
-// Self-checking bench of the control logic (rtl/fusmir_ctrl.sv) inside the mixer's model (model/fusmir.sv, the
-// typical corner's parameters): enable, the precharge pulse, power-down, and EN toggling while the one-shot runs.
-// Every failed check prints a line "FAIL <time> ..." and adds one to the count; the last line is
-// "failures = N" (the row logic_bench takes it). Run by benches/logic.sh.
-//
-// What is checked:
+// logic_tb: self-checking bench of the control logic (rtl/fusmir_ctrl.sv) inside the mixer's model
+// (model/fusmir.sv, typical corner's parameters): enable, precharge pulse, power-down, EN toggling in the one-shot
+// prints: "FAIL at <time> ..." for each failed check, one added to the count; last line "failures = N" (row
+// logic_bench); run by benches/logic.sh
+// checks:
 //  - at every 100 ps (and 2 ps after each EN edge): ENB is not EN, PRE is EN and not ENDLY, PRE never high in
 //    power-down, the IF outputs are zero in power-down and during precharge (from the model's next step, 2 ps
 //    after an EN edge), no output unknown;
@@ -30,7 +29,7 @@ module logic_tb;
     fusmir #(.CORNER("tt")) dut (.RFP(rfp), .RFN(rfn), .LOP(lop), .LON(lon), .IFP(ifp), .IFN(ifn),
                                  .IREF(iref), .EN(en));
 
-    // Sources: RF and LO sampled every 1 ps (the model's step).
+    // sources: RF and LO sampled every 1 ps (the model's step)
     always #1 begin
         rfp = I_RF * $sin(2.0 * PI * F_RF * $realtime * 1e-12);
         rfn = -rfp;
@@ -43,7 +42,7 @@ module logic_tb;
         $display("FAIL at %.3f ns: %s", $realtime * 1e-3, what);
     endtask
 
-    // The logic's own equations and what power-down means for the outputs, checked all the time.
+    // the logic's own equations and what power-down means for the outputs, checked all the time
     task automatic check_state();
         if ((^{dut.ENB, dut.PRE, dut.ENDLY}) === 1'bx) fail("an output is unknown");
         else begin
@@ -60,7 +59,7 @@ module logic_tb;
     initial begin #37; forever begin check_state(); #100; end end   // 37 ps off the ns grid of the EN edges
     always @(en) #2 check_state();
 
-    // IF tone amplitude (A, differential) over [t0, t0 + 100 ns): single-bin DFT of 10 ps samples.
+    // IF tone amplitude (A, differential) over [t0, t0 + 100 ns): single-bin DFT of 10 ps samples
     task automatic if_tone(input real t0_ns, output real amp);
         real re, im, t;
         integer k;
@@ -75,7 +74,7 @@ module logic_tb;
         amp = 2.0 * $sqrt(re * re + im * im) / 10000.0;
     endtask
 
-    // Time from now until PRE falls (ns); -1 if it does not within limit_ns.
+    // time from now until PRE falls (ns); -1 if it does not within limit_ns
     task automatic pre_width(input real limit_ns, output real w_ns);
         real t0;
         t0 = $realtime;
@@ -89,11 +88,11 @@ module logic_tb;
 
     real w1, w2, w3, a1, a2, t_en;
     initial begin
-        // Power-down from the start.
+        // power-down from the start
         #100_000;
         if (dut.ENB !== 1'b1 || dut.PRE !== 1'b0) fail("not in power-down with EN low");
 
-        // Enable: precharge pulse, then the mixer runs.
+        // enable: precharge pulse, then the mixer runs
         en = 1'b1; t_en = $realtime * 1e-3;
         #1;
         if (dut.PRE !== 1'b1) fail("no precharge pulse at EN rising");
@@ -107,14 +106,14 @@ module logic_tb;
             fail($sformatf("IF 400 ns after EN is %.3g A, not within 1 dB of the settled %.3g A", a1, a2));
         $display("pulse %.3f ns; IF tone %.4g A at 400 ns and %.4g A at 600 ns after EN", w1, a1, a2);
 
-        // Power-down while running.
+        // power-down while running
         en = 1'b0;
         #2;
         if (ifp != 0.0 || ifn != 0.0) fail("IF not zero 2 ps after EN fell");
         if (dut.ENB !== 1'b1) fail("ENB not high after EN fell");
         #100_000;
 
-        // EN falls half way through the one-shot, rises again 10 ns later: a whole new pulse.
+        // EN falls half way through the one-shot, rises again 10 ns later: a whole new pulse
         en = 1'b1;
         #(w1 * 500.0);
         if (dut.PRE !== 1'b1) fail("precharge ended before half its width");
@@ -132,7 +131,7 @@ module logic_tb;
         $display("pulse after EN toggled during the one-shot: %.3f ns", w2);
         #300_000;
 
-        // A 1 ns EN pulse: 1 ns of precharge, then power-down, no IF.
+        // a 1 ns EN pulse: 1 ns of precharge, then power-down, no IF
         en = 1'b0;
         #100_000;
         en = 1'b1;

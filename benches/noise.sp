@@ -1,11 +1,11 @@
-* fusmir DSB noise figure at 2.5 GHz: an estimate from .noise with the quad held in phase A (design review R3:
-* the levels come from a transient in this deck, as in s11.sp). The held-phase circuit is linear; its noise
-* figure at 2.5 GHz against the 100 ohm differential source stands for the DSB figure of the mixer (both
-* sidebands fold to the IF alike), which the datasheet states. inoise is the output noise referred to the source
-* vrfp (the two 50 ohm source resistors add equal noise by symmetry), which holds the sources' own noise at the
-* corner's temperature Tc; tools/post.py noise takes Tc from SIGNOFF_TEMP and gives
-* F = 1 + (inoise^2 - 4 k Tc x 100 ohm) / (4 k x 290 K x 100 ohm) (design review F4). The LO levels are read over
-* 80 to 100 ns (F5). Figure: nf_dsb_db.
+* fusmir noise: DSB noise figure at 2.5 GHz, an estimate from .noise with the quad held in phase A
+* hold levels from a transient in this deck over 80..100 ns, as s11.sp
+* the held-phase circuit is linear; its noise figure at 2.5 GHz against the 100 ohm differential source stands
+* for the mixer's DSB figure (both sidebands fold to the IF alike), which the datasheet states
+* inoise: output noise referred to the source vrfp (the two 50 ohm source resistors add equal noise by symmetry),
+* holding the sources' own noise at the corner's temperature Tc
+* nf_dsb_db (tools/post.py noise, Tc from SIGNOFF_TEMP):
+* F = 1 + (inoise^2 - 4 k Tc x 100 ohm) / (4 k x 290 K x 100 ohm)
 .param flo=2.4e9 frf=2.5e9 vrf=0 frf2=1e9 vrf2=0 ten=-1 loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice

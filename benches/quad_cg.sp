@@ -1,10 +1,11 @@
-* fusmir quad switches' gate capacitance in the held phase (design review F15: the input-node sweep, outside CI).
-* The LO buffer's gate swing is the divider of CLO against what hangs on LOA/LOB, so the switch width moves the
-* gate peak; this deck gives the switches' share. A 100 ns transient (LO 2.4 GHz, no RF) measures the running high
-* and low levels of LOA and LOB over 80 to 100 ns, as s11.sp does; the deck forces phase A (LOA high, LOB low)
-* and reads the kit's capacitances of one on switch (MSA1) and one off switch (MSB1) at that operating point:
-* the intrinsic cgg plus both gate overlaps. Names are the schematic's: run with --schematic.
-* Figures: cg_on_ff, cg_off_ff (one switch), cg_net_on_ff, cg_net_off_ff (the two switches on one LO net).
+* fusmir quad switches' gate capacitance in the held phase (input-node sweep, outside CI)
+* why: the LO buffer's gate swing is the divider of CLO against what hangs on LOA/LOB, so the switch width moves
+* the gate peak; this deck gives the switches' share
+* a 100 ns transient (LO 2.4 GHz, no RF) gives the running high and low levels of LOA and LOB over 80..100 ns, as
+* s11.sp; the deck forces phase A (LOA high, LOB low) and reads the kit's capacitances of one on switch (MSA1) and
+* one off switch (MSB1) there: the intrinsic cgg plus both gate overlaps
+* names are the schematic's: run with --schematic
+* figures: cg_on_ff, cg_off_ff (one switch), cg_net_on_ff, cg_net_off_ff (the two switches on one LO net)
 .param flo=2.4e9 frf=2.5e9 vrf=0 frf2=1e9 vrf2=0 ten=-1 loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice

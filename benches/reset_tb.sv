@@ -1,9 +1,10 @@
-// Reset test of the control logic (rtl/fusmir_ctrl.sv) inside the mixer's model (model/fusmir.sv): power-down is
-// the reset state, so EN is held low from time 0 (as the chip's reset holds it) and every output must be known
-// (not x or z; the IF reals a number) at every 1 ns sample from 1 ps to 200 ns, and at the end in the power-down
-// state (ENB high, PRE low, IF zero). Also EN unknown for the first 10 ns, then low: the outputs must be known
-// from 1 ps after EN is. Each unknown output at a sample counts once; the last line is "unknown_outputs = N"
-// (the row logic_reset takes it). Run by benches/logic.sh.
+// reset_tb: reset test of the control logic (rtl/fusmir_ctrl.sv) inside the mixer's model (model/fusmir.sv)
+// why: power-down is the reset state, so EN is held low from time 0 (as the chip's reset holds it)
+// checks: every output known (not x or z; the IF reals a number) at every 1 ns sample from 1 ps to 200 ns, and
+//     the power-down state at the end (ENB high, PRE low, IF zero); then EN unknown for 10 ns and low: outputs
+//     known from 1 ps after EN is
+// prints: one count for each unknown output at a sample; last line "unknown_outputs = N" (row logic_reset);
+//     run by benches/logic.sh
 `timescale 1ps / 1fs
 
 module reset_tb;
@@ -24,7 +25,7 @@ module reset_tb;
     endtask
 
     initial begin
-        // EN low from time 0.
+        // EN low from time 0
         en = 1'b0;
         #1 sample("at 1 ps");
         for (k = 1; k <= 200; k = k + 1) begin
@@ -34,7 +35,7 @@ module reset_tb;
             unknown = unknown + 1;
             $display("NOT POWER-DOWN after 200 ns with EN low");
         end
-        // EN unknown, then low: known 1 ps after.
+        // EN unknown, then low: known 1 ps after
         en = 1'bx;
         #10_000;
         en = 1'b0;

@@ -1,12 +1,11 @@
-* fusmir differential input return loss, 0.5 to 4.0 GHz, AC analysis with the quad held in each LO phase.
-* A 100 ns transient (LO 2.4 GHz running, no RF) measures the running high and low levels of LOA and LOB over
-* 80 to 100 ns, where gate_peak.sp reads them (LOA recentres with a time constant near 12 ns: design review F5),
-* as the mean of the samples above, and below, the mean; the deck then forces xdut.loa/xdut.lob to them
-* (phase A: LOA high, LOB low; phase B: the other way) and runs the AC analysis (design review R3).
-* Figures: s11_max_db (worse phase), s11a_max_db, s11b_max_db, the forced levels, and the held-phase
-* current gain at 0.5 GHz into the IF load (hp_gain_db) that they give, and rin_ohm, the differential input
-* resistance Re(Zd) at 2.5 GHz, once for each phase (A, then B: the model's fit takes their mean). The S11 curve of
-* each phase is written to s11a_curve.txt and s11b_curve.txt (the datasheet's plot).
+* fusmir s11: differential input return loss, 0.5 to 4.0 GHz, AC with the quad held in each LO phase
+* a 100 ns transient (LO 2.4 GHz running, no RF) gives the running high and low levels of LOA and LOB over
+* 80..100 ns, once LOA has recentred (as gate_peak.sp): the mean of the samples above, and below, the mean; the
+* deck then forces xdut.loa/xdut.lob to them (phase A: LOA high, LOB low; phase B: the other way)
+* figures: s11_max_db (worse phase), s11a_max_db, s11b_max_db, the forced levels, the held-phase current gain at
+* 0.5 GHz into the IF load (hp_gain_a_db, hp_gain_b_db)
+* writes: s11a_curve.txt, s11b_curve.txt (S11 of each phase, the datasheet's plot); s11a_y.txt, s11b_y.txt (the
+* differential input admittance 1/Zd: frequency, real, imaginary; the model's fit takes the phases' mean at its nodes)
 .param flo=2.4e9 frf=2.5e9 vrf=0 frf2=1e9 vrf2=0 ten=-1 loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice
@@ -43,9 +42,8 @@ ac lin 36 0.5e9 4e9
 let id = (v(rfp_s) - v(RFP))/50
 let zd = (v(RFP) - v(RFN))/id
 let s11 = (zd - 100)/(zd + 100)
-let rin = real(zd)
-meas ac rin_a find rin at=2.5e9
-echo "rin_ohm = $&rin_a"
+let yd = 1/zd
+wrdata s11a_y.txt yd
 let s11db = db(s11)
 let s11a_max_db = vecmax(s11db)
 wrdata s11a_curve.txt s11db
@@ -61,9 +59,8 @@ ac lin 36 0.5e9 4e9
 let id = (v(rfp_s) - v(RFP))/50
 let zd = (v(RFP) - v(RFN))/id
 let s11 = (zd - 100)/(zd + 100)
-let rin = real(zd)
-meas ac rin_b find rin at=2.5e9
-echo "rin_ohm = $&rin_b"
+let yd = 1/zd
+wrdata s11b_y.txt yd
 let s11db = db(s11)
 let s11b_max_db = vecmax(s11db)
 wrdata s11b_curve.txt s11db

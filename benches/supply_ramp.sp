@@ -1,10 +1,10 @@
-* fusmir supply ramp with EN tied to VDD (no row; `make supply-ramp` records it; signoff/pending, supply_ramp_gate_peak):
-* VDD rises linearly from 0 to {vdd} in tramp from 20 ns, IREF from the start (the reference has its own supply), the
-* LO at 3.9 GHz running from 50 ohm with its common mode at half the final supply, RF and IF pins terminated as the
-* fixture's. The run ends 700 ns after the ramp: a fast ramp holds the switches off for a few hundred ns after it (the
-* bias block's supply-slew detector), and the wake that follows must be seen.
-* Figures: ramp_peak_v (highest LOA/LOB value over the run), end_peak_v (LOA's peak over the last 50 ns: settled),
-* vbq_max_v and vbq_end_v.
+* fusmir supply ramp with EN tied to VDD (no row; make supply-ramp records it in doc/records/supply_ramp.csv)
+* VDD rises linearly from 0 to {vdd} in tramp from 20 ns; IREF from the start (the reference has its own supply);
+* LO at 3.9 GHz from 50 ohm, common mode at half the final supply; RF and IF pins terminated as the fixture's
+* run to 700 ns after the ramp: a fast ramp holds the switches off for a few hundred ns after it (the bias block's
+* supply-slew detector), and the wake that follows must be seen
+* figures: ramp_peak_v (highest LOA/LOB value over the run), end_peak_v (LOA's peak over the last 50 ns:
+* settled), vbq_max_v, vbq_end_v
 .param flo=3.9e9 tramp=200e-9
 .csparam tstop={20e-9 + tramp + 700e-9}
 vsupply VDD 0 pwl(0 0 20n 0 {20e-9 + tramp} {vdd})

@@ -1,9 +1,9 @@
-* fusmir VBQ diagnostic (bias block in the whole mixer, LO static): EN rises at 50 ns; run to 400 ns.
-* Figures: vbq_v (VBQ settled, mean over 350..400 ns), vbq_max_v (its highest value from EN on), vbq_over_mv
-* (vbq_max_v less vbq_v), vbq_settle_ns (from EN to the last time VBQ is more than 10 mV from vbq_v),
-* k_v (VBQ + 0.40 VDD: the intercept K of VBQ = K - 0.40 VDD where VBQ is below its ceiling), vbq_pd_v (VBQ
-* at 45 ns, power-down) and ibias_ua (the bias block's supply current, settled: a copy of the block on its own
-* supply, enabled).
+* fusmir VBQ diagnostic: bias block in the whole mixer, LO static, EN rises at 50 ns, run to 400 ns
+* vbq_v: VBQ settled, mean over 350..400 ns; vbq_max_v: its highest value from EN on; vbq_over_mv: their difference
+* vbq_settle_ns: from EN to the last time VBQ is more than 10 mV from vbq_v
+* k_v: VBQ + 0.40 VDD, the intercept K of VBQ = K - 0.40 VDD where VBQ is below its ceiling
+* vbq_pd_v: VBQ at 45 ns, power-down
+* ibias_ua: the bias block's supply current, settled (a copy of the block, enabled, on its own supply)
 .param flo=2.4e9 frf=2.5e9 vrf=0 frf2=1e9 vrf2=0 ten=50n loamp=0
 .include netlist/fusmir.spice
 .include benches/fixture.spice

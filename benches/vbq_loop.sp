@@ -1,11 +1,12 @@
-* fusmir VBQ amplifier: loop gain and phase margin (row vbq_stability). The loop (VBQ, RA, QN, M1, the mirror
-* load, QG, MO, back to VBQ) is broken at VLP, the 0 V source in fusmir_bias between VBQ and RA, with every load in
-* place: MO, MS, CQ, the Miller branch CC + RZ, and the LO buffer's RB and gates stay on VBQ, RA + RB and MKC on QF.
+* fusmir VBQ amplifier: loop gain and phase margin (row vbq_stability)
+* the loop (VBQ, RA, QN, M1, the mirror load, QG, MO, back to VBQ) is broken at VLP, the 0 V source in fusmir_bias
+* between VBQ and RA, every load in place: MO, MS, CQ, the Miller branch CC + RZ, and the LO buffer's RB and gates
+* stay on VBQ, RA + RB and MKC on QF
 * Tian's method (Middlebrook's double injection): two AC runs at the whole mixer's operating point (EN high, LO
-* static), one with 1 V in VLP (Tv = -v(VBQ)/v(QF)), one with 1 A into VBQ (Ti = i into VBQ's side / i into RA's
-* side); T = (Tv Ti - 1)/(Tv + Ti + 2), exact whatever the impedances either side of the break.
-* Figures: phase_margin_deg (180 + phase of T where |T| first falls through 1), ugf_mhz (that frequency), dc_gain_db
-* (|T| at 1 kHz) and phase_dc_deg (T's phase there: near 0 for negative feedback).
+* static), 1 V in VLP (Tv = -v(VBQ)/v(QF)) and 1 A into VBQ (Ti = i into VBQ's side / i into RA's side);
+* T = (Tv Ti - 1)/(Tv + Ti + 2), exact whatever the impedances either side of the break
+* figures: phase_margin_deg (180 + phase of T where |T| first falls through 1), ugf_mhz (that frequency),
+* dc_gain_db (|T| at 1 kHz), phase_dc_deg (T's phase there: near 0 for negative feedback)
 .param flo=2.4e9 frf=2.5e9 vrf=0 frf2=1e9 vrf2=0 ten=-1 loamp=0
 .include netlist/fusmir.spice
 .include benches/fixture.spice

@@ -1,8 +1,8 @@
-* fusmir wake-up: EN rises at 50 ns with the LO (2.4 GHz) and RF (2.5 GHz, -30 dBm) running; run to 550 ns.
-* tools/post.py wake takes the IF gain in 10 ns windows (1 IF, 24 LO, 25 RF periods: design review R8);
-* final = mean of the last 100 ns; t_wake_ns = from EN to the end of the last window more than 1 dB from final.
-* Also printed: v(GP) at the end of precharge (R7) and when PRE falls, the window and the final drift, and the
-* highest LOA/LOB value from EN on (the gate's transient peak at wake, design review R4).
+* fusmir wake: EN rises at 50 ns, LO (2.4 GHz) and RF (2.5 GHz, -30 dBm) running; run to 550 ns
+* t_wake_ns (tools/post.py wake): IF gain in 10 ns windows (1 IF, 24 LO, 25 RF periods); final = mean of the last
+* 100 ns; from EN to the end of the last window more than 1 dB from final
+* also: v(GP) and VG when PRE falls (the end of precharge), PRE's length, the window and the final drift, and the
+* highest LOA/LOB value from EN on (the gate's transient peak at wake)
 .param flo=2.4e9 frf=2.5e9 vrf=14.142e-3 frf2=1e9 vrf2=0 ten=50n loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice

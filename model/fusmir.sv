@@ -1,81 +1,51 @@
-// fusmir: real-number model of the double-balanced current-mode downconversion mixer, for the chip's receiver
-// simulations (specification, section Model). Ports as the IP's (the top netlist's subcircuit fusmir) less the
-// supplies. It carries the conversion gain, a third-order term, the input resistance and the wake delay, each
-// fitted per corner from transistor runs by the model bench (its command writes the parameter table that
-// params.svh holds); the control logic is the real one (fusmir_ctrl, the RTL), around a modelled one-shot.
+// fusmir: real-number model of the mixer for the receiver's simulations.
+// ports: the top netlist's subcircuit fusmir less the supplies. model/params.svh: the fitted table, one row a
+// corner (tools/model.py --table writes it from the fit runs of `make model`).
 //
-// Time: one fixed internal step of TSTEP_PS = 1 ps (timescale 1ps/1fs): every step samples the inputs, advances
-// the states and drives IFP/IFN. The IF is 100 MHz and the LO up to 3.9 GHz, so 1 ps puts at least 256 samples
-// in an LO period; the commutation's edges fall on the step grid (up to 1 ps late).
+// time: one fixed step of 1 ps (timescale 1ps/1fs); each step samples the inputs, advances the states and
+// drives IFP/IFN. At the highest LO, 3.9 GHz, a period holds 256 steps.
 //
-// Equations, in the order the step applies them (each parameter's source in brackets):
+// equations, in the order each step applies them:
 //
-//  1. Source division. RFP and RFN are the driving stage's Norton currents per pin (A), each behind RS_OHM
-//     (50 ohm per side by default: the specification's source). The open-circuit differential voltage is
-//     (RFP - RFN) RS_OHM and the loop holds 2 RS_OHM + RIN_OHM, so the differential current into the mixer is
-//         i_in = (RFP - RFN) RS_OHM / (2 RS_OHM + RIN_OHM)
-//     RIN_OHM [fitted: the differential input resistance at 2.5 GHz, mean of the two held LO phases, from the
-//     return-loss bench's AC analysis on the extracted core]. The common mode of RFP and RFN is dropped: the
-//     input pair takes the RF differentially.
-//  2. Third-order term, on the input current (the square-law input diodes driven from the source):
-//         y = x - (4/3) x^3 / I_IP3^2,   x = i_in clipped to +-I_IP3/2
-//     I_IP3 is the differential input-current amplitude of a tone at the intercept; for y = a1 x + a3 x^3 it is
-//     sqrt(4/3 |a1/a3|). The clip is where the cubic's slope reaches zero, so y saturates at I_IP3/3 there
-//     instead of turning back. I_IP3 comes from IIP3_DBM, the cubic's intercept [fitted: the one that makes the
-//     iip3 bench's two tones (2.50/2.51 GHz, -20 dBm a tone) read the transistors' IIP3 there; it lies above the
-//     bench's figure by the fundamentals' own compression at that level, about 0.05 dB] through the fit's own
-//     source: a tone of IIP3_DBM available from 2 x RS_FIT_OHM has an open-circuit differential amplitude
-//     sqrt(8 (2 RS_FIT_OHM) P), so
-//         I_IP3 = sqrt(16 RS_FIT_OHM P_IP3) / (2 RS_FIT_OHM + RIN_OHM),   P_IP3 = 1 mW x 10^(IIP3_DBM/10)
-//     (the intercept is a property of the mixer's input current, so it keeps the bench's 50 ohm whatever RS_OHM).
-//  3. Commutation. The LO buffer squares the LO, so the quad's phase is s = sign(LOP - LON) (+1 phase A, -1 phase
-//     B; when LOP equals LON the last phase holds). The mirrored, commutated current is
+//  1. lo. s = sign(LOP - LON), the last sign held while they are equal (the buffer squares the LO). Each rising
+//     edge of s gives the LO frequency f = 1 / (time since the last rising edge); before the second edge f is the
+//     lowest node's. Every table entry below that is given per LO node (NODE_HZ_k, k = 0..3) is taken at f by
+//     straight-line interpolation between the two nodes around it, and held at the end node outside them. Each
+//     node's entries were fitted with the RF at the node's LO + 100 MHz.
+//  2. input node. RFP and RFN are the driving stage's Norton currents, each behind RS_OHM to ground. The pins'
+//     differential voltage v sees the source's differential Norton current i_s = (RFP - RFN) / 2 through
+//     1 / (2 RS_OHM) and the input admittance GIN + s CIN (differential, at the RF):
+//         CIN dv/dt = i_s - (1 / (2 RS_OHM) + GIN) v
+//     stepped exactly for an input held over the step. So any source resistance divides as the transistors do.
+//  3. third-order term, on the pin voltage:
+//         y = x - (4/3) x^3 / VIP3^2,   x = v clipped to +-VIP3/2
+//     VIP3 is the differential pin amplitude of a tone at the intercept (for y = a1 x + a3 x^3 it is
+//     sqrt(4/3 |a1/a3|)); at the clip the cubic's slope is zero, so y holds at VIP3/3 there.
+//  4. commutation and output pole:
 //         m = (pi/2) GI s y
-//     A square wave's fundamental is 4/pi, and a product's difference tone takes half of it, so the IF term of
-//     s y is (2/pi) y: GI is the conversion current gain, IF current amplitude over RF input-current amplitude
-//     (both differential) below the output pole. GI [fitted: the gain bench, 2.5 GHz RF, 2.4 GHz LO, -30 dBm,
-//     extracted core: GI makes this model's power conversion gain equal the transistors' there, through every
-//     equation here; it holds the mirror ratio, the quad's response and the output resistance's division].
-//  4. Output pole (CIF across the IF pins with the filter's 100 ohm and the mirror's output resistance):
 //         d i_if / dt = 2 pi F_POLE_HZ (m - i_if)
-//     stepped exactly for a constant input over the step: i_if += (m - i_if) (1 - exp(-2 pi F_POLE_HZ dt)).
-//     F_POLE_HZ [from the gain bench's output resistance per side rout at 100 MHz and CIF (3.1 pF, top netlist,
-//     scaled by the corner's capacitor deviation): 1 / (2 pi (100 || 2 rout) CIF)].
-//  5. Wake envelope, from the control logic. u_ctrl (rtl/fusmir_ctrl.sv) gives ENB = not EN and PRE = EN and
-//     not ENDLY. ENDLY models the bias block's one-shot: it rises T_OS_NS after ENB falls [fitted: the wake
-//     bench's time from EN rising to PRE falling, transistors] and clears at once when ENB rises, so EN
-//     falling during the pulse starts a whole new one at the next rise. The gain envelope is
-//         g = 0                                    while ENB or PRE is high, or IREF < IREF_ON_A
-//         dg/dt = (1 - g) / TAU_WAKE                otherwise (g rises from 0 when PRE falls)
-//     with TAU_WAKE = (T_1DB_NS - T_OS_NS) / ln(1 / (1 - 10^(-1/20))), so that g reaches 10^(-1/20) (gain
-//     within 1 dB of final) T_1DB_NS after EN rises. T_1DB_NS is the wake delay T_WAKE_NS [fitted: the wake
-//     bench's time from EN to gain within 1 dB of final, in its 10 ns windows, transistors], or T_RISE_MIN_NS
-//     (0.5 ns) after PRE falls where the one-shot ends later than that: at ff_hot the transistors' windows read
-//     30 ns for a one-shot of 30.2 ns (their gain is 13 dB below final during precharge and recovers within a
-//     nanosecond of PRE's fall), and the model's envelope, rising 0.5 ns after PRE, reads the same 30 ns in the
-//     same windows. The model bench checks, from this equation, that its windows read T_WAKE_NS at each corner,
-//     and prints what the model's own run reads. Stepped exactly like the pole.
-//  6. Outputs: IFP = g i_if, IFN = -g i_if (A, into the filter's inputs): the differential IF current
-//     (IFP - IFN)/2 = g i_if flows through the filter's 100 ohm differential input. IF = 0 in power-down. The
-//     model carries no IF DC (the transistors' DC into the filter, up to 0.76 mA a pin, is not modelled), no
-//     noise, no LO leakage and no dependence of the gain on RF frequency (the transistors' gain rises 1.2 to
-//     1.9 dB from 0.5 to 4.0 GHz: the project page, Results, row band_spread).
+//     a square wave's fundamental is 4/pi and the difference tone takes half of it, so the IF term of s y is
+//     (2/pi) y: GI is the IF current's amplitude over the pins' differential RF amplitude, A/V, below the pole.
+//     F_POLE_HZ: CIF with the filter's 100 ohm and the mirror's output resistance. Stepped exactly.
+//  5. wake envelope. The control logic is the RTL (fusmir_ctrl: ENB = not EN, PRE = EN and not ENDLY); ENDLY,
+//     the bias block's one-shot, rises T_OS_NS after ENB falls and clears at once when ENB rises.
+//         g = 0                          while ENB or PRE is high, or IREF < IREF_ON_A
+//         dg/dt = (1 - g) / TAU_WAKE      otherwise
+//     TAU_WAKE = (T_1DB_NS - T_OS_NS) / ln(1 / (1 - 10^(-1/20))): g is 1 dB below final T_1DB_NS after EN rises.
+//     T_1DB_NS is T_WAKE_NS, or T_RISE_MIN_NS (0.5 ns) after PRE falls where the one-shot ends later than that.
+//  6. outputs. IFP = g i_if, IFN = -g i_if (A, into the filter's inputs); 0 in power-down. Not modelled: the IF
+//     pins' DC, noise, LO leakage, the gain's dependence on IREF (every entry is fitted at 50 uA).
 //
-// IREF: below IREF_ON_A (5 uA: "a few uA", the bias block's mirror then starves) the mixer is off: g is held at 0
-// and restarts from 0 (time constant TAU_WAKE, no precharge) when IREF comes back. Above it the gain does not
-// follow IREF: every parameter was fitted at the specification's 50 uA (the transistors' gain moves -0.20 and
-// +0.11 dB for -10 and +10 % of IREF at tt: the project page, Results).
+// CORNER selects a row of the table; an unknown corner stops the simulation. FUSMIR_PARAMS names another table
+// of the same form (the fit's own).
 //
-// CORNER selects a row of params.svh (tt, ss_cold, ss_hot, ff_hot); an unknown corner stops the simulation. The
-// model bench compiles the model with FUSMIR_PARAMS naming its own one-corner file of the same form.
-//
-// Use: iverilog -g2012 -I model model/fusmir.sv rtl/fusmir_ctrl.sv BENCH.sv (the model first: its timescale then
-// covers fusmir_ctrl, which has none; -I model finds params.svh). Lint: verilator --lint-only --timing -Wall
-// --timescale 1ps/1fs -Imodel model/fusmir.sv rtl/fusmir_ctrl.sv --top-module fusmir.
+// use: iverilog -g2012 -I model model/fusmir.sv rtl/fusmir_ctrl.sv BENCH.sv (the model first: its timescale then
+// covers fusmir_ctrl). lint: verilator --lint-only --timing -Wall --timescale 1ps/1fs -Imodel model/fusmir.sv
+// rtl/fusmir_ctrl.sv --top-module fusmir.
 `timescale 1ps / 1fs
 
 module fusmir #(
-    parameter        CORNER    = "tt",    // row of the parameter table (a string)
+    parameter        CORNER    = "tt",    // row of the table (a string)
     parameter real   RS_OHM    = 50.0,    // source resistance per side behind the RF Norton currents, ohm
     parameter real   IREF_ON_A = 5e-6     // bias on at or above this reference current, A
 ) (
@@ -94,25 +64,28 @@ module fusmir #(
     `include "params.svh"
 `endif
 
-    localparam real TSTEP_PS    = 1.0;                 // the fixed internal step
-    localparam real DT          = TSTEP_PS * 1e-12;    // s
-    localparam real PI          = 3.14159265358979;
-    localparam real RS_FIT_OHM  = 50.0;                // source per side of the transistor benches
-    localparam real P_IP3_W     = 1e-3 * 10.0 ** (IIP3_DBM / 10.0);
-    localparam real I_IP3       = $sqrt(16.0 * RS_FIT_OHM * P_IP3_W) / (2.0 * RS_FIT_OHM + RIN_OHM);
-    localparam real DIV         = RS_OHM / (2.0 * RS_OHM + RIN_OHM);        // equation 1
-    localparam real A_POLE      = 1.0 - $exp(-2.0 * PI * F_POLE_HZ * DT);   // equation 4
-    localparam real G_1DB       = 10.0 ** (-1.0 / 20.0);                    // 1 dB below final
+    localparam int  NODES         = 4;
+    localparam real TSTEP_PS      = 1.0;
+    localparam real DT            = TSTEP_PS * 1e-12;
+    localparam real PI            = 3.14159265358979;
+    localparam real G_SRC         = 1.0 / (2.0 * RS_OHM);                   // equation 2
+    localparam real A_POLE        = 1.0 - $exp(-2.0 * PI * F_POLE_HZ * DT); // equation 4
+    localparam real G_1DB         = 10.0 ** (-1.0 / 20.0);                  // equation 5
     localparam real T_RISE_MIN_NS = 0.5;
-    localparam real T_1DB_NS    = (T_WAKE_NS > T_OS_NS + T_RISE_MIN_NS) ? T_WAKE_NS : T_OS_NS + T_RISE_MIN_NS;
-    localparam real TAU_WAKE    = (T_1DB_NS - T_OS_NS) * 1e-9 / $ln(1.0 / (1.0 - G_1DB));
-    localparam real A_WAKE      = 1.0 - $exp(-DT / TAU_WAKE);                // equation 5
-    localparam real T_OS_PS     = T_OS_NS * 1e3;
+    localparam real T_1DB_NS      = (T_WAKE_NS > T_OS_NS + T_RISE_MIN_NS) ? T_WAKE_NS : T_OS_NS + T_RISE_MIN_NS;
+    localparam real TAU_WAKE      = (T_1DB_NS - T_OS_NS) * 1e-9 / $ln(1.0 / (1.0 - G_1DB));
+    localparam real A_WAKE        = 1.0 - $exp(-DT / TAU_WAKE);
+    localparam real T_OS_PS       = T_OS_NS * 1e3;
 
-    // Control logic (the RTL) and the modelled one-shot. Each change of ENB counts in os_gen and clears os_done;
-    // ENB falling (1 or X to 0) starts a timer that sets os_done T_OS_NS later unless ENB has changed since.
-    // ENDLY is os_done while ENB is low: ENB rising clears ENDLY at once, and EN falling during the pulse makes
-    // the next rise start a whole new one.
+    // the table's LO nodes
+    real node_hz [NODES];
+    real gi_node [NODES];
+    real vip3_node [NODES];
+    real gin_node [NODES];
+    real cin_node [NODES];
+
+    // control logic and the modelled one-shot: each change of ENB counts in os_gen and clears os_done; ENB
+    // falling starts a timer that sets os_done T_OS_NS later unless ENB has changed since
     logic ENB, PRE, ENDLY, os_done;
     int   os_gen;
     fusmir_ctrl u_ctrl (.EN(EN), .ENDLY(ENDLY), .ENB(ENB), .PRE(PRE));
@@ -131,28 +104,64 @@ module fusmir #(
         join_none
     end
 
-    // States.
-    real i_in, x, y, i_if, g, s;
+    // states and the entries at the present LO frequency
+    real f_lo, t_rise, gi, vip3, gin, cin, a_in;
+    real i_s, v, x, y, i_if, g, s, s_new;
     wire awake = (ENB === 1'b0) && (PRE === 1'b0) && (IREF >= IREF_ON_A);
 
+    // equation 1: the entries at LO frequency f, and the input node's step factor
+    task automatic at_lo(input real f);
+        int  k;
+        real w;
+        k = 0;
+        while (k < NODES - 2 && f > node_hz[k + 1]) k = k + 1;
+        w = (f - node_hz[k]) / (node_hz[k + 1] - node_hz[k]);
+        if (w < 0.0) w = 0.0;
+        if (w > 1.0) w = 1.0;
+        gi   = gi_node[k]   + w * (gi_node[k + 1]   - gi_node[k]);
+        vip3 = vip3_node[k] + w * (vip3_node[k + 1] - vip3_node[k]);
+        gin  = gin_node[k]  + w * (gin_node[k + 1]  - gin_node[k]);
+        cin  = cin_node[k]  + w * (cin_node[k + 1]  - cin_node[k]);
+        a_in = (cin > 0.0) ? 1.0 - $exp(-DT * (G_SRC + gin) / cin) : 1.0;
+    endtask
+
     initial begin
+        if (!P_KNOWN) $fatal(1, "fusmir: no parameters for CORNER \"%s\" (params.svh)", CORNER);
+        node_hz   = '{NODE_HZ_0, NODE_HZ_1, NODE_HZ_2, NODE_HZ_3};
+        gi_node   = '{GI_0, GI_1, GI_2, GI_3};
+        vip3_node = '{VIP3_0, VIP3_1, VIP3_2, VIP3_3};
+        gin_node  = '{GIN_0, GIN_1, GIN_2, GIN_3};
+        cin_node  = '{CIN_0, CIN_1, CIN_2, CIN_3};
+        for (int k = 0; k < NODES - 1; k++)
+            if (!(node_hz[k + 1] > node_hz[k])) $fatal(1, "fusmir: LO nodes out of order in the table");
         os_done = 1'b0;
         os_gen = 0;
+        f_lo = node_hz[0];
+        t_rise = -1.0;
+        at_lo(f_lo);
+        v = 0.0;
         i_if = 0.0;
         g = 0.0;
         s = 1.0;
         IFP = 0.0;
         IFN = 0.0;
-        if (!P_KNOWN) $fatal(1, "fusmir: no parameters for CORNER \"%s\" (params.svh)", CORNER);
     end
 
     always #(TSTEP_PS) begin
-        i_in = (RFP - RFN) * DIV;                                            // 1
-        x = (i_in > I_IP3 / 2.0) ? I_IP3 / 2.0 : (i_in < -I_IP3 / 2.0) ? -I_IP3 / 2.0 : i_in;
-        y = x - (4.0 / 3.0) * x * x * x / (I_IP3 * I_IP3);                  // 2
-        if (LOP > LON) s = 1.0;                                              // 3
-        else if (LOP < LON) s = -1.0;
-        i_if = i_if + ((PI / 2.0) * GI * s * y - i_if) * A_POLE;             // 3, 4
+        s_new = (LOP > LON) ? 1.0 : (LOP < LON) ? -1.0 : s;                  // 1
+        if (s_new > s) begin
+            if (t_rise >= 0.0) begin
+                f_lo = 1.0 / (($realtime - t_rise) * 1e-12);
+                at_lo(f_lo);
+            end
+            t_rise = $realtime;
+        end
+        s = s_new;
+        i_s = (RFP - RFN) / 2.0;                                             // 2
+        v = v + (i_s / (G_SRC + gin) - v) * a_in;
+        x = (v > vip3 / 2.0) ? vip3 / 2.0 : (v < -vip3 / 2.0) ? -vip3 / 2.0 : v;
+        y = x - (4.0 / 3.0) * x * x * x / (vip3 * vip3);                     // 3
+        i_if = i_if + ((PI / 2.0) * gi * s * y - i_if) * A_POLE;             // 4
         g = awake ? g + (1.0 - g) * A_WAKE : 0.0;                            // 5
         IFP = g * i_if;                                                      // 6
         IFN = -g * i_if;

@@ -1,21 +1,20 @@
-// tb_fusmir: the model's bench (model bench and records; tools/model.py runs it). The sources of the transistor
-// benches' fixture (architecture, section 3), as the model takes them:
-//   RF   two antiphase 50 ohm sides, open-circuit vrf sin(2 pi frf t) + vrf2 sin(2 pi frf2 t) per side, given to
-//        the model as their Norton currents, that over RS_OHM per pin (RFN = -RFP);
-//   LO   LOP/LON = VDD/2 +- 0.4 V sin(2 pi flo t): the model uses the sign of LOP - LON only, which the fixture's
-//        30 ps edges put at the same crossings;
-//   IREF iref (default 50 uA); EN rises at ten, falls at toff and rises again at ten2 (each optional).
-// It writes "t v" lines from tsave to tstop every dtout, v = 50 (IFP - IFN): the IF voltage across the filter's
-// 100 ohm differential input (50 ohm a side), as the transistor benches write v(IFP) - v(IFN). It prints each edge
-// of EN, the control's ENB and PRE and the modelled one-shot ENDLY (hierarchical: dut.u_ctrl.ENB, dut.u_ctrl.PRE,
-// dut.ENDLY) as "edge NAME VALUE TIME_S".
-// Plusargs (seconds, hertz, volts, amperes): +out=FILE +tstop= +tsave= +dtout= +frf= +flo= +vrf= +frf2= +vrf2=
+// tb_fusmir: the model's bench (tools/model.py runs it), with the transistor fixture's sources as the model
+// takes them:
+//   rf    two antiphase sides of RS ohm (50, or the high-impedance check's), open-circuit vrf sin(2 pi frf t) +
+//         vrf2 sin(2 pi frf2 t) per side, given to the model as their Norton currents (RFN = -RFP)
+//   lo    LOP/LON = VDD/2 +- 0.4 V sin(2 pi flo t): the model takes the sign of LOP - LON, which the fixture's
+//         30 ps edges put at the same crossings
+//   iref  iref (default 50 uA); EN rises at ten, falls at toff and rises again at ten2 (each optional)
+// writes "t v" lines from tsave to tstop every dtout, v = 50 (IFP - IFN): the IF voltage across the filter's
+// 100 ohm differential input, as the transistor benches write v(IFP) - v(IFN); prints each edge of EN, ENB, PRE
+// and ENDLY as "edge NAME VALUE TIME_S".
+// plusargs (seconds, hertz, volts, amperes): +out=FILE +tstop= +tsave= +dtout= +frf= +flo= +vrf= +frf2= +vrf2=
 // +ten= +toff= +ten2= +iref=.
 `timescale 1ps / 1fs
 
 module tb_fusmir;
     parameter CORNER = "tt";
-    localparam real RS = 50.0;
+    parameter real RS = 50.0;           // source per side, ohm: the fixture's 50, or the high-impedance check's
     localparam real PI = 3.14159265358979;
 
     real rfp = 0.0, rfn = 0.0, lop = 0.6, lon = 0.6, iref = 50e-6;

@@ -17,9 +17,9 @@ XCRFP2 INP RFP VSS cap_rfcmim w=75e-6 l=75e-6
 XCRFN1 INN RFN VSS cap_rfcmim w=75e-6 l=75e-6
 XCRFN2 INN RFN VSS cap_rfcmim w=75e-6 l=75e-6
 * CIF: 3.1 pF across the IF pins, two cap_cmim of 32u x 32u (1.54 pF each) in antiparallel: one top and one bottom
-* plate on each pin; with the filter's 50 ohm and the output resistance (about 45 ohm a side), a pole near 0.57 GHz:
-* about 13 dB less LO-to-IF leakage at 2.4 GHz, and more at 2 LO, for about 0.13 dB of gain at 100 MHz; the leakage
-* is the quad commutating the input pair's offset (M1's threshold and length, and M7's) to the LO frequency
+* plate on each pin; a pole near 0.6 GHz with the filter's 50 ohm and the mirror's output resistance a side, against
+* the LO leakage (the quad commutating the input pair's offset: M1's threshold and length, and M7's) for little gain
+* at 100 MHz
 XCIFA IFP IFN cap_cmim w=32e-6 l=32e-6 m=1
 XCIFB IFN IFP cap_cmim w=32e-6 l=32e-6 m=1
 * core, drawn: input diodes, quad, output mirror

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Known-answer tests of layout/merge_fingers.py, which turns signoff's per-finger extraction of the drawn core
-into the netlist the benches simulate."""
+"""tests/test_merge.py: known-answer tests of layout/merge_fingers.py (signoff's per-finger extraction of the
+drawn core merged into the netlist the benches simulate)"""
 import os
 import sys
 import unittest

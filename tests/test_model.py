@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
-"""Known-answer tests of the model bench's own code (tools/model.py) and of the model's chain through Icarus
-(`make unit`). Each states the answer beforehand: decks built from the project's benches, the log reader, the fit's
-equations, the parameter table, and the model (model/fusmir.sv) run by its bench (model/tb_fusmir.sv) on a table
-whose gain, IIP3 and wake are known, so that a factor lost in the model, its table or the measurement shows.
-The Icarus runs are short (under 200 ns of model time each).
+"""known-answer tests of tools/model.py and of the model (model/fusmir.sv) through Icarus (`make unit`)
+
+each answer is stated beforehand: decks from the project's benches, the log reader, the table and its reader,
+the fit runs' folders, and the model run by its bench (model/tb_fusmir.sv) on tables whose gain, interpolation,
+intercept, source division and wake are known; the fit run on a model-made "transistor" must give its table back
 """
 import json
 import math
 import os
 import shutil
-import subprocess
 import sys
 import tempfile
 import unittest
@@ -20,16 +19,17 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import model  # noqa: E402
 import post  # noqa: E402
 
-# A table row whose answers are known: Rin = 100 ohm with 2 x 50 ohm of source halves the open-circuit current,
-# GI = 1 hands it to the IF whole, the cubic and the pole are far away: 0 dB of power conversion gain.
-PLAIN = {"GI": 1.0, "RIN_OHM": 100.0, "IIP3_DBM": 60.0, "F_POLE_HZ": 1e13, "T_OS_NS": 1.0, "T_WAKE_NS": 3.0}
+NODES = [0.4e9, 1.4e9, 2.9e9, 3.9e9]
+# matched (GIN = 1 / 100 ohm against the 2 x 50 ohm source): the pins take half the open-circuit voltage, vrf;
+# GI = 0.01 A/V puts vrf / 100 into the 100 ohm load: 0 dB of power conversion gain; cubic, pole and wake far away
+PLAIN = {"NODE_HZ": NODES, "GI": [0.01] * 4, "VIP3": [1e3] * 4, "GIN": [0.01] * 4, "CIN": [0.0] * 4,
+         "F_POLE_HZ": 1e13, "T_OS_NS": 1.0, "T_WAKE_NS": 3.0}
 
 
-def tr_figures(**kw):
-    tr = {"gain_db": 0.0, "rout_ohm": 1e12, "iip3_dbm": 60.0, "iip3_pin_dbm": -20.0, "rin_ohm": [100.0, 100.0],
-          "wake_ns": 3.0, "pre_end_ns": 1.0}
-    tr.update(kw)
-    return tr
+def plain(**kw):
+    p = json.loads(json.dumps(PLAIN))
+    p.update(kw)
+    return p
 
 
 class Deck(unittest.TestCase):
@@ -37,19 +37,26 @@ class Deck(unittest.TestCase):
         text = model.bench_deck("gain", "/h/header.spice", "/n/cells.spice", "ss_hot")
         lines = text.splitlines()
         self.assertIn("ss_hot", lines[0])
-        self.assertIn("gain", lines[0])
-        self.assertEqual(lines[1], ".include /h/header.spice")
-        self.assertEqual(lines[2], ".include /n/cells.spice")
+        self.assertEqual(lines[1:3], [".include /h/header.spice", ".include /n/cells.spice"])
         with open(os.path.join(ROOT, "benches", "gain.sp")) as fh:
             src = fh.read().splitlines()
-        self.assertEqual(len(lines), len(src) + 2)           # the bench's title line replaced, two includes added
-        self.assertNotIn(src[0], lines)
-        self.assertIn(f".include {ROOT}/netlist/fusmir.spice", lines)
+        self.assertEqual(len(lines), len(src) + 2)           # the title replaced, two includes added
         self.assertIn(f".include {ROOT}/benches/fixture.spice", lines)
         self.assertIn("wrdata gain_if.txt vif", lines)
 
+    def test_extra_after_fixture(self):
+        lines = model.bench_deck("model_node", "/h", "/n", "tt", ".param flo=1.4e9").splitlines()
+        i = lines.index(f".include {ROOT}/benches/fixture.spice")
+        self.assertEqual(lines[i + 1], ".param flo=1.4e9")
+        with self.assertRaises(model.BenchError):              # no fixture: nowhere to put it
+            with tempfile.TemporaryDirectory() as tmp:
+                os.makedirs(os.path.join(tmp, "benches"))
+                with open(os.path.join(tmp, "benches", "x.sp"), "w") as fh:
+                    fh.write("* title\n.end\n")
+                model.bench_deck("x", "/h", "/n", "tt", ".param a=1", root=tmp)
+
     def test_every_include_absolute(self):
-        for b in model.BENCHES:
+        for b in ("gain", "model_node", "s11", "wake"):
             for ln in model.bench_deck(b, "/h", "/n", "tt").splitlines():
                 if ln.lower().startswith(".include"):
                     self.assertTrue(ln.split()[1].startswith("/"), msg=f"{b}: {ln}")
@@ -75,21 +82,21 @@ class Deck(unittest.TestCase):
 
 
 class Log(unittest.TestCase):
-    LOG = ("Circuit: * fusmir\nWarning: vsrc has no value, DC 0 assumed\nrin_a               =  9.1e+01\n"
-           "rin_ohm = 91.0\nrin_ohm = 9.3E+01\npre_end_ns = 40.5\nNo. of Data Rows : 36\n")
+    LOG = ("Circuit: * fusmir\nWarning: vsrc has no value, DC 0 assumed\nrout_a              =  9.1e+01\n"
+           "rout_ohm = 91.0\nrout_ohm = 9.3E+01\npre_end_ns = 40.5\nNo. of Data Rows : 36\n")
 
     def test_figures(self):
         figs = model.figures(self.LOG)
-        self.assertEqual(figs["rin_ohm"], [91.0, 93.0])
+        self.assertEqual(figs["rout_ohm"], [91.0, 93.0])
         self.assertEqual(model.one(figs, "pre_end_ns", "x"), 40.5)
-        self.assertEqual(model.one(figs, "rin_ohm", "x", count=2), [91.0, 93.0])
+        self.assertEqual(model.one(figs, "rout_ohm", "x", count=2), [91.0, 93.0])
 
     def test_count_and_missing(self):
         figs = model.figures(self.LOG)
         with self.assertRaises(model.BenchError):
-            model.one(figs, "rin_ohm", "x")
-        with self.assertRaises(model.BenchError):
             model.one(figs, "rout_ohm", "x")
+        with self.assertRaises(model.BenchError):
+            model.one(figs, "rin_ohm", "x")
 
     def test_errors(self):
         self.assertEqual(model.ng_errors(self.LOG), [])
@@ -97,90 +104,38 @@ class Log(unittest.TestCase):
                     "tran simulation(s) aborted", "meas tpre_s failed!", "ERROR: singular matrix"):
             self.assertEqual(len(model.ng_errors(self.LOG + bad + "\n")), 1, msg=bad)
 
+    def test_pin_admittance(self):
+        # source 2 x 50 ohm, open-circuit 1.0 cos(wt), pins 0.4 - 0.2j (as phasors): Y = (1 / (0.4 - 0.2j) - 1) / 100
+        import numpy as np
+        t = np.arange(0, 200e-9, 2e-12)
+        w = 2 * math.pi * 1.5e9
+        with tempfile.TemporaryDirectory() as tmp:
+            np.savetxt(os.path.join(tmp, "node_src.txt"), np.c_[t, np.cos(w * t)])
+            np.savetxt(os.path.join(tmp, "node_pin.txt"), np.c_[t, 0.4 * np.cos(w * t) + 0.2 * np.sin(w * t)])
+            y = model.pin_admittance(tmp, 1.5e9, 50.0)
+            want = (1 / complex(0.4, -0.2) - 1) / 100
+            self.assertAlmostEqual(abs(y - want), 0.0, places=9)
+            self.assertGreater(y.imag, 0.0)                      # the pins lag: capacitive
 
-class Fit(unittest.TestCase):
-    def test_i_ip3(self):
-        # 0 dBm available from 2 x 50 ohm: 0.8944 V open circuit, differential; into 100 + 100 ohm: 4.472 mA
-        self.assertAlmostEqual(model.i_ip3(0.0, 100.0), math.sqrt(0.8) / 200, places=12)
-        self.assertAlmostEqual(model.i_ip3(0.0, 100.0), 4.4721e-3, delta=1e-7)
-
-    def test_gain_known(self):
-        self.assertAlmostEqual(model.model_gain_db(PLAIN), 0.0, delta=1e-4)
-        # Rin = 0: the whole open-circuit current, twice the above: +6.02 dB
-        self.assertAlmostEqual(model.model_gain_db(dict(PLAIN, RIN_OHM=0.0)), 6.0206, delta=1e-3)
-        # GI = 2: +6.02 dB; a pole at the IF: -3.01 dB
-        self.assertAlmostEqual(model.model_gain_db(dict(PLAIN, GI=2.0)), 6.0206, delta=1e-3)
-        self.assertAlmostEqual(model.model_gain_db(dict(PLAIN, F_POLE_HZ=100e6)), -3.0103, delta=1e-3)
-
-    def test_cubic_at_level(self):
-        # tone at the intercept's amplitude over 10 (20 dB below): fundamental 1 - 1/100 of linear, -0.0873 dB
-        p = dict(PLAIN)
-        i_in = 2 * post.VRF_GAIN / 200
-        p["IIP3_DBM"] = 10 * math.log10((10 * i_in * 200) ** 2 / (16 * 50) / 1e-3)   # P = (I (2 RS + Rin))^2 / 16 RS
-        self.assertAlmostEqual(model.i_ip3(p["IIP3_DBM"], 100.0), 10 * i_in, places=12)
-        self.assertAlmostEqual(model.model_gain_db(p), 20 * math.log10(0.99), delta=1e-6)
-
-    def test_intercept(self):
-        # intercept 0 dBm, tones at -20 dBm: IM3 at A^3/Aip^2, fundamentals at A - 3 A^3/Aip^2, Aip^2/A^2 = 100:
-        # the bench reads 20 log(97) = 39.74 dB, IIP3 -20 + 19.87 = -0.1323 dBm; the fit gives the 0 dBm back
-        read = -20 + 20 * math.log10(97) / 2
-        self.assertAlmostEqual(read, -0.1323, delta=1e-4)
-        self.assertAlmostEqual(model.intercept_dbm(read, -20.0), 0.0, places=9)
-        with self.assertRaises(model.BenchError):            # two tones reaching the clip
-            model.intercept_dbm(-10.0, -20.0)
-
-    def test_tau(self):
-        # within 1 dB 10 ns after PRE falls: 1 - exp(-10/tau) = 10^(-1/20)
-        tau = model.tau_wake_s({"T_OS_NS": 40.0, "T_WAKE_NS": 50.0})
-        self.assertAlmostEqual(1 - math.exp(-10e-9 / tau), 10 ** (-1 / 20), places=12)
-        self.assertAlmostEqual(tau * 1e9, 4.507, delta=1e-3)
-
-    def test_fit_inverts_gain(self):
-        for gain in (-3.0, 0.0, 5.43):
-            tr = tr_figures(gain_db=gain, rin_ohm=[90.0, 110.0], iip3_dbm=-20 + 20 * math.log10(97) / 2,
-                            rout_ohm=360.0, pre_end_ns=40.0, wake_ns=80.0)
-            p = model.fit(tr, "wcs")
-            self.assertEqual(p["RIN_OHM"], 100.0)
-            self.assertEqual((p["T_OS_NS"], p["T_WAKE_NS"]), (40.0, 80.0))
-            self.assertAlmostEqual(p["IIP3_DBM"], 0.0, places=9)
-            fp = 1 / (2 * math.pi * (1 / (1 / 100 + 1 / 720)) * 3.08e-12 * 1.1)
-            self.assertAlmostEqual(p["F_POLE_HZ"], fp, delta=1.0)
-            self.assertAlmostEqual(model.model_gain_db(p), gain, delta=1e-9)
-
-    def test_fit_plain(self):
-        p = model.fit(tr_figures(), "typ")
-        fp = 1 / (2 * math.pi * 100 * 3.08e-12)
-        self.assertAlmostEqual(p["GI"], math.sqrt(1 + (100e6 / fp) ** 2), delta=1e-6)
-
-    def test_window_mean(self):
-        # a step at PRE's fall would read the share of the window after it: 9 ns of 10 is -0.915 dB
-        p = {"T_OS_NS": 31.0, "T_WAKE_NS": 30.0}
-        tau = model.tau_wake_s(p) * 1e9
-        self.assertAlmostEqual(tau, 0.5 / math.log(1 / (1 - 10 ** (-1 / 20))), places=9)
-        self.assertAlmostEqual(model.window_db(p, 30.0), 20 * math.log10((9.0 - tau) / 10), places=9)
-        self.assertEqual(model.window_db(p, 20.0), -math.inf)
-        # 1 - exp(-t/tau) from 0, over tau..2 tau, window 10 ns: mean 1 - (tau/10)(e^-1 - e^-2)
-        p = {"T_OS_NS": 0.0, "T_WAKE_NS": 10.0 * math.log(1 / (1 - 10 ** (-1 / 20)))}
-        self.assertAlmostEqual(model.window_db(p, 10.0), 20 * math.log10(1 - (math.exp(-1) - math.exp(-2))),
-                               places=9)
-
-    def test_wake_windows(self):
-        # ff_hot as run: wake 30 ns, one-shot 30.2 ns: read back; a one-shot 2 ns past the wake cannot be
-        model.check_wake({"T_OS_NS": 30.2, "T_WAKE_NS": 30.0})
-        model.check_wake({"T_OS_NS": 49.4, "T_WAKE_NS": 60.0})
-        with self.assertRaises(model.BenchError):
-            model.fit(tr_figures(pre_end_ns=32.0, wake_ns=30.0))
+    def test_band_record(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            path = os.path.join(tmp, "band.csv")
+            with open(path, "w") as fh:
+                fh.write("# generated by a test\nrf_ghz,tt,ss_cold\n0.50,4.5,4.0\n0.75,4.25,\n")
+            rows, first = model.read_band(path)
+            self.assertEqual(rows, {"tt": {0.5: 4.5, 0.75: 4.25}, "ss_cold": {0.5: 4.0}})
+            self.assertEqual(first, "generated by a test")
 
 
 class Table(unittest.TestCase):
-    ROWS = {"tt": dict(PLAIN), "ss_cold": dict(PLAIN, GI=2.5, RIN_OHM=97.25, T_WAKE_NS=80.0)}
+    ROWS = {"tt": plain(), "ss_cold": plain(GI=[0.01, 0.02, 0.03, 0.025], T_WAKE_NS=80.0)}
 
     def test_text(self):
-        text = model.table(self.ROWS, "test runs")
-        lines = text.splitlines()
-        self.assertTrue(lines[0].startswith("// Generated by tools/model.py --table from test runs"))
+        lines = model.table(self.ROWS, "test runs").splitlines()
+        self.assertTrue(lines[0].startswith("// generated by tools/model.py --table from test runs"))
         self.assertIn('localparam bit  P_KNOWN   = CORNER == "tt" || CORNER == "ss_cold";', lines)
-        self.assertIn('localparam real GI        = CORNER == "tt" ? 1 : CORNER == "ss_cold" ? 2.5 : 0.0;', lines)
+        self.assertIn("localparam real NODE_HZ_2 = 2.9e+09;", lines)
+        self.assertIn('localparam real GI_1      = CORNER == "tt" ? 0.01 : CORNER == "ss_cold" ? 0.02 : 0.0;', lines)
 
     def test_round_trip(self):
         with tempfile.TemporaryDirectory() as tmp:
@@ -189,13 +144,20 @@ class Table(unittest.TestCase):
                 fh.write(model.table(self.ROWS, "test runs"))
             self.assertEqual(model.read_table(path), self.ROWS)
 
-    def fits(self, tmp, corners, miss=0.0):
+    def test_other_nodes_refused(self):
+        with self.assertRaises(model.BenchError):
+            model.table({"tt": plain(), "ss_hot": plain(NODE_HZ=[0.5e9, 1.4e9, 2.9e9, 3.9e9])}, "x")
+
+    def fits(self, tmp, corners, gain_miss=0.0, wake_miss=0.0):
         for c in corners:
-            d = os.path.join(tmp, c, "spec", "model", c)
+            d = os.path.join(tmp, c, "spec", "model_fit", c)
             os.makedirs(d)
             with open(os.path.join(d, "fit.json"), "w") as fh:
-                json.dump({"corner": c, "params": dict(PLAIN, GI=1.0 + len(c)), "transistors": {"gain_db": 5.0},
-                           "model": {"gain_db": 5.0 + miss if c == "ss_hot" else 5.0}}, fh)
+                json.dump({"corner": c, "params": plain(GI=[0.01 * len(c)] * 4),
+                           "rounds": [{"gain_error_db": [0.0, gain_miss if c == "ss_hot" else 0.0, 0.0, 0.0],
+                                       "im3_error_db": [0.0] * 4}],
+                           "transistors": {"wake_ns": 40.0},
+                           "model": {"wake_ns": 40.0 + (wake_miss if c == "tt" else 0.0)}}, fh)
         return [os.path.join(tmp, c) for c in corners]
 
     def test_from_runs(self):
@@ -204,14 +166,15 @@ class Table(unittest.TestCase):
             model.make_table(self.fits(tmp, model.CORNERS), out)
             rows = model.read_table(out)
             self.assertEqual(sorted(rows), sorted(model.CORNERS))
-            self.assertEqual(rows["ss_cold"]["GI"], 8.0)
+            self.assertEqual(rows["ss_cold"]["GI"], [0.07] * 4)
             with open(out) as fh:
-                self.assertIn("tt/spec/model/tt/fit.json", fh.readline())
+                self.assertIn("tt/spec/model_fit/tt/fit.json", fh.readline())
 
-    def test_missed_check_fails(self):
-        with tempfile.TemporaryDirectory() as tmp:
-            with self.assertRaises(model.BenchError):
-                model.make_table(self.fits(tmp, model.CORNERS, miss=1.01), os.path.join(tmp, "p.svh"))
+    def test_unsettled_or_missed_fails(self):
+        for kw in ({"gain_miss": 0.02}, {"wake_miss": 10.0}):
+            with tempfile.TemporaryDirectory() as tmp:
+                with self.assertRaises(model.BenchError, msg=kw):
+                    model.make_table(self.fits(tmp, model.CORNERS, **kw), os.path.join(tmp, "p.svh"))
 
     def test_missing_corner_fails(self):
         with tempfile.TemporaryDirectory() as tmp:
@@ -221,49 +184,79 @@ class Table(unittest.TestCase):
 
 @unittest.skipUnless(shutil.which("iverilog") and shutil.which("vvp"), "Icarus is not on PATH")
 class ModelRuns(unittest.TestCase):
-    """The model through its bench, on tables with known answers."""
+    """the model through its bench, on tables with known answers"""
 
-    def build(self, tmp, p, corner="tt"):
+    def build(self, tmp, p, rs=50.0):
         path = os.path.join(tmp, "p.svh")
         with open(path, "w") as fh:
-            fh.write(model.table({corner: p}, "a known-answer test"))
-        return model.compile_model(tmp, path, corner)
+            fh.write(model.table({"tt": p}, "a known-answer test"))
+        return model.compile_model(tmp, path, "tt", rs=rs)
 
-    def gain(self, p, frf=2.5e9, **kw):
+    def amp(self, p, flo=2.4e9, vrf=post.VRF_GAIN, rs=50.0):
+        """IF amplitude of one tone 100 MHz above flo, EN at 10 ns, over 30 to 130 ns."""
         with tempfile.TemporaryDirectory() as tmp:
-            vvp = self.build(tmp, p)
-            t, v, edges = model.run_model(vvp, tmp, "g", "tt", frf=frf, flo=frf - 100e6, vrf=post.VRF_GAIN,
-                                          ten=10e-9, tstop=130e-9, tsave=0.0, dtout=2e-12, **kw)
-            return post.pcg_db(post.tone(t, v, 100e6, 30e-9, 130e-9), post.VRF_GAIN), t, v, edges
+            vvp = self.build(tmp, p, rs)
+            t, v, _ = model.run_model(vvp, tmp, "g", frf=flo + 100e6, flo=flo, vrf=vrf, vrf2=0.0, ten=10e-9,
+                                      tstop=130e-9, tsave=0.0, dtout=2e-12)
+            return post.tone(t, v, 100e6, 30e-9, 130e-9)
+
+    def gain(self, p, **kw):
+        return post.pcg_db(self.amp(p, **kw), post.VRF_GAIN)
 
     def test_plain_0db(self):
-        g, _, _, _ = self.gain(PLAIN)
-        self.assertAlmostEqual(g, 0.0, delta=0.005)
+        self.assertAlmostEqual(self.gain(plain()), 0.0, delta=0.005)
 
     def test_division_gi_pole(self):
-        # Rin = 0 and GI = 0.5: +6.02 - 6.02 = 0 dB; a pole at 100 MHz: -3.01 dB (a slip in either shows)
-        g, _, _, _ = self.gain(dict(PLAIN, RIN_OHM=0.0, GI=0.5, F_POLE_HZ=100e6))
+        # GIN = 0: the pins open, twice the voltage, +6.02 dB; GI halved, -6.02 dB; a pole at the IF, -3.01 dB
+        g = self.gain(plain(GIN=[0.0] * 4, GI=[0.005] * 4, F_POLE_HZ=100e6))
         self.assertAlmostEqual(g, -3.0103, delta=0.01)
+
+    def test_input_capacitance(self):
+        # CIN's susceptance at 2.5 GHz equal to the node's 0.02 S of conductance: the pins' voltage falls by sqrt 2
+        c = 0.02 / (2 * math.pi * 2.5e9)
+        self.assertAlmostEqual(self.gain(plain(CIN=[c] * 4)), -3.0103, delta=0.01)
+
+    def test_interpolation(self):
+        # GI 1, 2, 3, 4 (x 0.01) at the nodes: LO 2.4 GHz is 2/3 of the way from 1.4 to 2.9 GHz, GI 2.667; below
+        # the lowest node GI_0, above the highest GI_3
+        p = plain(GI=[0.01, 0.02, 0.03, 0.04])
+        self.assertAlmostEqual(self.gain(p, flo=2.4e9), 20 * math.log10(8 / 3), delta=0.02)
+        self.assertAlmostEqual(self.gain(p, flo=0.3e9), 0.0, delta=0.02)
+        self.assertAlmostEqual(self.gain(p, flo=3.95e9), 20 * math.log10(4), delta=0.02)
+
+    def test_source_resistance(self):
+        # 500 ohm a side with ten times the open-circuit voltage (the same Norton current): the pins see
+        # 1 / (1/1000 + GIN) in place of 1 / (1/100 + GIN), 0.02 / 0.011
+        a50 = self.amp(plain())
+        a500 = self.amp(plain(), vrf=10 * post.VRF_GAIN, rs=500.0)
+        self.assertAlmostEqual(20 * math.log10(a500 / a50), 20 * math.log10(0.02 / 0.011), delta=0.01)
 
     def test_iref_off(self):
         # below IREF_ON_A the mixer is off: no IF at all
         with tempfile.TemporaryDirectory() as tmp:
-            vvp = self.build(tmp, PLAIN)
-            t, v, _ = model.run_model(vvp, tmp, "g", "tt", ten=10e-9, tstop=60e-9, iref=4e-6)
+            vvp = self.build(tmp, plain())
+            t, v, _ = model.run_model(vvp, tmp, "g", ten=10e-9, tstop=60e-9, iref=4e-6)
             self.assertEqual(max(abs(v)), 0.0)
-            t, v, _ = model.run_model(vvp, tmp, "g", "tt", ten=10e-9, tstop=60e-9, iref=6e-6)
+            t, v, _ = model.run_model(vvp, tmp, "g", ten=10e-9, tstop=60e-9, iref=6e-6)
             self.assertGreater(max(abs(v)), 0.01)
 
-    def test_iip3_and_wake(self):
-        p = dict(PLAIN, IIP3_DBM=0.0, T_OS_NS=20.0, T_WAKE_NS=40.0)
+    def test_intercept(self):
+        # two tones of A = vrf at the pins, VIP3 = 10 A: IM3 A^3 / VIP3^2, fundamentals A - 3 A^3 / VIP3^2, so
+        # IM3 reads 20 log(0.01 / 0.97) = -39.74 dBc
+        p = plain(VIP3=[10 * post.VRF_IIP3] * 4)
         with tempfile.TemporaryDirectory() as tmp:
             vvp = self.build(tmp, p)
-            # the intercept at 0 dBm, tones at -20 dBm: the bench's reading is -0.1323 dBm (Fit.test_intercept)
-            r = model.model_iip3_run(vvp, tmp, "tt", p)
-            self.assertAlmostEqual(r["pin_dbm"], -20.0, delta=0.01)
-            self.assertAlmostEqual(r["iip3_dbm"], -0.1323, delta=0.01)
+            t, v, _ = model.run_model(vvp, tmp, "two", **dict(model.two_tone_plus(2.4e9), ten=10e-9,
+                                                               tstop=130e-9, tsave=0.0))
+            _, im3 = model.two_tone(t, v, 30e-9, 130e-9)
+            self.assertAlmostEqual(im3, 20 * math.log10(0.01 / 0.97), delta=0.02)
+
+    def test_wake(self):
+        p = plain(T_OS_NS=20.0, T_WAKE_NS=40.0)
+        with tempfile.TemporaryDirectory() as tmp:
+            vvp = self.build(tmp, p)
             # EN at 10 ns, low from 25 to 30 ns (inside the one-shot), up again: PRE 10..25, 30..50 ns; ENDLY at 50 ns
-            t, v, edges = model.run_model(vvp, tmp, "w", "tt", frf=2.5e9, flo=2.4e9, vrf=post.VRF_GAIN, ten=10e-9,
+            t, v, edges = model.run_model(vvp, tmp, "w", frf=2.5e9, flo=2.4e9, vrf=post.VRF_GAIN, ten=10e-9,
                                           toff=25e-9, ten2=30e-9, tstop=200e-9, tsave=0.0, dtout=2e-12)
             pre = [(e[1], round(e[2] * 1e9, 6)) for e in edges if e[0] == "PRE"]
             self.assertEqual(pre, [("1", 10.0), ("0", 25.0), ("1", 30.0), ("0", 50.0)])
@@ -272,6 +265,41 @@ class ModelRuns(unittest.TestCase):
             self.assertEqual(max(abs(v[(t > 25.5e-9) & (t < 50e-9)])), 0.0)   # no IF in power-down or precharge
             # within 1 dB 40 ns after the last rise, and not 10 ns before: the wake windows read 40 ns
             self.assertAlmostEqual(post.wake_time(t, v, t_en=30e-9)["t_wake_ns"], 40.0, delta=1e-6)
+
+
+@unittest.skipUnless(shutil.which("iverilog") and shutil.which("vvp"), "Icarus is not on PATH")
+class FitRuns(unittest.TestCase):
+    """the fit's rounds on a transistor stand-in made by the model itself: its table comes back"""
+
+    def test_fit_returns_table(self):
+        truth = plain(GI=[0.03, 0.028, 0.022, 0.018], VIP3=[0.8, 0.7, 0.6, 0.5],
+                      GIN=[0.009, 0.010, 0.012, 0.014], CIN=[0.8e-12, 0.6e-12, 0.4e-12, 0.35e-12],
+                      F_POLE_HZ=1 / (2 * math.pi * 80.0 * 3.08e-12), T_OS_NS=40.0, T_WAKE_NS=50.0)
+        with tempfile.TemporaryDirectory() as tmp:
+            path = os.path.join(tmp, "truth.svh")
+            with open(path, "w") as fh:
+                fh.write(model.table({"tt": truth}, "the stand-in"))
+            vvp = model.compile_model(os.path.join(tmp, "truth"), path, "tt")
+            tr = {"nodes": []}
+            for k, f in enumerate(NODES):
+                t, v, _ = model.run_model(vvp, os.path.join(tmp, "truth"), "g", **model.one_tone_plus(f, f + 100e6))
+                a = model.one_tone(t, v, *model.WINDOW)
+                t, v, _ = model.run_model(vvp, os.path.join(tmp, "truth"), "t", **model.two_tone_plus(f))
+                _, im3 = model.two_tone(t, v, *model.WINDOW)
+                y = complex(truth["GIN"][k], truth["CIN"][k] * 2 * math.pi * (f + 100e6))
+                tr["nodes"].append({"amp_v": a, "im3_dbc": im3, "rout_ohm": 200.0, "y": [y.real, y.imag]})
+            tr["pre_end_ns"], tr["wake_ns"] = 40.0, 50.0
+            work = os.path.join(tmp, "fit")
+            os.makedirs(work)
+            p, log = model.fit(tr, NODES, "typ", work, "tt", 8)
+            for k in range(4):
+                self.assertAlmostEqual(p["GI"][k] / truth["GI"][k], 1.0, delta=0.003)
+                self.assertAlmostEqual(p["VIP3"][k] / truth["VIP3"][k], 1.0, delta=0.01)
+                self.assertAlmostEqual(p["GIN"][k], truth["GIN"][k], delta=1e-12)
+                self.assertAlmostEqual(p["CIN"][k], truth["CIN"][k], delta=1e-20)
+            # the pole from rout 200 ohm a side: 400 ohm across the filter's 100, with CIF
+            self.assertAlmostEqual(p["F_POLE_HZ"], 1 / (2 * math.pi * 80.0 * 3.08e-12), delta=1.0)
+            self.assertLessEqual(len(log), 6)
 
 
 class Records(unittest.TestCase):

@@ -1,7 +1,8 @@
-"""Known-answer tests of the transient-noise cross-check's measurement code (tools/nf_transient.py).
+"""tests/test_nf_transient.py: known-answer tests of tools/nf_transient.py's measurement code
 
-Every input is made here: seeded Gaussian noise of known density, PWL noise as the bench writes it, small
-ngspice-like logs and netlists in the extracted core's form. Run by `python3 -m unittest discover -s tests`.
+inputs:  made here: seeded Gaussian noise of known density, PWL noise as the bench writes it, small ngspice-like
+         logs and netlists in the extracted core's form
+use:     python3 -m unittest discover -s tests
 """
 import math
 import os
@@ -16,8 +17,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
 import nf_transient as nt  # noqa: E402
 import post  # noqa: E402
 
-# A flat core in the form of the merged extraction (one device a line: d g s b model), the four phases' switches
-# with INP/INN on either terminal.
+# a flat core in the form of the merged extraction (one device a line: d g s b model), the four switches with
+# INP/INN on either terminal
 CORE = """* test core
 .subckt fusmir_core VDD VSS INP INN IFP IFN LOA LOB VBP VCAS ENB
 XM0 IFP VCAS xp VSS sg13_lv_nmos w=5u l=0.13u m=40

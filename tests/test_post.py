@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Known-answer tests of tools/post.py (`make unit`; `make test` runs them before signoff).
+"""tests/test_post.py: known-answer tests of tools/post.py (make unit; make test runs them before signoff)
 
-The inputs are in tests/cases/, written by tests/make_cases.py from tones of known amplitude; each test states
-the figure that post.py must give and a tolerance tight enough to catch a factor of 2 in amplitude (6 dB),
-swapped IM3 tones or a sign. The broken inputs must make post.py exit non-zero.
+inputs:  tests/cases/, written by tests/make_cases.py from tones of known amplitude
+checks:  the figure post.py must give, to a tolerance that catches a factor of 2 in amplitude (6 dB), swapped
+         IM3 tones or a sign; broken inputs must make post.py exit non-zero
 """
 import filecmp
 import math
@@ -13,6 +13,8 @@ import subprocess
 import sys
 import tempfile
 import unittest
+
+import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -33,6 +35,15 @@ class Dft(unittest.TestCase):
     def test_pcg_known(self):
         self.assertAlmostEqual(post.pcg_db(0.02, 14.142e-3), 3.0103, delta=0.001)
         self.assertAlmostEqual(post.pcg_db(0.01, 14.142e-3), 3.0103 - 6.0206, delta=0.001)
+
+    def test_phasor(self):
+        # 0.3 cos(2 pi 100 MHz t + 0.7) over 100 ns: 0.3 e^(0.7j); a sine is a cosine 90 degrees late
+        t = np.arange(0, 200e-9, 5e-12)
+        z = post.phasor(t, 0.3 * np.cos(2 * np.pi * 100e6 * t + 0.7), 100e6, 100e-9, 200e-9)
+        self.assertAlmostEqual(z.real, 0.3 * np.cos(0.7), places=9)
+        self.assertAlmostEqual(z.imag, 0.3 * np.sin(0.7), places=9)
+        z = post.phasor(t, np.sin(2 * np.pi * 100e6 * t), 100e6, 100e-9, 200e-9)
+        self.assertAlmostEqual(abs(z - (-1j)), 0.0, places=9)
 
     def test_window_not_whole_periods(self):
         t, v = post.load("gain_if.txt", folder=case("gain"))
@@ -203,7 +214,7 @@ class LeakSweep(unittest.TestCase):
 
 class Noise(unittest.TestCase):
     def test_290k(self):
-        # 10 dB at 85 C, where the old normalisation to the corner's temperature read 0.9 dB low
+        # 10 dB at 85 C; a normalisation to the corner's temperature would read 0.9 dB low
         os.environ["SIGNOFF_TEMP"] = "85"
         try:
             figs = post.noise(case("noise"))

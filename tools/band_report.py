@@ -1,16 +1,17 @@
 #!/usr/bin/env python3
-"""The record of the long band sweep (`make band`): doc/band.md, a table of gain against RF frequency with one
-column a corner, and doc/band.png, the same as a plot, from the values.csv that each corner's run of the
-band_sweep bench leaves (`signoff sim CONFIG band_sweep --corner C --out RUN` writes RUN/spec/values.csv).
+"""tools/band_report.py: the record of the long band sweep (make band)
 
+use:
     python3 tools/band_report.py RUN/spec/values.csv ... [--md doc/band.md] [--png doc/band.png]
-
-One path a run (a corner). The marks are the locked rows' limits: conversion_gain (>= 3 dB, judged at 2.5 GHz) is
-marked at every point, band_spread (<= 3 dB, judged over 0.5, 2.5 and 4.0 GHz) against the spread over all 15
-points. A run whose values.csv is missing, unreadable, or short of a figure is recorded as failed, naming its
-folder and its logs; the record is written all the same, and the script then exits non-zero. A point or spread
-past its limit is a result, marked in the record, not a failure of the script. Needs matplotlib (pip-installed),
-which `make band` checks before its runs.
+    one path a run (a corner): the values.csv that `signoff sim CONFIG band_sweep --corner C --out RUN` writes
+writes:  doc/band.md (gain against RF frequency, one column a corner), doc/band.png (the same as a plot) and,
+         when every run gave its figures, doc/records/band.csv
+marks:   the locked rows' limits: conversion_gain (>= 3 dB, judged at 2.5 GHz) at every point, band_spread
+         (<= 3 dB, judged over 0.5, 2.5 and 4.0 GHz) against the spread over all 15 points; a point or spread
+         past its limit is a result, marked in the record, not a failure of the script
+exits:   non-zero when a run's values.csv is missing, unreadable or short of a figure; that run is recorded as
+         failed, naming its folder and logs, and the record is written all the same
+needs:   matplotlib (pip), which make band checks before its runs
 """
 import argparse
 import csv
@@ -22,7 +23,7 @@ import sys
 
 SWEEP_MHZ = tuple(range(500, 4001, 250))      # benches/band_sweep.sp's RF points (tools/post.py SWEEP_MHZ)
 POINTS = [f"g_{mhz:04d}_db" for mhz in SWEEP_MHZ]
-# The rows of the band sweep's configuration (signoff/band.toml) that carry the figures into values.csv.
+# the rows of signoff/band.toml that carry the figures into values.csv
 ROWS = {f"sweep_gain_{mhz:04d}": p for mhz, p in zip(SWEEP_MHZ, POINTS)}
 ROWS["sweep_spread"] = "spread_db"
 GAIN_MIN_DB = 3.0      # locked row conversion_gain: >= 3 dB
@@ -146,7 +147,7 @@ def git(*args):
 
 
 def tree_state():
-    """The commit and whether the tree differs from it (the record's own two outputs left out)."""
+    """The commit and whether the tree differs from it (the record's own outputs left out)."""
     commit = git("rev-parse", "--short", "HEAD").strip()
     changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=all").splitlines()
                if line[3:] not in OUTPUTS]

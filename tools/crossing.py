@@ -1,16 +1,16 @@
 #!/usr/bin/env python3
-"""Slow silicon with best-case (low-R, low-C) passives, in CI: the gain bench (benches/gain.sp) at the ss_cold
-corner's silicon, supply and temperature with the kit's bcs resistor, capacitor and bipolar corners in place of
-its wcs ones. No locked corner holds this crossing; on it the first bias design stopped the mixer (gain -2.8 dB:
-VBQ followed the passives while the switches' threshold followed the silicon), so the project row
-conversion_gain_ss_bcs guards it (design notes, corners; `make crossings` runs it with every block's bench).
+"""tools/crossing.py: the gain bench at slow silicon with best-case passives (bcs: low R, low C), in CI
 
-signoff runs this command at the corners its row names (ss_cold), from the project's root, with
-SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. It copies the header with its three passive corner libraries
-(res_wcs, cap_wcs, hbt_wcs) turned to bcs, writes the gain deck on that header and the blocks' netlist (as the
-model bench does: tools/model.py, bench_deck), runs ngspice in $SIGNOFF_DIR/gain and prints every figure of
-the gain bench (the deck's and post.py gain's) as 'name = number'. It exits non-zero on a header that is not a
-slow-silicon corner with wcs passives, on any ngspice error, or on a missing output.
+use:     signoff's command bench at the corners its row names (ss_cold), from the project's root, with
+         SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set; make crossings runs it with every block's bench
+row:     conversion_gain_ss_bcs (project; design notes, corners)
+why:     no locked corner holds this crossing; on it VBQ follows the passives while the switches' threshold
+         follows the silicon, which can stop the mixer
+does:    copies the header with res_wcs, cap_wcs and hbt_wcs turned to bcs (silicon, supply and temperature
+         kept), writes the gain deck on it and the blocks' netlist (model.bench_deck), runs ngspice in
+         $SIGNOFF_DIR/gain
+prints:  every figure of the gain bench (the deck's and post.py gain's) as 'name = number'
+exits:   non-zero on a header that is not slow silicon with wcs passives, on any ngspice error or a missing output
 """
 import os
 import re

@@ -1,23 +1,21 @@
 #!/usr/bin/env python3
-"""Writes doc/datasheet.md (and its curves, doc/ds_*.png) from signoff's figures and the recorded sweeps.
+"""tools/datasheet.py: doc/datasheet.md and its curves (doc/ds_*.png) from signoff's figures and the recorded sweeps
 
+use:
     python3 tools/datasheet.py [--run build/signoff/fusmir] [--core build/signoff/core]
                                  [--iref build/datasheet/iref] [--records doc/records] [--out doc]
-
-Inputs, each named in the output with the run that made it:
-  --run      the sign-off run of signoff/fusmir.toml (`make test` or `make corners`): spec/values.csv (every row at
-             every corner), report.json (verdict, inputs' hashes), and the run folders of the wake and s11 benches
-             (spec/wake/CORNER/wake_if.txt, spec/s11/CORNER/s11a_curve.txt and s11b_curve.txt) for the curves;
-  --core     the run of signoff/core.toml (row core_gain_lf);
-  --iref     `signoff sim signoff/fusmir.toml gain idd --corner tt --at iref=45e-6,55e-6` (the IREF table);
-  --records  the recorded sweeps (doc/records/*.csv, each saying its generator and run): the band sweep, the
-             model's records, the transient-noise cross-check;
-  doc/datasheet.in.md, the prose (port note, ports, conditions) with @@NAME@@ slots this fills;
-  signoff/pending, the open items; model/params.svh, the model's parameters; layout/core.png is not redrawn
-  (doc/core.png, `make layout-png`).
-Anything missing stops it with a non-zero exit: the datasheet is never written from part of its inputs. The
-report.json's input hashes are compared with the files in the tree: a figure from a run of other sources is
-flagged in the output's header.
+reads, each named in the output with the run that made it:
+  --run      the sign-off run of signoff/fusmir.toml (make test or make corners): spec/values.csv (every row at
+             every corner), report.json (verdict, inputs' hashes), and for the curves the wake and s11 run
+             folders (spec/wake/CORNER/wake_if.txt, spec/s11/CORNER/s11a_curve.txt and s11b_curve.txt)
+  --core     the run of signoff/core.toml (row core_gain_lf)
+  --iref     `signoff sim signoff/fusmir.toml gain idd --corner tt --at iref=45e-6,55e-6` (the IREF table)
+  --records  the recorded sweeps (doc/records/*.csv, each naming its generator and run): the band sweep, the
+             model's records, the transient-noise cross-check
+  also       doc/datasheet.in.md (the prose, with @@NAME@@ slots this fills), signoff/pending (the open items),
+             model/params.svh (the model's parameters); doc/core.png is not redrawn (make layout-png)
+exits:   non-zero on any input missing: the datasheet is never written from part of its inputs
+flags:   in the output's header, a run whose report.json input hashes differ from the tree's files
 """
 import argparse
 import csv
@@ -63,7 +61,10 @@ def rel(path):
 
 
 def git(*args):
-    return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    res = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+    if res.returncode != 0:
+        raise SheetError(f"git {' '.join(args)} failed ({res.returncode}): {res.stderr.strip()}")
+    return res.stdout.strip()
 
 
 def read_values(folder):
@@ -137,7 +138,7 @@ def inputs_status(report):
     return changed
 
 
-# --------------------------------------------------------------------------------------------------- plots
+# plots
 def plt():
     try:
         import matplotlib
@@ -226,7 +227,7 @@ def iip3_curve(rows, points, out):
     return save(fig, out, "ds_iip3.png")
 
 
-# ------------------------------------------------------------------------------------------------ sections
+# sections
 def rows_table(spec, vals, core_vals, run_name):
     lines = ["| row | limit | level | " + " | ".join(CORNERS) + " | result |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
@@ -282,8 +283,13 @@ def rows_table(spec, vals, core_vals, run_name):
     core = {w: v for (n, w), (v, u, nl) in core_vals.items() if n == "core_gain_lf"}
     if set(core) != set(CORNERS):
         raise SheetError(f"the core's run lacks core_gain_lf at some corner: {sorted(core)}")
-    ok = all(core[c] >= 9.0 for c in CORNERS)
-    lines.append("| core_gain_lf (project, signoff/core.toml) | >= 9 dB | the core alone, extracted | "
+    with open(need("signoff/core.toml"), "rb") as fh:
+        lf = [r for r in tomllib.load(fh).get("spec", []) if r.get("name") == "core_gain_lf"]
+    if len(lf) != 1 or "min" not in lf[0]:
+        raise SheetError("signoff/core.toml holds no row core_gain_lf with a min")
+    lf_min = float(lf[0]["min"])
+    ok = all(core[c] >= lf_min for c in CORNERS)
+    lines.append(f"| core_gain_lf (project, signoff/core.toml) | >= {lf_min:g} dB | the core alone, extracted | "
                  + " | ".join(f"{core[c]:.4g}" for c in CORNERS) + f" | {'met' if ok else 'missed'} |")
     text = "\n".join(lines)
     text += (f"\n\nFigures from {run_name}. \"core extracted\": signoff's extraction of the drawn core "
@@ -305,42 +311,60 @@ def pending_text():
 
 
 def params_table():
+    """model/params.svh as a table: the LO nodes, then each entry at each corner."""
     path = need("model/params.svh")
     with open(path) as fh:
         text = fh.read()
     head = [ln[2:].strip() for ln in text.splitlines() if ln.startswith("//")][:1]
-    rows = {}
-    for m in re.finditer(r"localparam real (\w+)\s*=\s*(.*);", text):
+    lines = ["| entry | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for m in re.finditer(r"^localparam real (\w+)\s*=\s*(.*);\s*$", text, re.M):
         vals = dict(re.findall(r'CORNER == "(\w+)" \? ([-+0-9.eE]+)', m.group(2)))
-        rows[m.group(1)] = vals
-    if not rows:
-        raise SheetError("model/params.svh holds no parameter")
-    lines = ["| parameter | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    for k, vals in rows.items():
-        lines.append(f"| {k} | " + " | ".join(vals.get(c, "") for c in CORNERS) + " |")
+        if not vals:
+            try:
+                vals = {c: m.group(2).strip() for c in CORNERS} if float(m.group(2)) else {}
+            except ValueError:
+                raise SheetError(f"model/params.svh: cannot read {m.group(1)}") from None
+        if set(vals) != set(CORNERS):
+            raise SheetError(f"model/params.svh: {m.group(1)} lacks a corner")
+        lines.append(f"| {m.group(1)} | " + " | ".join(f"{float(vals[c]):.4g}" for c in CORNERS) + " |")
+    if len(lines) == 2:
+        raise SheetError("model/params.svh holds no entry")
     return "\n".join(lines), (head[0] if head else "")
 
 
-def model_band_text(mb, band):
-    """The model's gain against the band sweep's transistor gain at 0.5, 2.5 and 4.0 GHz."""
-    worst = 0.0
-    lines = ["The model carries no dependence of the gain on RF frequency; against the long band sweep (doc/band.md) "
-             "its error (model less transistors) is:", "",
-             "| RF, GHz | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    for f in (0.5, 2.5, 4.0):
+MODEL_GOAL_DB = 0.5   # the model against the transistors over the band and behind 500 ohm
+
+
+def model_band_text(mb):
+    """The model's gain less the long band sweep's transistor gain, every point and corner (record)."""
+    pts = sorted({float(r["rf_ghz"]) for r in mb})
+    if not pts:
+        raise SheetError("the model's band record holds no point")
+    lines = ["| RF, GHz | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    worst, over = 0.0, 0
+    for f in pts:
         cells = []
         for c in CORNERS:
-            m = [float(r["model_gain_db"]) for r in mb if r["corner"] == c and abs(float(r["f_rf_ghz"]) - f) < 1e-6]
-            t = [float(r[c]) for r in band if abs(float(r["rf_ghz"]) - f) < 1e-6]
-            if not m or not t:
-                raise SheetError(f"no model or band point at {f} GHz for {c}")
-            cells.append(f"{m[0] - t[0]:+.2f}")
-            worst = max(worst, abs(m[0] - t[0]))
-        lines.append(f"| {f:.1f} | " + " | ".join(cells) + " |")
-    lines.append("")
-    lines.append(f"Largest error {worst:.2f} dB: " + ("more than the 1 dB that model_gain_match allows at 2.5 GHz, so "
-                 "the model stands for the mixer at 2.5 GHz only; a band term is later work." if worst > 1.0 else
-                 "within the 1 dB that model_gain_match allows at 2.5 GHz."))
+            e = [float(r["error_db"]) for r in mb if r["corner"] == c and abs(float(r["rf_ghz"]) - f) < 1e-6]
+            if len(e) != 1:
+                raise SheetError(f"the model's band record has {len(e)} points at {f} GHz for {c}")
+            worst = max(worst, abs(e[0]))
+            over += abs(e[0]) > MODEL_GOAL_DB
+            cells.append(f"{e[0]:+.2f}")
+        lines.append(f"| {f:.2f} | " + " | ".join(cells) + " |")
+    lines += ["", f"Largest error {worst:.2f} dB; {over} of {len(pts) * len(CORNERS)} points over the "
+              f"{MODEL_GOAL_DB:g} dB goal."]
+    return "\n".join(lines) + "\n\n"
+
+
+def model_source_text(ms):
+    """The 500 ohm a side check, model less transistors (record)."""
+    lines = ["| corner | gain error, dB | IM3 error, dB |", "|---|---|---|"]
+    for c in CORNERS:
+        r = [x for x in ms if x["corner"] == c]
+        if len(r) != 1:
+            raise SheetError(f"the model's 500 ohm record has {len(r)} rows for {c}")
+        lines.append(f"| {c} | {float(r[0]['gain_error_db']):+.2f} | {float(r[0]['im3_error_db']):+.2f} |")
     return "\n".join(lines) + "\n\n"
 
 
@@ -386,7 +410,7 @@ def main():
     slots["IPD"] = f"{at('powerdown_current', 'ff_hot'):.2f}"
     slots["IREF_ABSENT"] = f"{at('gate_peak_iref_absent', 'ss_cold'):.3f}"
     slots["IF_EDGE"] = f"{max(at('if_edge_current', c) for c in CORNERS):.2f}"
-    # Ron from the gate bench's log of the same run
+    # ron_ohm from the gate bench's log of the same run
     rons = []
     for c in CORNERS:
         log = need(os.path.join(a.run, "spec", "gate_peak", c, "run.log"))
@@ -414,7 +438,7 @@ def main():
     spec = spec_rows()
     slots["ROWS"], missing = rows_table(spec, vals, core_vals, run_name)
 
-    # Curves
+    # curves
     curves = []
     band_notes, band = read_records(os.path.join(a.records, "band.csv"))
     spreads = {c: max(float(r[c]) for r in band) - min(float(r[c]) for r in band) for c in CORNERS}
@@ -441,7 +465,7 @@ def main():
     curves.append("**The drawn core** (layout/core.tcl; doc/core.png by `make layout-png`):\n\n![core](core.png)")
     slots["CURVES"] = "\n\n".join(curves)
 
-    # IREF
+    # iref
     il = ["| IREF, uA | conversion gain at tt, dB | supply current at tt, mA |", "|---|---|---|"]
     for ua in (45, 50, 55):
         if ua == 50:
@@ -457,7 +481,7 @@ def main():
     slots["IREF"] = "\n".join(il) + (f"\n\nRuns: {a.iref} (`signoff sim signoff/fusmir.toml gain idd --corner tt "
                                      f"--at iref=45e-6,55e-6`, extracted core) and, at 50 uA, {a.run}.")
 
-    # Noise
+    # noise
     nf = {c: at("noise_figure", c) for c in CORNERS}
     tn_notes, tn = read_records(os.path.join(a.records, "nf_transient.csv"))
     nl = [("The DSB noise figure at 2.5 GHz (stretch row noise_figure, limit 12 dB) is an **estimate** from an AC "
@@ -472,27 +496,32 @@ def main():
                   f"{float(r['nf_tran_db']) - float(r['nf_noise_db']):+.2f} |")
     slots["NOISE"] = "\n".join(nl)
 
-    # Model
+    # model
     ptab, phead = params_table()
     mb_notes, mb = read_records(os.path.join(a.records, "model", "band.csv"))
     mw_notes, mw = read_records(os.path.join(a.records, "model", "wake_en.csv"))
+    ms_notes, ms = read_records(os.path.join(a.records, "model", "source_500.csv"))
     gm = {c: at("model_gain_match", c) for c in CORNERS}
     slots["MODEL"] = (
-        "model/fusmir.sv is a real-number SystemVerilog mixer (conversion gain, a third-order term, input "
-        "resistance, wake delay, and the control logic's RTL inside), fitted per corner by the model bench "
-        "(tools/model.py, `make model`) from block runs of the extracted transistors. Row model_gain_match, the "
-        "model's gain at 2.5 GHz less the transistors': "
-        + ", ".join(f"{c} {gm[c]:+.1e} dB" for c in CORNERS) + f" ({a.run}).\n\nParameters ({phead}):\n\n{ptab}\n\n"
-        + model_band_text(mb, band)
-        + "Records too long for CI, each beside the transistor points it was checked against:\n\n"
-        + f"- gain against RF frequency: {a.records}/model/band.csv ({short(mb_notes)}); its transistor points are the "
-          "long band sweep's (table above)\n"
+        "model/fusmir.sv is a real-number SystemVerilog mixer: at four LO nodes across the band, the conversion "
+        "gain, a third-order term on the pins' voltage and the input admittance while the quad switches, "
+        "interpolated at the model's own LO frequency; the output pole; the wake delay, with the control logic's "
+        "RTL inside. `make model` fits the table at each corner (tools/model.py --fit: the extracted transistors "
+        "at each node, then the model itself in Icarus until it reads their gain and IM3). Row model_gain_match "
+        "runs the table that ships at 2.5 GHz RF and 2.4 GHz LO, between two nodes, against the gain deck, model "
+        "less transistors: " + ", ".join(f"{c} {gm[c]:+.2f} dB" for c in CORNERS) + f" ({a.run}).\n\n"
+        f"Table ({phead}):\n\n{ptab}\n\n"
+        f"Against the long band sweep (doc/band.md), model less transistors ({a.records}/model/band.csv: "
+        f"{short(mb_notes)}):\n\n" + model_band_text(mb)
+        + f"Behind 500 ohm a side at 2.5 GHz RF and 2.4 GHz LO, model less transistors ({a.records}/model/"
+          f"source_500.csv: {short(ms_notes)}):\n\n" + model_source_text(ms)
+        + "Other records, outside CI:\n\n"
         + f"- wake against EN timing (EN falling and rising again during the one-shot): {a.records}/model/wake_en.csv "
-          f"({short(mw_notes)}); the transistors' point is the wake bench's single EN edge\n"
+          f"({short(mw_notes)})\n"
         + f"- IIP3 against input level: {a.records}/model/iip3_level.csv ({short(iip3_notes)}); the transistors' "
           "point is the iip3 bench's, at -20 dBm a tone")
 
-    # Logic
+    # logic
     slots["LOGIC"] = (
         "rtl/fusmir_ctrl.sv: ENB = not EN (power-down, the reset state), PRE = EN and not ENDLY (the precharge pulse "
         "until the bias block's one-shot ends). Rows: logic_bench (failures of the self-checking bench around the "

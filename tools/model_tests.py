@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Command of the signoff bench model_tests (row model_known_answers): the model's known-answer tests in Icarus,
-tests/test_model.py class ModelRuns. Each compiles model/fusmir.sv with its bench (model/tb_fusmir.sv) on a
-parameter table whose answers are known beforehand (0 dB with Rin = 100 ohm behind 2 x 50 ohm and GI = 1; the
-source division, GI and the pole together; IREF below its threshold; the intercept and the wake windows) and
-checks what the model's run reads. A slip in the model's equations shows here in seconds, at no corner.
+"""tools/model_tests.py: command of the signoff bench model_tests (row model_known_answers)
 
-Prints 'tests = N' and 'failures = N' (failed, errored and skipped tests together: a test that could not run is
-counted, never passed). Exits non-zero when Icarus is missing or no test ran.
+runs   tests/test_model.py, class ModelRuns: model/fusmir.sv with its bench (model/tb_fusmir.sv) on tables whose
+       answers are known beforehand (0 dB on a matched table; the source division, GI and the pole; the input
+       capacitance; the interpolation between LO nodes; 500 ohm a side; IREF below its threshold; the intercept;
+       the wake envelope after EN)
+prints 'tests = N' and 'failures = N' (failed, errored and skipped together: a test that could not run is counted,
+       never passed); exits non-zero when Icarus is missing or no test ran
 """
 import os
 import shutil

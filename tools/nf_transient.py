@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Transient-noise cross-check of the noise figure (outside CI; `make nf-check`).
+"""tools/nf_transient.py: transient-noise cross-check of the noise figure (outside CI, make nf-check)
 
-The stretch row noise_figure is an estimate from .noise with the quad held in phase A (benches/noise.sp). Held in
-one phase, .noise cannot see noise that the LO's harmonics fold to the IF, nor the sampling while both switch
-pairs are off (underlap). This bench runs the mixer with the LO running and no RF tone, driven by seeded noise
-sources sized from .noise at the corner, and takes the DSB noise factor as the ratio of two IF noise densities.
+why:  the stretch row noise_figure is an estimate from .noise with the quad held in phase A (benches/noise.sp);
+      held in one phase, .noise cannot see noise that the LO's harmonics fold to the IF, nor the sampling while
+      both switch pairs are off (underlap). Here the mixer runs with the LO and no RF tone, driven by seeded
+      noise sources sized from .noise at the corner; the DSB noise factor is the ratio of two IF noise densities.
 
+use:
     python3 tools/nf_transient.py [--window-ns N] [--floor-ns N] [--jobs N] [--seed N]
         signoff's command bench, one corner a run (build/nftran/try.toml, written by --config)
     python3 tools/nf_transient.py --config FILE
@@ -13,9 +14,11 @@ sources sized from .noise at the corner, and takes the DSB noise factor as the r
     python3 tools/nf_transient.py --record OUT RUN_FOLDER..
         writes doc/records/nf_transient.csv from the runs' result.json (one folder a corner)
 
-Bench (from the project's root, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_TEMP
-set; every deck is header + netlist + the fixture, written into $SIGNOFF_DIR and run there with its own
-.spiceinit: the kit's plus one thread; at most --jobs ngspice runs at once, default 2):
+needs: the project's root as working folder; SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER,
+       SIGNOFF_TEMP. Every deck is header + netlist + the fixture, written into $SIGNOFF_DIR and run there with
+       its own .spiceinit (the kit's plus one thread); at most --jobs ngspice runs at once, default 2.
+
+steps:
  1. noise/: the noise_figure row's own bench (benches/noise.sp through model.bench_deck): its hold levels and
     nf_noise_db = post.nf_db of its inoise.
  2. size/: the same held circuit at those levels, with probes at the taps of the noise sources (below): .noise with
@@ -26,31 +29,31 @@ set; every deck is header + netlist + the fixture, written into $SIGNOFF_DIR and
  3. replay/: the same .noise with the devices' generators still in and each sized source added as a noiseless
     controlled source driven by its own 1 kohm resistor's thermal noise (gain sqrt(S / (4 k Tc 1 kohm))).
     ngspice's contributions of those resistors, summed, must give the .noise total of step 1 within 0.5 dB.
- 4. floor/, a/, b/: transients, LO running (2.4 GHz as the fixture), no RF tone, EN high from the start, every source
-    an XSPICE filesource (a PWL: linear between samples) of unit Gaussian samples from numpy's Generator
+ 4. floor/, a/, b/: transients, LO running (2.4 GHz as the fixture), no RF tone, EN high from the start, every
+    source an XSPICE filesource (a PWL: linear between samples) of unit Gaussian samples from numpy's Generator
     (seed [SEED, index of the source]) every TS, scaled by the model's amplscale: floor all 0, (a) the two source
     resistors alone, (b) every source. The same files, so the same draws, in every run and corner. IF density of
     v(IFP,IFN) over BAND after SETTLE (Tukey window on a quadratic detrend, the band's bins averaged). The DSB
     noise factor normalised to 290 K as post.nf_db: F = 1 + (Sb/Sa - 1) Tc / 290 K. The transients keep the noise
     bench's options (method=gear reltol=1e-4) and take steps of TS at most; a filesource is linear between the
-    simulator's own time points (about 2.3 ps apart on average here), which can cut a PWL corner that falls
-    between two of them: a little more smoothing than the PWL's own sinc^4, not measured.
+    simulator's own time points, which can cut a PWL corner that falls between two of them: a little more
+    smoothing than the PWL's own sinc^4, not measured.
 
-The noise sources (the extracted core's devices found by their connections, not their names):
+sources (the extracted core's devices, found by their connections, not their names):
  M7 (PMOS, gate VBP, INP/INN to VDD) and M1 (NMOS diode at INP/INN): drain-source current, before the quad.
  The four switches (gate LOA/LOB): a series voltage at the INP/INN end of each. In series, a switch's noise
  appears when it conducts and not when it is off, as its channel's noise does; a current across an off switch
- would not. (At tt .noise puts about half its total in the two on switches: they are the source resistance of
- M2's gates.)
+ would not. The on switches are the source resistance of M2's gates.
  M2 (gate GP/GN), M2C (gate VCAS), M8 (PMOS, gate VBP, at IFP/IFN): drain-source current, after the quad.
  rrfp, rrfn (the 50 ohm RF source resistors) and rifp, rifn (the filter's 50 ohm input, which .noise counts as
  well): a Norton current across each, 4 k Tc / 50 ohm.
 
-Printed figures: nf_noise_db, nf_tran_db, diff_db (tran less noise), nf_tran_sigma_db (1 sigma of nf_tran_db from
-the two densities' estimates), nf_tran_wide_db (40 to 160 MHz: a check of the band), replay_db (replay less
-.noise total), coverage_pct (share of the .noise total in the listed devices and resistors), sa/sb/s0 (V^2/Hz),
-floor_db (floor less (a)), hold levels. result.json holds every number. Exit non-zero on any ngspice error, a
-missing or unparsed line, a replay off by more than 0.5 dB or a floor less than 10 dB below (a).
+prints: nf_noise_db, nf_tran_db, diff_db (tran less noise), nf_tran_sigma_db (1 sigma of nf_tran_db from the two
+        densities' estimates), nf_tran_wide_db (40 to 160 MHz: a check of the band), replay_db (replay less
+        .noise total), coverage_pct (share of the .noise total in the listed devices and resistors), sa/sb/s0
+        (V^2/Hz), floor_db (floor less (a)), hold levels; result.json holds every number
+exits:  non-zero on any ngspice error, a missing or unparsed line, a replay off by more than 0.5 dB or a floor
+        less than 10 dB below (a)
 """
 import argparse
 import csv
@@ -68,7 +71,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
-import model  # noqa: E402  bench_deck, spiceinit, ng_errors: read, not edited
+import model  # noqa: E402  bench_deck, spiceinit, ng_errors
 import post   # noqa: E402  nf_db, K_B, T0
 
 K_B = post.K_B
@@ -102,7 +105,7 @@ def say(msg):
     print(f"nf_transient.py: {msg}", file=sys.stderr, flush=True)
 
 
-# ------------------------------------------------------------------------------------------ measurement code
+# measurement code
 def pwl_sigma(s1, ts=TS):
     """Standard deviation of the samples of a PWL (linear between independent samples ts apart) whose one-sided
     density at low frequency is s1: the PWL's two-sided density is sigma^2 ts sinc^4(f ts), so sigma^2 = s1 / (2 ts)."""
@@ -215,7 +218,7 @@ def printed(log_text, name):
     return vals[0]
 
 
-# ------------------------------------------------------------------------------------------------ the core
+# the core
 def check_netlist(path, text):
     """$SIGNOFF_NETLIST must define each listed block, in itself or in a file it includes (signoff includes the
     control's routed netlist)."""
@@ -307,7 +310,7 @@ def core_taps(text):
     return taps
 
 
-# The four resistors of the fixture (top level): Norton currents across each, from the first node to the second.
+# the fixture's four resistors (top level): Norton currents across each, from the first node to the second
 RESISTORS = [dict(src="rrfp", n1="rfp_s", n2="RFP", role="rs", kind="i"),
              dict(src="rrfn", n1="rfn_s", n2="RFN", role="rs", kind="i"),
              dict(src="rifp", n1="ifp_l", n2="IFP", role="rl", kind="i"),
@@ -398,14 +401,14 @@ def size_sources(taps, section_a, section_b, z, temp_c):
     return dens, covered / section_a["onoise_spectrum"] ** 2
 
 
-# -------------------------------------------------------------------------------------------------- decks
+# decks
 def held_text(header, netlist_path, corner):
     """The noise bench's deck up to its .save line: header, netlist, the top, fixture, hold network, options."""
     deck = model.bench_deck("noise", header, netlist_path, corner)
     i = deck.find("\n.save")
     if i < 0:
         raise BenchError("benches/noise.sp has no .save line")
-    return deck[:i + 1].replace("* fusmir model fit,", "* fusmir nf_transient,", 1)
+    return deck[:i + 1].replace("* fusmir model,", "* fusmir nf_transient,", 1)
 
 
 def noise_print(tag):
@@ -467,7 +470,7 @@ def write_sources(folder, srcs, n, seed=SEED):
     return files
 
 
-# ------------------------------------------------------------------------------------------------ running
+# running
 class Runs:
     """ngspice runs, each its own process in its own folder, at most `jobs` at once."""
 
@@ -662,7 +665,7 @@ def bench(args):
         raise BenchError(f"the transient's own floor is only {-res['floor_db']:.1f} dB below (a)")
 
 
-# ------------------------------------------------------------------------------------------------ outputs
+# outputs
 CONFIG_TEXT = """# Generated by tools/nf_transient.py --config: the scratch configuration of the transient-noise cross-check
 # (outside CI; `make nf-check`). signoff/fusmir.toml plus one command bench on the four leaf blocks.
 include = "signoff/fusmir.toml"

@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
-"""Post-processing for the fusmir benches: single-bin DFTs over whole periods of every tone.
+"""tools/post.py: figures of the benches' waveforms, by single-bin DFTs over whole periods of every tone
 
-Each deck writes its waveforms with ngspice's wrdata (time, value pairs after linearize) into its run folder
-($SIGNOFF_DIR); this script reads them and prints figures as 'name = number'. It exits non-zero when a file is
-missing, garbled, too short for its window, or not on a uniform time grid, so a failed simulation is never a
-figure. tests/test_post.py holds its known-answer tests (`make unit`).
-
+use:
     python3 tools/post.py gain|band|iip3|wake|leak|noise|band_sweep
     python3 tools/post.py leak_sweep RECORD NOMINAL_OUT SAMPLES_OUT COMMENT   (make leak-sweep)
+reads:   the deck's wrdata files (time, value after linearize) in its run folder, $SIGNOFF_DIR
+prints:  'name = number', one line a figure
+exits:   non-zero on a file missing, garbled, too short for its window or off a uniform time grid: a failed
+         simulation is never a figure
+tests:   tests/test_post.py (make unit)
 """
 import math
 import os
@@ -22,7 +23,7 @@ T0 = 290.0           # the noise factor's reference temperature, K
 VRF_GAIN = 14.142e-3  # open-circuit RF amplitude per side of the gain decks: -30 dBm available
 VRF_IIP3 = 14.142e-3 * 10 ** (10 / 20)   # each tone of iip3.sp: -20 dBm available
 T_EN_WAKE = 50e-9    # EN rises here in wake.sp
-WAKE_WINDOW = 10e-9  # 1 IF, 24 LO and 25 RF periods (design review R8)
+WAKE_WINDOW = 10e-9  # 1 IF, 24 LO and 25 RF periods
 
 
 class PostError(Exception):
@@ -46,7 +47,12 @@ def load(name, rows=100, folder=None):
 
 
 def tone(t, v, f, t0, t1):
-    """Amplitude of the tone at f over [t0, t1), by a single-bin DFT on a uniform grid.
+    """Amplitude of the tone at f over [t0, t1), by a single-bin DFT on a uniform grid (phasor below)."""
+    return abs(phasor(t, v, f, t0, t1))
+
+
+def phasor(t, v, f, t0, t1):
+    """Complex amplitude of the tone at f over [t0, t1), single-bin DFT: A cos(2 pi f t + p) gives A e^(jp).
 
     The window must hold a whole number of periods of f and lie inside the data, so that every other tone of
     the deck (whole periods too) falls on a zero of the DFT and no part of the window is missing.
@@ -65,7 +71,7 @@ def tone(t, v, f, t0, t1):
     if ts[0] - t0 > 1.5 * dt.mean() or t1 - ts[-1] > 1.5 * dt.mean():
         raise PostError(f"window {t0:g}..{t1:g} s is not covered by the data ({ts[0]:g}..{ts[-1]:g} s)")
     ph = np.exp(-2j * math.pi * f * ts)
-    return 2.0 * abs(np.mean(vs * ph))
+    return complex(2.0 * np.mean(vs * ph))
 
 
 def pcg_db(a_if, vrf):
@@ -240,7 +246,7 @@ def leak_sweep_csv(rows, comment):
 
 def nf_db(inoise, temp_c):
     """DSB noise figure from the input-referred noise density inoise (V/rtHz, across the 100 ohm source) at the
-    corner's temperature: F = 1 + (inoise^2 - 4 k Tc R) / (4 k T0 R), T0 = 290 K (design review F4)."""
+    corner's temperature: F = 1 + (inoise^2 - 4 k Tc R) / (4 k T0 R), T0 = 290 K."""
     tc = 273.15 + temp_c
     added = inoise ** 2 - 4 * K_B * tc * RS_DIFF
     return 10 * math.log10(1 + added / (4 * K_B * T0 * RS_DIFF))

@@ -100,7 +100,7 @@ detector holds off until the supply settles, and 1.581 V for 1 us.
 Outside CI: IREF ramping in after EN and removed again kept the gate under 1.541 V (the bias block's first cut,
 not repeated on this design). IREF at 45 / 50 / 55 uA at tt gives 5.90 / 6.02 / 6.05 dB and 23.03 / 25.16 /
 27.23 mA (`make datasheet` on the same commit). The crossings, the band
-sweep, the noise cross-check and the model's records are runs of earlier designs, named in doc/review.md, not repeated on this
+sweep, the noise cross-check and the model's records are runs of earlier designs, named in doc/design_review.rst, not repeated on this
 one. The open items, with their figures and reasons, are in signoff/pending, which
 CI prints.
 
@@ -136,4 +136,4 @@ by signoff/fusmir.toml) and the drawn core (signoff/core.toml). Only a last line
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Design notes (each failure met: symptom, cause, fix) are in doc/notes.md; the design review's findings with the
-run that covers each are in doc/review.md.
+run that covers each are in doc/design_review.rst.

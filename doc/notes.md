@@ -121,8 +121,8 @@ the switch Ron at ss_cold rose from 246 to 398 ohm and the underlap from 26 to 3
 (0.29 pF) against the switch gates, the buffer's resistors and now the route; 40 fF took 10 % of it, and the
 overdrive at ss_cold is only about 0.1 V. Fix: CLO 0.49 pF (18 um square) and RB 20 kohm (which keeps RB's
 recentring time near 12 ns with the larger CLO). Same bench and corner, 0 / 40 / 80 fF of route: Ron 177 / 235 /
-316 ohm, underlap 24 / 32 / 40 %, peak 1.454 / 1.421 / 1.393 V (0.29 pF: 246 / 398 / 677 ohm). The run with the
-final bias, with the gain, is in the design-review table (F2).
+316 ohm, underlap 24 / 32 / 40 %, peak 1.454 / 1.421 / 1.393 V (0.29 pF: 246 / 398 / 677 ohm). The design-review
+table names the runs with the final bias (F2).
 
 **Extracted core five times slower.** Symptom: a gain run at tt took 24 minutes on the extracted core against 4.5
 on the schematic. Cause: signoff's extraction gives every finger a device of its own: 474 devices where the
@@ -328,6 +328,25 @@ the model's next 1 ps step after an edge.
 **values.csv holds rows only.** Symptom: the first band-sweep run left an empty values.csv (its figures only in
 post.log). Cause: signoff writes the figures that a [[spec]] row takes. Fix: signoff/band.toml, outside CI, has a
 row for each of the 15 points and the spread, with the locked rows' limits.
+
+**The model's gain row could not fail.** Symptom: model_gain_match read under 1e-4 dB at every corner, and it
+never read model/params.svh (design review F19, F20). Cause: the bench fitted GI at the check's own point, 2.5 GHz,
+and checked its own fit. Fix: the table is fitted at four LO nodes across the band (0.4, 1.4, 2.9, 3.9 GHz; `make
+model`, outside CI), the model interpolates it at its own LO frequency, and CI's bench runs the table that ships
+at 2.4 GHz LO, between two nodes, against the gain deck.
+
+**Input admittance from the held quad.** Symptom: with GIN and CIN from the s11 deck's held phases, the fitted
+model behind 500 ohm a side read 0.54 dB less gain and 0.67 dB more IM3 than the transistors (model_fit, tt, first
+run). Cause: the held quad is not the switching one: at 3.0 GHz the held phases gave 11.3 mS and 309 fF, the
+switching pins 10.6 mS and 275 fF. Fix: GIN and CIN from the pins' and the source's phasors in each node's one-tone
+transient (benches/model_node.sp). The gain at 500 ohm then met its 0.5 dB goal; the IM3 did not (next note).
+
+**The model's IM3 behind a high-impedance source.** Symptom: 0.95 to 1.16 dB more IM3 than the transistors at
+500 ohm a side (model_fit, every corner; goal 0.5 dB). Cause, from the circuit, not yet tried: the mirror copies
+the input diode's current, so a source that forces the current leaves less of the diode's curvature at the output,
+while the model's cubic sits on the pins' voltage and follows it up. A cubic on the diode's share of the node
+current needs that share, which one source impedance per node cannot give. Fix: none yet; the goal is recorded
+(doc/records/model/source_500.csv) and stands on the open list.
 
 ## The gate drive, the VBQ loop and the mirror's headroom
 
