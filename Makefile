@@ -9,7 +9,7 @@ CONFIG := signoff/fusmir.toml
 MERGED := build/extracted/fusmir_core.merged.spice
 FLOW_SPICE := build/flow/fusmir_ctrl.spice
 
-.PHONY: all netlist unit typ crossings corners test tools layout layout-png extract flow model model-records datasheet band nf-check supply-ramp leak-sweep leak-sweep-runs clean
+.PHONY: all netlist unit typ crossings corners test test-inputs layout-inputs tools layout layout-png extract flow model model-refit model-records datasheet band nf-check supply-ramp leak-sweep leak-sweep-runs clean
 
 all: typ
 
@@ -78,6 +78,12 @@ model: $(MODEL_RUNS)
 	python3 tools/model.py --table -o model/params.svh $(addprefix build/model/,$(MODEL_CORNERS))
 	@echo "make model: ran tools/model.py --fit (signoff sim signoff/model.toml model_fit) at $(MODEL_CORNERS) in build/model/CORNER, then tools/model.py --table: model/params.svh"
 
+# the fit again from the transistor runs that make model left in build/model (after a change to the model's
+# equations alone: Icarus only), then the table
+model-refit: tools
+	for c in $(MODEL_CORNERS); do python3 tools/model.py --refit --jobs 2 build/model/$$c || exit 1; done
+	python3 tools/model.py --table -o model/params.svh $(addprefix build/model/,$(MODEL_CORNERS))
+
 # records outside CI (for the datasheet): the table that ships over make band's 15 points (doc/records/band.csv),
 # against the level and against EN's timing, at the four corners, and the fit runs' 500 ohm checks
 model-records: tools
@@ -111,11 +117,20 @@ unit:
 
 # The test command of README and CI: the measurement code's tests, signoff over every row and corner, then the
 # open items.
-test: unit netlist build/layout/fusmir_core.gds $(MERGED) $(FLOW_SPICE)
+test: test-inputs
 	signoff lock
 	set -o pipefail; signoff run signoff/core.toml 2>&1 | tee build/signoff-core.log
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@echo "== signoff/pending (open items) =="; cat signoff/pending
+
+# what signoff needs, made side by side: the known-answer tests, the control logic's flow, and the netlists with
+# the drawn core and its extraction (in turn: each needs the one before)
+test-inputs:
+	$(MAKE) -j3 unit $(FLOW_SPICE) layout-inputs
+
+layout-inputs:
+	$(MAKE) netlist
+	$(MAKE) build/layout/fusmir_core.gds $(MERGED)
 
 # The drawn core: Magic places the kit's generated devices and straps them (layout/core.tcl, one script); signoff
 # then runs DRC, LVS, extraction and the core's own row at every corner (signoff/core.toml).

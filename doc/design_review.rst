@@ -374,14 +374,15 @@ documentation, style or cost; improvement, not a fault.
    * - F21
      - no second circuit fault; model_slip reruns the model bench
      - major
-     - circuit slip top_crf_slip caught by conversion_gain_typical; model_slip (the source's conductance of one
-       side) caught by model_known_answers in seconds
+     - circuit slip top_crf_slip caught by return_loss; model_slip (the source's conductance of one side) caught
+       by model_known_answers in seconds
      - faults top_crf_slip and model_slip
    * - F22
      - 500 ohm a side source: the model low in gain, high in IM3
      - major
-     - input admittance per LO node, taken while the quad switches; the gain met its 0.5 dB goal, the IM3 not
-       (open list)
+     - input admittance per LO node, taken while the quad switches, its susceptance interpolated; KD, the input
+       diodes' share, fitted on the IM3 at 2.4 GHz LO; at 0.9 GHz LO the gain meets its 0.5 dB goal, the IM3
+       not (open list)
      - rows model_source_gain and model_source_im3 of ``make model``; doc/records/model/source_500.csv
    * - F23
      - CI over its 30-minute aim

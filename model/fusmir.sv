@@ -11,15 +11,20 @@
 //     edge of s gives the LO frequency f = 1 / (time since the last rising edge); before the second edge f is the
 //     lowest node's. Every table entry below that is given per LO node (NODE_HZ_k, k = 0..3) is taken at f by
 //     straight-line interpolation between the two nodes around it, and held at the end node outside them. Each
-//     node's entries were fitted with the RF at the node's LO + 100 MHz.
+//     node's entries were fitted with the RF at the node's LO + F_IF_HZ (100 MHz). CIN goes as its susceptance at
+//     the node's RF, 2 pi (NODE_HZ + F_IF_HZ) CIN, back to a capacitance at f + F_IF_HZ: the pins' susceptance
+//     is nearly flat at the low end of the band, where a capacitance is not.
 //  2. input node. RFP and RFN are the driving stage's Norton currents, each behind RS_OHM to ground. The pins'
 //     differential voltage v sees the source's differential Norton current i_s = (RFP - RFN) / 2 through
 //     1 / (2 RS_OHM) and the input admittance GIN + s CIN (differential, at the RF):
-//         CIN dv/dt = i_s - (1 / (2 RS_OHM) + GIN) v
-//     stepped exactly for an input held over the step. So any source resistance divides as the transistors do.
-//  3. third-order term, on the pin voltage:
-//         y = x - (4/3) x^3 / VIP3^2,   x = v clipped to +-VIP3/2
-//     VIP3 is the differential pin amplitude of a tone at the intercept (for y = a1 x + a3 x^3 it is
+//         CIN dv/dt = i_s - (1 / (2 RS_OHM) + GIN) v + KD GIN c
+//     stepped exactly for an input held over the step, c (below) from the step before. So any source resistance
+//     divides as the transistors do. KD is the input diodes' share of GIN (the rest is linear: M7, the keepers,
+//     the plates); their curvature, the last term, draws less current at the peaks, so a source that forces the
+//     current (high RS_OHM) leaves less of it in the diodes' current, which the mirror copies.
+//  3. third-order term, the input diodes' current over their conductance:
+//         y = x - c,   c = (4/3) x^3 / VIP3^2,   x = v clipped to +-VIP3/2
+//     VIP3 is the differential pin amplitude of a tone at the intercept with KD = 0 (for y = a1 x + a3 x^3 it is
 //     sqrt(4/3 |a1/a3|)); at the clip the cubic's slope is zero, so y holds at VIP3/3 there.
 //  4. commutation and output pole:
 //         m = (pi/2) GI s y
@@ -65,6 +70,7 @@ module fusmir #(
 `endif
 
     localparam int  NODES         = 4;
+    localparam real F_IF_HZ       = 100e6;                                  // equation 1
     localparam real TSTEP_PS      = 1.0;
     localparam real DT            = TSTEP_PS * 1e-12;
     localparam real PI            = 3.14159265358979;
@@ -106,13 +112,13 @@ module fusmir #(
 
     // states and the entries at the present LO frequency
     real f_lo, t_rise, gi, vip3, gin, cin, a_in;
-    real i_s, v, x, y, i_if, g, s, s_new;
+    real i_s, v, x, c, y, i_if, g, s, s_new;
     wire awake = (ENB === 1'b0) && (PRE === 1'b0) && (IREF >= IREF_ON_A);
 
     // equation 1: the entries at LO frequency f, and the input node's step factor
     task automatic at_lo(input real f);
         int  k;
-        real w;
+        real w, b_lo, b_hi;
         k = 0;
         while (k < NODES - 2 && f > node_hz[k + 1]) k = k + 1;
         w = (f - node_hz[k]) / (node_hz[k + 1] - node_hz[k]);
@@ -121,7 +127,9 @@ module fusmir #(
         gi   = gi_node[k]   + w * (gi_node[k + 1]   - gi_node[k]);
         vip3 = vip3_node[k] + w * (vip3_node[k + 1] - vip3_node[k]);
         gin  = gin_node[k]  + w * (gin_node[k + 1]  - gin_node[k]);
-        cin  = cin_node[k]  + w * (cin_node[k + 1]  - cin_node[k]);
+        b_lo = 2.0 * PI * (node_hz[k] + F_IF_HZ) * cin_node[k];
+        b_hi = 2.0 * PI * (node_hz[k + 1] + F_IF_HZ) * cin_node[k + 1];
+        cin  = (b_lo + w * (b_hi - b_lo)) / (2.0 * PI * (f + F_IF_HZ));
         a_in = (cin > 0.0) ? 1.0 - $exp(-DT * (G_SRC + gin) / cin) : 1.0;
     endtask
 
@@ -140,6 +148,7 @@ module fusmir #(
         t_rise = -1.0;
         at_lo(f_lo);
         v = 0.0;
+        c = 0.0;
         i_if = 0.0;
         g = 0.0;
         s = 1.0;
@@ -158,9 +167,10 @@ module fusmir #(
         end
         s = s_new;
         i_s = (RFP - RFN) / 2.0;                                             // 2
-        v = v + (i_s / (G_SRC + gin) - v) * a_in;
+        v = v + ((i_s + KD * gin * c) / (G_SRC + gin) - v) * a_in;
         x = (v > vip3 / 2.0) ? vip3 / 2.0 : (v < -vip3 / 2.0) ? -vip3 / 2.0 : v;
-        y = x - (4.0 / 3.0) * x * x * x / (vip3 * vip3);                     // 3
+        c = (4.0 / 3.0) * x * x * x / (vip3 * vip3);                        // 3
+        y = x - c;
         i_if = i_if + ((PI / 2.0) * gi * s * y - i_if) * A_POLE;             // 4
         g = awake ? g + (1.0 - g) * A_WAKE : 0.0;                            // 5
         IFP = g * i_if;                                                      // 6

@@ -23,7 +23,7 @@ NODES = [0.4e9, 1.4e9, 2.9e9, 3.9e9]
 # matched (GIN = 1 / 100 ohm against the 2 x 50 ohm source): the pins take half the open-circuit voltage, vrf;
 # GI = 0.01 A/V puts vrf / 100 into the 100 ohm load: 0 dB of power conversion gain; cubic, pole and wake far away
 PLAIN = {"NODE_HZ": NODES, "GI": [0.01] * 4, "VIP3": [1e3] * 4, "GIN": [0.01] * 4, "CIN": [0.0] * 4,
-         "F_POLE_HZ": 1e13, "T_OS_NS": 1.0, "T_WAKE_NS": 3.0}
+         "KD": 0.0, "F_POLE_HZ": 1e13, "T_OS_NS": 1.0, "T_WAKE_NS": 3.0}
 
 
 def plain(**kw):
@@ -224,6 +224,14 @@ class ModelRuns(unittest.TestCase):
         self.assertAlmostEqual(self.gain(p, flo=0.3e9), 0.0, delta=0.02)
         self.assertAlmostEqual(self.gain(p, flo=3.95e9), 20 * math.log10(4), delta=0.02)
 
+    def test_susceptance_interpolated(self):
+        # the same susceptance, 0.02 S, at every node's RF (CIN_k = 0.02 / 2 pi (f_k + 100 MHz)) beside GIN 0.01 and
+        # the source's 0.01: the pins fall by sqrt 2 at every LO, between the nodes too (a capacitance interpolated
+        # straight would not hold 0.02 S there)
+        cin = [0.02 / (2 * math.pi * (f + 100e6)) for f in NODES]
+        for flo in (0.9e9, 2.4e9):
+            self.assertAlmostEqual(self.gain(plain(CIN=cin), flo=flo), -3.0103, delta=0.02, msg=flo)
+
     def test_source_resistance(self):
         # 500 ohm a side with ten times the open-circuit voltage (the same Norton current): the pins see
         # 1 / (1/1000 + GIN) in place of 1 / (1/100 + GIN), 0.02 / 0.011
@@ -250,6 +258,25 @@ class ModelRuns(unittest.TestCase):
                                                                tstop=130e-9, tsave=0.0))
             _, im3 = model.two_tone(t, v, 30e-9, 130e-9)
             self.assertAlmostEqual(im3, 20 * math.log10(0.01 / 0.97), delta=0.02)
+
+    def test_diode_share(self):
+        # a current source (1 Mohm a side) into the node, pins at A = VIP3 / 10: with KD = 0 the cubic on the pins'
+        # voltage reads -39.74 dBc as above; with KD = 1 the node's whole conductance is the diodes', whose current
+        # is then the source's: y = i_s / GIN, no IM3 but for the curvature term's one-step lag (30 dB under)
+        rs, a = 1e6, post.VRF_IIP3
+        vrf = a * 0.01 * rs                                  # i_s = GIN A, behind rs
+        for kd, want in ((0.0, 20 * math.log10(0.01 / 0.97)), (1.0, None)):
+            p = plain(VIP3=[10 * a] * 4, KD=kd)
+            with tempfile.TemporaryDirectory() as tmp:
+                vvp = self.build(tmp, p, rs=rs)
+                t, v, _ = model.run_model(vvp, tmp, "two", **dict(model.two_tone_plus(2.4e9, vrf), ten=10e-9,
+                                                                   tstop=130e-9, tsave=0.0))
+                a1, im3 = model.two_tone(t, v, 30e-9, 130e-9)
+            if want is None:
+                self.assertLess(im3, -70.0)
+                self.assertAlmostEqual(a1, 100 * 0.01 * a, delta=1e-4 * a)   # GI y into the 100 ohm load
+            else:
+                self.assertAlmostEqual(im3, want, delta=0.02)
 
     def test_wake(self):
         p = plain(T_OS_NS=20.0, T_WAKE_NS=40.0)
@@ -279,19 +306,24 @@ class FitRuns(unittest.TestCase):
             path = os.path.join(tmp, "truth.svh")
             with open(path, "w") as fh:
                 fh.write(model.table({"tt": truth}, "the stand-in"))
-            vvp = model.compile_model(os.path.join(tmp, "truth"), path, "tt")
-            tr = {"nodes": []}
+            folder = os.path.join(tmp, "truth")
+            vvp = model.compile_model(folder, path, "tt")
+            work = []
             for k, f in enumerate(NODES):
-                t, v, _ = model.run_model(vvp, os.path.join(tmp, "truth"), "g", **model.one_tone_plus(f, f + 100e6))
+                work.append((vvp, folder, f"g{k}", model.one_tone_plus(f, f + 100e6)))
+                work.append((vvp, folder, f"t{k}", model.two_tone_plus(f)))
+            res = model.run_many(8, work)
+            tr = {"nodes": [], "pre_end_ns": 40.0, "wake_ns": 50.0}
+            for k, f in enumerate(NODES):
+                t, v, _ = res[2 * k]
                 a = model.one_tone(t, v, *model.WINDOW)
-                t, v, _ = model.run_model(vvp, os.path.join(tmp, "truth"), "t", **model.two_tone_plus(f))
+                t, v, _ = res[2 * k + 1]
                 _, im3 = model.two_tone(t, v, *model.WINDOW)
                 y = complex(truth["GIN"][k], truth["CIN"][k] * 2 * math.pi * (f + 100e6))
                 tr["nodes"].append({"amp_v": a, "im3_dbc": im3, "rout_ohm": 200.0, "y": [y.real, y.imag]})
-            tr["pre_end_ns"], tr["wake_ns"] = 40.0, 50.0
-            work = os.path.join(tmp, "fit")
-            os.makedirs(work)
-            p, log = model.fit(tr, NODES, "typ", work, "tt", 8)
+            os.makedirs(os.path.join(tmp, "fit"))
+            p, log = model.fit(tr, NODES, "typ", os.path.join(tmp, "fit"), "tt", 8)
+            self.assertEqual(p["KD"], 0.0)                       # no high-impedance figures: KD stays 0
             for k in range(4):
                 self.assertAlmostEqual(p["GI"][k] / truth["GI"][k], 1.0, delta=0.003)
                 self.assertAlmostEqual(p["VIP3"][k] / truth["VIP3"][k], 1.0, delta=0.01)
@@ -299,7 +331,54 @@ class FitRuns(unittest.TestCase):
                 self.assertAlmostEqual(p["CIN"][k], truth["CIN"][k], delta=1e-20)
             # the pole from rout 200 ohm a side: 400 ohm across the filter's 100, with CIF
             self.assertAlmostEqual(p["F_POLE_HZ"], 1 / (2 * math.pi * 80.0 * 3.08e-12), delta=1.0)
-            self.assertLessEqual(len(log), 6)
+
+
+class KdSearch(unittest.TestCase):
+    """the secant on KD, with the model's runs replaced by a known IM3 error curve"""
+
+    def search(self, err):
+        calls = []
+        saved = model.fit_nodes, model.source_errors
+
+        def nodes(tr, p, work, corner, jobs, log):
+            log.append({"KD": p["KD"]})
+
+        def source(p, src, lo, work, corner, jobs):
+            calls.append(p["KD"])
+            return 0.0, err(p["KD"]), 0.0
+
+        model.fit_nodes, model.source_errors = nodes, source
+        try:
+            tr = {"nodes": [{"rout_ohm": 200.0, "y": [0.01, 0.001]}] * 4, "pre_end_ns": 40.0, "wake_ns": 50.0,
+                  "source": {}}
+            p, _ = model.fit(tr, NODES, "typ", "/nonexistent", "tt", 1)
+        finally:
+            model.fit_nodes, model.source_errors = saved
+        return p["KD"], calls
+
+    def test_root_found(self):
+        # e = 1.5 - 2.5 KD^2: root at KD = sqrt(0.6)
+        kd, calls = self.search(lambda k: 1.5 - 2.5 * k * k)
+        self.assertAlmostEqual(1.5 - 2.5 * kd * kd, 0.0, delta=model.KD_TOL_DB)
+        self.assertLessEqual(len(calls), model.KD_ROUNDS)
+        self.assertEqual(calls[:2], [0.0, 0.5])
+
+    def test_no_root_held_at_one(self):
+        # the error stays positive up to KD = 1: KD ends at 1, not beyond
+        kd, calls = self.search(lambda k: 2.0 - k)
+        self.assertEqual(kd, 1.0)
+        self.assertLessEqual(len(calls), model.KD_ROUNDS)
+
+    def test_floor_keeps_the_best(self):
+        # the error never comes within the tolerance (a floor of 0.3 dB at KD = 0.6): KD ends at the best one tried
+        err = lambda k: 0.3 + 4 * (k - 0.6) ** 2
+        kd, calls = self.search(err)
+        self.assertEqual(len(calls), model.KD_ROUNDS)
+        self.assertEqual(kd, min(calls, key=lambda k: abs(err(k))))
+
+    def test_met_at_zero(self):
+        kd, calls = self.search(lambda k: 0.01)
+        self.assertEqual((kd, calls), (0.0, [0.0]))
 
 
 class Records(unittest.TestCase):

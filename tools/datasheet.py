@@ -504,17 +504,17 @@ def main():
     gm = {c: at("model_gain_match", c) for c in CORNERS}
     slots["MODEL"] = (
         "model/fusmir.sv is a real-number SystemVerilog mixer: at four LO nodes across the band, the conversion "
-        "gain, a third-order term on the pins' voltage and the input admittance while the quad switches, "
-        "interpolated at the model's own LO frequency; the output pole; the wake delay, with the control logic's "
-        "RTL inside. `make model` fits the table at each corner (tools/model.py --fit: the extracted transistors "
+        "gain, a third-order term and the input admittance while the quad switches, interpolated at the model's "
+        "own LO frequency; the input diodes' share of that admittance (KD), which sets the third-order term behind "
+        "a high-impedance source; the output pole; the wake delay, with the control logic's RTL inside. `make model` fits the table at each corner (tools/model.py --fit: the extracted transistors "
         "at each node, then the model itself in Icarus until it reads their gain and IM3). Row model_gain_match "
         "runs the table that ships at 2.5 GHz RF and 2.4 GHz LO, between two nodes, against the gain deck, model "
         "less transistors: " + ", ".join(f"{c} {gm[c]:+.2f} dB" for c in CORNERS) + f" ({a.run}).\n\n"
         f"Table ({phead}):\n\n{ptab}\n\n"
         f"Against the long band sweep (doc/band.md), model less transistors ({a.records}/model/band.csv: "
         f"{short(mb_notes)}):\n\n" + model_band_text(mb)
-        + f"Behind 500 ohm a side at 2.5 GHz RF and 2.4 GHz LO, model less transistors ({a.records}/model/"
-          f"source_500.csv: {short(ms_notes)}):\n\n" + model_source_text(ms)
+        + f"Behind 500 ohm a side at 0.9 GHz LO (KD is fitted on the IM3 at 2.4 GHz LO), model less transistors "
+          f"({a.records}/model/source_500.csv: {short(ms_notes)}):\n\n" + model_source_text(ms)
         + "Other records, outside CI:\n\n"
         + f"- wake against EN timing (EN falling and rising again during the one-shot): {a.records}/model/wake_en.csv "
           f"({short(mw_notes)})\n"

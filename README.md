@@ -37,10 +37,14 @@ the quad in common centroid, M7/M8 interdigitated in two PMOS rows): 103 x 57 um
 
 Benches are plain ngspice decks in benches/, sharing benches/fixture.spice (the sources and the load of the
 architecture's bench conditions); tools/post.py computes the transient figures and tests/ holds its known-answer
-tests. model/fusmir.sv is a real-number SystemVerilog model of the mixer for the receiver's simulations
-(conversion gain, a third-order term, input resistance, wake delay, with the control logic's RTL inside), fitted
-per corner by its bench (tools/model.py: block runs of the extracted transistors, then the model in Icarus);
-model/params.svh holds the fits (`make model`). benches/logic_tb.sv and reset_tb.sv test the control logic
+tests. model/fusmir.sv is a real-number SystemVerilog model of the mixer for the receiver's simulations: at four
+LO nodes across the band (0.4, 1.4, 2.9 and 3.9 GHz) the conversion gain, a third-order term and the input
+admittance while the quad switches, interpolated at the model's own LO frequency, the input diodes' share of that
+admittance (which sets the third-order term behind a high-impedance source), then the output pole and the wake
+delay, with the control logic's RTL inside. model/params.svh holds its table, one row a corner, written by
+`make model` (tools/model.py --fit: the extracted transistors at each node, then the model itself in Icarus until
+it reads their gain and IM3); CI's bench model runs that table at 2.5 GHz RF and 2.4 GHz LO, between two nodes,
+against the gain deck (row model_gain_match). benches/logic_tb.sv and reset_tb.sv test the control logic
 inside the model in Icarus. The datasheet is doc/datasheet.md (`make datasheet`).
 
 ## Results
@@ -119,9 +123,10 @@ layout-png` redraws doc/core.png; `make netlist` writes build/netlist from the s
 control logic through the kit's stock OpenROAD flow (about a minute) and writes its routed netlist,
 build/flow/fusmir_ctrl.spice, which every simulation needs (`make typ` and `make test` make it first).
 
-Outside CI: `make model` runs the model's bench at every corner (about 10 minutes a corner) and rewrites
-model/params.svh; `make model-records` runs the model over the band, IIP3 against level and wake against EN's
-timing (doc/records/model/); `make band` runs the long 0.5 to 4.0 GHz sweep at every corner on the extracted
+Outside CI: `make model` fits the model at every corner (signoff/model.toml, 13 to 22 minutes a corner as run; `make
+-j4 model` runs the four at once) and rewrites model/params.svh (`make model-refit` fits again from the
+same transistor runs after a change to the model's equations alone); `make model-records` runs that table over `make band`'s 15 points, IIP3
+against level and wake against EN's timing, and collects the fits' 500 ohm checks (doc/records/model/); `make band` runs the long 0.5 to 4.0 GHz sweep at every corner on the extracted
 core (signoff/band.toml, about 30 minutes a corner; `make -j4 band` runs the four at once) and writes doc/band.md,
 doc/band.png and doc/records/band.csv; `make nf-check` cross-checks the held-phase noise figure with a
 transient run of seeded noise sources at tt and ss_cold (doc/records/nf_transient.csv); `make datasheet` writes

@@ -104,9 +104,9 @@ specification's locked limits define them:
 ## The reference, the enable and the supply
 
 - In power-down the IREF pin stays an NMOS diode to VSS: it sinks whatever the reference drives, 50 uA at
-  0.43 V (tt), 0.48 V (ss_cold) and 0.37 V (ff_hot), and sits at VSS with no reference (bench iref_pin, a
-  diagnostic outside the rows: `signoff sim signoff/fusmir.toml iref_pin --corner tt,ss_cold,ff_hot` on this
-  commit). Nothing in the IP draws the reference from VDD.
+  0.39 V (tt), 0.44 V (ss_cold) and 0.34 V (ff_hot), and sits at VSS with no reference (bench iref_pin, a
+  diagnostic outside the rows: `signoff sim signoff/fusmir.toml iref_pin --corner tt,ss_cold,ff_hot`, run on this
+  commit's circuit before the datasheet's run). Nothing in the IP draws the reference from VDD.
 - The chip may switch the reference off with EN, start it after EN, or remove it while EN is high: without it
   the bias block holds VBQ at VSS, the quad stays off and no IF leaves the mixer; the gate's peak is then
   @@IREF_ABSENT@@ V on slow silicon at -40 C and 1.32 V (row gate_peak_iref_absent). When the reference comes

@@ -341,12 +341,33 @@ run). Cause: the held quad is not the switching one: at 3.0 GHz the held phases 
 switching pins 10.6 mS and 275 fF. Fix: GIN and CIN from the pins' and the source's phasors in each node's one-tone
 transient (benches/model_node.sp). The gain at 500 ohm then met its 0.5 dB goal; the IM3 did not (next note).
 
-**The model's IM3 behind a high-impedance source.** Symptom: 0.95 to 1.16 dB more IM3 than the transistors at
-500 ohm a side (model_fit, every corner; goal 0.5 dB). Cause, from the circuit, not yet tried: the mirror copies
-the input diode's current, so a source that forces the current leaves less of the diode's curvature at the output,
-while the model's cubic sits on the pins' voltage and follows it up. A cubic on the diode's share of the node
-current needs that share, which one source impedance per node cannot give. Fix: none yet; the goal is recorded
-(doc/records/model/source_500.csv) and stands on the open list.
+**The model's IM3 behind a high-impedance source.** Symptom: 0.95 to 1.50 dB more IM3 than the transistors at
+500 ohm a side, 2.4 GHz LO (model_fit, every corner; goal 0.5 dB). Cause: the mirror copies the input diodes'
+current, so a source that forces the current leaves less of the diodes' curvature at the output, while the
+model's cubic sat on the pins' voltage and followed it up. Attempt 2: KD, the diodes' share of the input
+conductance, whose curvature current now loads the node, fitted on the IM3 at 2.4 GHz LO; checked at 0.9 GHz LO,
+off the nodes and the fit: 1.27 to 2.30 dB over (3.19 dB at tt with KD = 0 and the nodes as fitted at KD = 0 in the
+same run), the gain within 0.23 dB. One KD
+over the band is the limit: the diodes' share of the node's current changes with frequency. Left to try: KD per
+node, from 500 ohm runs at each node (four more decks a corner). The goal stands on the open list.
+
+**A capacitance interpolated across the band's low end.** Symptom: the model 0.13 to 0.17 dB under the band
+sweep at 0.75 to 1.25 GHz RF, and 0.68 dB under the transistors' gain behind 500 ohm at 0.9 GHz LO (model
+records, tt). Cause: the pins' susceptance is nearly flat from 0.5 to 1.5 GHz, so CIN falls as 1/f between the
+0.4 and 1.4 GHz nodes, and a straight line through it overshoots in between. Fix: the model interpolates the
+susceptance at the nodes' RF and turns it back into CIN at its own frequency: the band within 0.02 dB at every
+point and corner, the 500 ohm gain within 0.23 dB (make model-refit, from the same transistor runs).
+
+**A planted fault's patch stale after a comment edit.** Symptom: tests/faults/top_crf_slip.patch no longer
+applied (patch --dry-run: hunk failed). Cause: its context lines were the top netlist's comments, which the style
+pass rewrote. Fix: the patch made again against the top as it stands; every fault patch dry-run before CI.
+
+**CI at 32 minutes with the model's fit out of it.** Symptom: the clean-clone run of 2586c68 took 32.2 min on 8
+cores (201 CPU-minutes), the aim 30. Cause: signoff starts the rows' runs in the rows' order, so the project's
+rows with the longest runs (if_edges, 3 minutes a corner) started 24 minutes in and left cores idle at the end;
+the faults waited on one gain run at tt alone (2.8 minutes); the known-answer tests, the control logic's flow and
+the netlists ran one after another before signoff. Fix: the project's rows longest first; top_crf_slip caught by
+return_loss (four short runs side by side); the tests, the flow and the netlists made side by side.
 
 ## The gate drive, the VBQ loop and the mirror's headroom
 
