@@ -56,9 +56,10 @@ crossings: netlist build/layout/fusmir_core.gds $(MERGED) $(FLOW_SPICE)
 # The control logic (rtl/fusmir_ctrl.sv) through OpenROAD-flow-scripts' stock flow on ihp-sg13g2, timed at the
 # kit's slow and fast corners (flow/run.sh, about a minute; openroad, yosys and ORFS at FLOW_HOME, default
 # /opt/orfs/flow). build/flow/fusmir_ctrl.spice is the routed netlist that the transistor benches simulate as
-# fusmir_ctrl (signoff/fusmir.toml, [[cell]]); the run prints worst_slack_ns and violations.
+# fusmir_ctrl (signoff/fusmir.toml, [[cell]]); the run prints worst_slack_ns and violations. It runs without the
+# make flags of a parallel make around it (make test's): ORFS's own make is not run in parallel.
 $(FLOW_SPICE): rtl/fusmir_ctrl.sv $(wildcard flow/*)
-	flow/run.sh build/flow
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL flow/run.sh build/flow
 
 flow: $(FLOW_SPICE)
 
