@@ -387,8 +387,9 @@ documentation, style or cost; improvement, not a fault.
    * - F23
      - CI over its 30-minute aim
      - minor
-     - CI within 30 minutes: one model bench, model_slip on known answers, a short 1.32 V wake deck
-     - CI's clean-clone run
+     - the model's fit out of CI (its check runs the shipped table beside one gain deck a corner); the project's
+       rows longest first; the tests, the flow and the netlists side by side
+     - CI's clean-clone run of 06ec78d: 29.9 minutes on 8 cores, 213 CPU-minutes
    * - F24
      - code and documents against the specification's style rule
      - minor

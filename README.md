@@ -49,7 +49,7 @@ inside the model in Icarus. The datasheet is doc/datasheet.md (`make datasheet`)
 
 ## Results
 
-Every figure below comes from CI's clean-clone run of `make test` on commit e148798 (36.4 minutes on 8 cores, 247
+Every figure below comes from CI's clean-clone run of `make test` on commit 06ec78d (29.9 minutes on 8 cores, 213
 CPU-minutes; `signoff run signoff/core.toml`, then `signoff run signoff/fusmir.toml`); the commits after it change
 only documents. The core is its extraction (capacitance only, signoff's own extraction with each device's
 parallel fingers merged: layout/merge_fingers.py); the LO buffer, the RF precharge and the bias are schematics and
@@ -68,7 +68,7 @@ at each.
 | wake_time, ns (<= 300, extracted) | 130 | **140** | **140** | 110 |
 | supply_current, mA (<= 28, tt) | 25.16 (LO 3.9 GHz) | | |  |
 | powerdown_current, uA (<= 5, ff_hot) |  | | | 2.71 |
-| model_gain_match, dB (+-1): the model's gain at 2.5 GHz less the transistors' | < 1e-4 | < 1e-4 | < 1e-4 | < 1e-4 |
+| model_gain_match, dB (+-1): the model's gain at 2.5 GHz RF, 2.4 GHz LO, less the transistors' | -0.011 | -0.013 | -0.015 | **-0.019** |
 | vbq_stability, degrees (>= 45): phase margin of the VBQ loop | 75.8 | 180: no crossover, the amplifier at its ceiling | 127.4 | **69.8** |
 | vbq_stability_ss_1v32, degrees (>= 45; project row): the same at 1.32 V |  | 80.8 | |  |
 | logic_bench, logic_reset (Icarus, the RTL inside the model) | 0 failures, 0 unknown outputs | | | |
@@ -101,12 +101,15 @@ threshold at every corner, so the two pairs never short INP to INN (design-revie
 input node's change (30 um switches, CLO 0.49 pF; doc/records/supply_ramp.csv, `make supply-ramp`), not repeated: 1.530 V for ramps of 50 to 500 ns, which the bias's slew
 detector holds off until the supply settles, and 1.581 V for 1 us.
 
-Outside CI: IREF ramping in after EN and removed again kept the gate under 1.541 V (the bias block's first cut,
-not repeated on this design). IREF at 45 / 50 / 55 uA at tt gives 5.90 / 6.02 / 6.05 dB and 23.03 / 25.16 /
-27.23 mA (`make datasheet` on the same commit). The crossings, the band
-sweep, the noise cross-check and the model's records are runs of earlier designs, named in doc/design_review.rst, not repeated on this
-one. The open items, with their figures and reasons, are in signoff/pending, which
-CI prints.
+Outside CI, on this circuit: the band sweep (`make band`, doc/band.md, doc/records/band.csv) and the model's fit
+and records (`make model`, then `make model-refit` from the same transistor runs, `make model-records`;
+doc/records/model/): the model is within 0.02 dB of the band sweep at all 15 points at every corner; behind 500
+ohm a side at 0.9 GHz LO its gain is within 0.17 to 0.23 dB of the transistors' and its IM3 1.27 to 2.30 dB over
+(goal 0.5 dB; open list). IREF at 45 / 50 / 55 uA at tt gives 5.90 / 6.02 / 6.05 dB and 23.03 /
+25.16 / 27.23 mA (`make datasheet` in the clean clone of 06ec78d). Not repeated on this design: IREF
+ramping in after EN and removed again (1.541 V on the gate, the bias block's first cut), the crossings and the
+noise cross-check, named in doc/design_review.rst. The open items, with their figures and reasons, are in
+signoff/pending, which CI prints.
 
 ## Set-up and use
 

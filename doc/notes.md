@@ -367,7 +367,10 @@ cores (201 CPU-minutes), the aim 30. Cause: signoff starts the rows' runs in the
 rows with the longest runs (if_edges, 3 minutes a corner) started 24 minutes in and left cores idle at the end;
 the faults waited on one gain run at tt alone (2.8 minutes); the known-answer tests, the control logic's flow and
 the netlists ran one after another before signoff. Fix: the project's rows longest first; top_crf_slip caught by
-return_loss (four short runs side by side); the tests, the flow and the netlists made side by side.
+return_loss (four short runs side by side); the tests, the flow and the netlists made side by side: 29.9 min,
+213 CPU-minutes (clean-clone run of 06ec78d). The slipped input slows the s11 runs to as long as the gain run, so
+the faults still take 2.7 minutes, for 5 more CPU-minutes than before. The flow first failed under the parallel
+make (ORFS's own make took its jobserver); it now runs without the outer make's flags.
 
 ## The gate drive, the VBQ loop and the mirror's headroom
 
