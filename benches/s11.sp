@@ -5,7 +5,8 @@
 * figures: s11_max_db (worse phase), s11a_max_db, s11b_max_db, the forced levels, the held-phase current gain at
 * 0.5 GHz into the IF load (hp_gain_a_db, hp_gain_b_db)
 * writes: s11a_curve.txt, s11b_curve.txt (S11 of each phase, the datasheet's plot); s11a_y.txt, s11b_y.txt (the
-* differential input admittance 1/Zd: frequency, real, imaginary; the model's fit takes the phases' mean at its nodes)
+* held phases' differential input admittance 1/Zd: frequency, real, imaginary; read by no tool: the model's fit
+* takes the admittance while the quad switches, benches/model_node.sp)
 .param flo=2.4e9 frf=2.5e9 vrf=0 frf2=1e9 vrf2=0 ten=-1 loamp=0.8
 .include netlist/fusmir.spice
 .include benches/fixture.spice
